@@ -1,0 +1,58 @@
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+HD_CELLS := inv_1 conb_1 tap_1 fill_1
+HD_VIEWS := $(foreach cell,$(HD_CELLS),build/hd/gds/uxret_hd__$(cell).gds build/hd/lef/uxret_hd__$(cell).lef)
+
+CONFIGURATIONS := uxret_hd
+
+timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, peak %M kB" $(2)
+
+.PHONY: all rules views test unit signoff pending clean
+
+all: rules views
+
+rules:
+	tclsh rules/load.tcl rules/target.tcl
+
+views: $(HD_VIEWS)
+
+# source row views
+define hd_cell
+build/hd/gds/uxret_hd__$(1).gds build/hd/lef/uxret_hd__$(1).lef &: cells/$(1)/uxret_hd__$(1).mag cells/$(1)/uxret_hd__$(1).spice views/write.tcl
+	@mkdir -p build/hd
+	CELL=uxret_hd__$(1) MAG=$$< SCHEMATIC=cells/$(1)/uxret_hd__$(1).spice OUT=build/hd \
+	    $(MAGIC) views/write.tcl > build/hd/uxret_hd__$(1).views.log 2>&1 \
+	    || { grep -h '^views/' build/hd/uxret_hd__$(1).views.log >&2; exit 1; }
+endef
+$(foreach cell,$(HD_CELLS),$(eval $(call hd_cell,$(cell))))
+
+test: all
+	$(call timed,unit,tclsh tests/all.tcl)
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+# only SIGNOFF PASS signs off; OPEN passes here while every failure is on signoff/pending
+signoff: all
+	@for configuration in $(CONFIGURATIONS); do \
+	    $(call timed,signoff-$$configuration,signoff run signoff/$$configuration.toml) \
+	        2>&1 | tee build/signoff-$$configuration.txt; \
+	    status=$${PIPESTATUS[0]}; \
+	    verdict=$$(grep '^SIGNOFF ' build/signoff-$$configuration.txt | tail -n 1); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || exit 1 ;; \
+	        *) echo "signoff/$$configuration.toml: $${verdict:-no verdict}" >&2; exit 1 ;; \
+	    esac; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

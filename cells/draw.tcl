@@ -1,0 +1,87 @@
+# shared procs for the hand-placed source cells on the unithd row
+# lengths are in um
+
+set row_height 2.72
+set site_width 0.46
+
+# implant bands of the unithd row, full width so that they merge with any neighbour
+set implant_bands {
+    NSDM -0.19 1.015
+    PSDM 1.355 2.91
+    HVTP 1.25 2.72
+    NPC 0.975 1.345
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2 index direction use} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+    port class $direction
+    port use $use
+}
+
+# rails, wells and rail contacts common to every cell
+proc frame {sites} {
+    global row_height site_width
+    set width [expr {$sites * $site_width}]
+    set top $row_height
+
+    rect nwell -0.19 1.305 [expr {$width + 0.19}] [expr {$top + 0.19}]
+    rect pwell 0 0 $width 1.305
+
+    rect li1 0 -0.085 $width 0.085
+    rect li1 0 [expr {$top - 0.085}] $width [expr {$top + 0.085}]
+    rect metal1 0 -0.24 $width 0.24
+    rect metal1 0 [expr {$top - 0.24}] $width [expr {$top + 0.24}]
+    for {set i 0} {$i < $sites} {incr i} {
+        set x [expr {$i * $site_width + 0.145}]
+        rect mcon $x -0.085 [expr {$x + 0.17}] 0.085
+        rect mcon $x [expr {$top - 0.085}] [expr {$x + 0.17}] [expr {$top + 0.085}]
+    }
+    return $width
+}
+
+proc supply_pins {width indices} {
+    global row_height
+    set top $row_height
+    foreach {name index} $indices {
+        switch $name {
+            VGND { pin VGND metal1 0 -0.24 $width 0.24 $index inout ground }
+            VPWR { pin VPWR metal1 0 [expr {$top - 0.24}] $width [expr {$top + 0.24}] $index inout power }
+            VNB  { pin VNB pwell 0.145 0.5 0.315 0.67 $index inout ground }
+            VPB  { pin VPB nwell 0.145 2.0 0.315 2.17 $index inout power }
+        }
+    }
+}
+
+proc finish {cell sites class script {bands ""}} {
+    global row_height site_width
+    set width [expr {$sites * $site_width}]
+    if {$bands eq ""} { set bands $::implant_bands }
+
+    # box properties read bare numbers in lambda, so every length carries its unit
+    property FIXED_BBOX 0 0 ${width}um ${row_height}um
+    set hints [dict create]
+    foreach {layer y1 y2} $bands {
+        dict lappend hints $layer 0 ${y1}um ${width}um ${y2}um
+    }
+    dict for {layer boxes} $hints {
+        property MASKHINTS_$layer {*}$boxes
+    }
+
+    property LEFclass $class
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+    property drawing_script $script
+
+    # checking before the save leaves no pending area in the file
+    drc catchup
+    save $cell
+    puts "$cell: [drc list count total] Magic DRC errors"
+    puts [drc listall why]
+}

@@ -1,0 +1,16 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. draw.tcl]
+cd $here
+load uxret_hd__fill_1 -force
+select top cell
+erase *
+
+set width [frame 1]
+supply_pins $width {VGND 1 VNB 2 VPB 3 VPWR 4}
+
+finish uxret_hd__fill_1 1 {CORE SPACER} cells/fill_1/draw.tcl {
+    NSDM -0.19 1.015
+    PSDM 1.355 2.91
+    HVTP 1.25 2.72
+}
+quit -noprompt

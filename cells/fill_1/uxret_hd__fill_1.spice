@@ -1,0 +1,3 @@
+* uxret_hd__fill_1 schematic
+.subckt uxret_hd__fill_1 VGND VNB VPB VPWR
+.ends

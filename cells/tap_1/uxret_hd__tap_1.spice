@@ -1,0 +1,3 @@
+* uxret_hd__tap_1 schematic
+.subckt uxret_hd__tap_1 VGND VPWR
+.ends

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The tables below hold the findings of the reviews of the plan, each with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A test that belongs to a part not built yet is named by the item of the Order of work section of the uxret architecture that adds it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The vertical mapping moved rectangles without resizing them. The nfet gate of inv_1 widened from 0.65 to 0.75 um while its source and drain stayed 0.65 um wide, a size mismatch in LVS, and the gate poly and the Y strap came apart across the grown middle band.
+     - serious
+     - Both edges of every rectangle go through the band map. Source overlaps and abutments are constraints of the vertical pass, and a device's source, drain and contacts take its new W.
+     - Not built yet. Item 3, retargeter (lvs of each retargeted cell, and a retargeter unit case with a strap across a band edge).
+   * - R2
+     - The x compaction constrained only pairs that overlap in y. Two li1 pads of maj3_1 offset 0.10 um in y and 0.30 um in x could close to 0.10 um against the 0.17 um of li.3.
+     - serious
+     - Every pair closer in y than its rule gets the x distance that makes the corner-to-corner distance legal, and every spacing is checked again in both axes after x is placed.
+     - Not built yet. Item 3, retargeter (drc of each retargeted cell, and a unit case with a diagonal pair 0.005 um inside and outside the rule).
+   * - R3
+     - A one-site tap_1 or fill_1 with its n-well inside the outline is narrower than nwell.1 (0.84 um). At a row end, MV p diffusion 0.15 um from the edge has only 0.15 um of n-well against the 0.33 um of diff/tap.17 and diff/tap.19.
+     - serious
+     - The n-well runs 0.18 um past each side edge, MV p diffusion and MV n tap stay 0.15 um inside, and the HVI hint covers the overhang.
+     - Not built yet. Item 3, retargeter (drc of uxret_hv__tap_1 and uxret_hv__fill_1 alone), and item 5, routed block and area report (drc at the row ends).
+   * - R4
+     - The thin_device fault could not fail LVS. An nfet with only its type left unconverted reads back from the GDS as nfet_g5v0d10v5 under the HVI hint, and the retargeter's own DRC stop turned the fault build into a crash instead of a catch.
+     - serious
+     - The patch leaves the inv_1 nfet in its full 1.8 V form (type, L 0.15 um, source W), so LVS fails on size. The retargeter writes its cell even with DRC errors, and fault builds rebuild one cell's views only. A type-only leftover is not a fault on this row, because the device is thick oxide in the GDS.
+     - Not built yet. Item 4, hardening constraints and faults (the thin_device fault entry in signoff/uxret_hv.toml).
+   * - R5
+     - If the storage node pairs of dicelatch_1 are already far apart, the ignore_separation patch gives the same layout and is not caught.
+     - serious
+     - The retargeter prints each hardening row's slack and whether it bound. If no row of dicelatch_1 binds, the fault is planted on a cell under tests/cases/ whose row binds.
+     - Not built yet. Item 4, hardening constraints and faults (the ignore_separation fault entry and the printed slack).
+   * - R6
+     - The DICE latch is written through access NMOS that pass a weak 1, by whatever drives D and D_N. A slave written straight from a master storage node needs one 0.75 um pull-down and the access device in series to overcome two 1.5 um PMOS, and no check exercised that write. The load on D includes the storage nodes while GATE is high.
+     - serious
+     - No storage node drives another DICE cell's D or D_N directly, D and D_N come from matched drivers, and a write bench drives the latch through uxret_hv__inv_1 pairs with a stated Q load at tt, ss and sf. D and D_N capacitance is characterised with GATE high.
+     - Not built yet. Item 6, characterisation (the write bench, and the liberty and arcs checks).
+   * - R7
+     - CI did not fit a 2-core machine. Characterisation alone was budgeted at 120 CPU-minutes, so about 60 minutes on 2 cores before any signoff run.
+     - serious
+     - CI is budgeted at 60 minutes of wall time and 100 CPU-minutes. .ci/run prints each stage's wall and CPU time, and each landing that adds cells or corners is rehearsed once on two cores.
+     - The stage times printed by .ci/run, and the two-core rehearsal noted for each landing that adds cells or corners.
+   * - R8
+     - Bisections driven from Tcl reloaded the combined models (about 9 s) at every step, 486 loads for a library at two corners and 72 CPU-minutes of loading alone.
+     - serious
+     - One deck for each cell and corner holds all its tables and searches, with each bisection a .control while loop limited by a step count. This is 18 loads for a library.
+     - Not built yet. Item 6, characterisation (CPU time of make lib in the stage report).
+   * - R9
+     - One item of the order of work held the reset latch, the flip-flop and the rebuilt block, which is two characterisation passes, a full CI run and two hardened cells to place by hand, more than one item can hold.
+     - serious
+     - The item is split into three (items 9, 10 and 11), and both libraries are characterised before the sequential cells arrive.
+     - No test. The fix is the order of work itself.
+   * - R10
+     - A fault build that reached make lib characterised every cell again, and with cut_voter_pulldown applied the maj3_1 measures never trigger, so the build crashed before the check.
+     - minor
+     - Fault builds run make views for their one cell and never characterise.
+     - Not built yet. Item 4, hardening constraints and faults (ignore_separation, thin_device), and item 6, characterisation (cut_voter_pulldown).
+   * - R11
+     - The strike bench loaded the models again for each of 24 strikes at a corner, and a command bench receives one cell's netlist, so it could not reach the plain latch.
+     - minor
+     - One deck writer feeds two command benches, one in each configuration. Current sources on every storage node are altered in a .control loop, so each corner costs one model load.
+     - Not built yet. Item 7, strike bench and twins.
+   * - R12
+     - OpenROAD's design area leaves out CORE SPACER masters, so a sum over a DEF holding fill_1 would be about five times the flow's figure at 20 % utilization, and a structural netlist holds no taps.
+     - minor
+     - fill_1 is CORE SPACER and tap_1 is CORE WELLTAP. The area is summed over the placed DEF without spacers, and netlist input serves only the kit figures.
+     - Not built yet. Item 5, routed block and area report (area report against the flow's report).
+   * - R13
+     - The separation check traced diffusion under the gate, which joins every source to its drain, so every node reached VGND.
+     - minor
+     - Tracing uses only diffusion that is not covered by poly.
+     - Not built yet. Item 2, source DICE latch and voter with the separation check (a unit case with one node on each side of a gate).
+   * - R14
+     - The hand check of critical charge (node capacitance times half the supply, about 8 fC) is 5 to 10 times below the simulated value, because the restoring device removes most of a 100 ps pulse. It cannot catch a factor of 2.
+     - minor
+     - The plain latch's critical charge is compared with a second bisection on its schematic.
+     - Not built yet. Item 7, strike bench and twins.
+   * - R15
+     - OpenROAD's tapcell places inner-row taps two distances apart and starts the first and last rows one distance in, so a distance near 30 um leaves row-end cells more than 15 um from a tap.
+     - minor
+     - The rule table stores the value passed to tapcell, derived with the row ends included.
+     - The rule-table tcltest case on the tap-distance derivation, with its row-end case. The routed drc at row ends is not built yet (item 5, routed block and area report).
+   * - R16
+     - Two one-site taps abutted at 0.48 um leave gaps under nsdm.1 and psdm.1 (0.38 um) between their implants. A fill between taps fails hvi.2a where the HVI that Magic grows from the tap's MV p tap ends 0.005 um below the fill's hinted HVI.
+     - serious
+     - Implant hints (NSDM, PSDM, and HVNTM where Magic generates it) are full-width bands at fixed heights, and the HVI hint runs past the top and bottom edges as well as the sides.
+     - The rule-table side is covered by the rule-table tcltest case on keep-out sums. Abutment of every target cell pair and drc of tap_1 and fill_1 between taps are not built yet (item 3, retargeter).
+   * - R17
+     - Half-rule keep-outs do not fit a one-site tap. MV n diffusion to MV p tap needs 0.37 um (diff/tap.15b), or 0.185 um a side, and the tap contact alone takes 0.17 um of the 0.48 um site.
+     - serious
+     - Each layer has its own keep-out in the rule table, chosen so that any two add up to their spacing rule (MV n diffusion 0.215 um, tap 0.155 um).
+     - The rule-table tcltest case on keep-out sums, in which a pair 0.005 um short fails. Abutment of uxret_hv__tap_1 with every cell is not built yet (item 3, retargeter).
+   * - not taken
+     - A source fill_1 with rails and n-well only equals the kit's fill_1 in first metal, so the original check would fail.
+     - none
+     - No change. The original check does not compare fill, tap or other cells with no device, and answers N/A for them.
+     - The original check of signoff/uxret_hd.toml, whose report notes that cells with no device are not compared.
+
+Second review
+-------------
+
+A second review of the revised plan raised three more cases. None of the parts they concern is built yet, so each stands as a pending row until its item lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - outcome
+   * - S1
+     - The hardening table lists only the same-state pairs. A strike on an adjacent pair that raises Xi and lowers X(i+1) leaves both nodes floating at wrong values, and the two remaining nodes follow them, so the latch flips.
+     - serious
+     - Every pair that flips in the study goes into the hardening table and is struck in both states by the strike bench. Where a pair is defined by diffusion type, the separation check and the retargeter tell p diffusion from n diffusion.
+     - Not built yet. Items 2 (source DICE latch and voter, separation check), 4 (hardening constraints and faults) and 7 (strike bench and twins). Pending row uxret:review:adjacent_pairs.
+     - Not built yet. The case holds in the schematic study benches/strike/pairs_schematic.spice at tt, 25 C and 3.3 V with 150 fC. Each adjacent pair flipped the latch in the state where the strike raised Xi and lowered X(i+1), and kept it in the other state. No single-node strike flipped it, and both same-state pairs flipped it in both states.
+   * - S2
+     - Setup and minimum pulse width were to be found with an ideal ramp and no output load, although Q and Q_N are storage nodes written through access NMOS. With the largest permitted loads on both, GATE closing at the Liberty limit can leave X1 and X2 unswitched, so the write is lost while timing analysis passes. The write bench loaded Q only and stated no GATE width or setup.
+     - serious
+     - Setup and minimum pulse width are found with uxret_hv__inv_1 drivers and the maximum load on both Q and Q_N, for both data values. The write bench runs at those Liberty limits and loads.
+     - Not built yet. Item 6, characterisation, and its write bench. Pending row uxret:review:write_at_liberty_limits.
+     - Not built yet.
+   * - S3
+     - The retargeter has no step that puts signal pins on the routing tracks. A 0.17 um pin from x = 0.35 to 0.52 um covers no vertical track (tracks at 0.24, 0.72 um and on), and no signoff check sees it.
+     - serious
+     - Each pin gets a chosen track crossing as a constraint in both axes, the choices are searched for the fewest sites, and the project checks that every LEF pin covers a crossing. The source cells already place their li1 pins on crossings of the hd row's li1 tracks (vertical pitch 0.46 um, offset 0.23 um, horizontal pitch 0.34 um, offset 0.17 um), so the source side adds nothing to the problem.
+     - Not built yet. Item 3, retargeter. Pending row uxret:review:pins_on_tracks.
+     - Not built yet.

@@ -1,0 +1,47 @@
+# uxret
+
+uxret is a standard-cell library for SkyWater SKY130 control logic that must tolerate single-event upsets on the 5 V devices. Cells are hand-placed on the 2.72 um row of sky130_fd_sc_hd, where they abut the kit's own cells, and a Tcl retargeter run in Magic batch mode moves them to a 4.07 um thick-oxide row. The retargeter keeps the storage-node pairs of each DICE cell at least the separation that the cell's hardening table states.
+
+| library | row | site | devices | supply |
+| --- | --- | --- | --- | --- |
+| uxret_hd | 2.72 um, abuts sky130_fd_sc_hd | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt | 1.8 V |
+| uxret_hv | 4.07 um, 11 met1 pitches of 0.37 um | uxret_hv, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5 | 3.3 V |
+
+The source library holds inv_1, conb_1, tap_1 and fill_1. The retargeter, the 4.07 um library and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| rules/ | the rule table of the target row and its loader |
+| cells/CELL/ | source layout (.mag), the Magic Tcl script that drew it, SPICE schematic, Verilog model |
+| views/ | Magic batch script that writes GDS and LEF |
+| signoff/ | sign-off configurations, locked limits, the pending list |
+| doc/ | design review |
+| benches/ | simulation studies and benches |
+| tests/ | tcltest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
+
+## Commands
+
+    make          # builds every view of every cell that exists, into build/
+    make test     # every test, then signoff run on each configuration, then prints signoff/pending
+
+`make test` is what CI runs (.ci/run). A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
+
+## Sign-off
+
+The project is signed off by `signoff`, the sign-off command installed on the machine, run whole as `signoff run signoff/uxret_hd.toml`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI allows while the library is being built. No release is made while signoff/pending holds a row.
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| signoff | sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs |
+| Magic | drawing, GDS and LEF, extraction |
+| Netgen | LVS, called by signoff |
+| KLayout | DRC, called by signoff |
+| ngspice | simulation |
+| OpenROAD | placement and routing of the test block |
+| tclsh with tcllib | scripts and tcltest |
+
+PDK_ROOT must point at the kit (default /opt/pdk, holding sky130A). Every package that the specification names is served on this machine, so none is replaced by another.
