@@ -1,8 +1,13 @@
 # shared procs for the hand-placed source cells on the unithd row
 # lengths are in um
 
-set row_height 2.72
-set site_width 0.46
+# row, rails and well from the kit's LEF, through the rule table's loader
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root rules load.tcl]
+target::load [file join $root rules target.tcl]
+foreach fact {row_height site_width rail_width nwell_bottom nwell_top_extension nwell_side_overhang} {
+    set $fact [target::source_row $fact]
+}
 
 # implant bands of the unithd row, full width so that they merge with any neighbour
 set implant_bands {
@@ -27,17 +32,18 @@ proc pin {name layer x1 y1 x2 y2 index direction use} {
 
 # rails, wells and rail contacts common to every cell
 proc frame {sites} {
-    global row_height site_width
+    global row_height site_width rail_width nwell_bottom nwell_top_extension nwell_side_overhang
     set width [expr {$sites * $site_width}]
     set top $row_height
+    set rail [expr {$rail_width / 2.0}]
 
-    rect nwell -0.19 1.305 [expr {$width + 0.19}] [expr {$top + 0.19}]
-    rect pwell 0 0 $width 1.305
+    rect nwell -$nwell_side_overhang $nwell_bottom [expr {$width + $nwell_side_overhang}] [expr {$top + $nwell_top_extension}]
+    rect pwell 0 0 $width $nwell_bottom
 
     rect li1 0 -0.085 $width 0.085
     rect li1 0 [expr {$top - 0.085}] $width [expr {$top + 0.085}]
-    rect metal1 0 -0.24 $width 0.24
-    rect metal1 0 [expr {$top - 0.24}] $width [expr {$top + 0.24}]
+    rect metal1 0 -$rail $width $rail
+    rect metal1 0 [expr {$top - $rail}] $width [expr {$top + $rail}]
     for {set i 0} {$i < $sites} {incr i} {
         set x [expr {$i * $site_width + 0.145}]
         rect mcon $x -0.085 [expr {$x + 0.17}] 0.085
@@ -47,12 +53,13 @@ proc frame {sites} {
 }
 
 proc supply_pins {width indices} {
-    global row_height
+    global row_height rail_width
     set top $row_height
+    set rail [expr {$rail_width / 2.0}]
     foreach {name index} $indices {
         switch $name {
-            VGND { pin VGND metal1 0 -0.24 $width 0.24 $index inout ground }
-            VPWR { pin VPWR metal1 0 [expr {$top - 0.24}] $width [expr {$top + 0.24}] $index inout power }
+            VGND { pin VGND metal1 0 -$rail $width $rail $index inout ground }
+            VPWR { pin VPWR metal1 0 [expr {$top - $rail}] $width [expr {$top + $rail}] $index inout power }
             VNB  { pin VNB pwell 0.145 0.5 0.315 0.67 $index inout ground }
             VPB  { pin VPB nwell 0.145 2.0 0.315 2.17 $index inout power }
         }

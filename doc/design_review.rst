@@ -94,7 +94,7 @@ First review
      - Two one-site taps abutted at 0.48 um leave gaps under nsdm.1 and psdm.1 (0.38 um) between their implants. A fill between taps fails hvi.2a where the HVI that Magic grows from the tap's MV p tap ends 0.005 um below the fill's hinted HVI.
      - serious
      - Implant hints (NSDM, PSDM, and HVNTM where Magic generates it) are full-width bands at fixed heights, and the HVI hint runs past the top and bottom edges as well as the sides.
-     - The rule-table side is covered by the rule-table tcltest case on keep-out sums. Abutment of every target cell pair and drc of tap_1 and fill_1 between taps are not built yet (item 3, retargeter).
+     - The rule table checks its implant and HVNTM bands against their widths and against their mirrors across a rail edge whenever it loads, and the tcltest case rules-load loads it. Abutment of every target cell pair and drc of tap_1 and fill_1 between taps are not built yet (item 3, retargeter).
    * - R17
      - Half-rule keep-outs do not fit a one-site tap. MV n diffusion to MV p tap needs 0.37 um (diff/tap.15b), or 0.185 um a side, and the tap contact alone takes 0.17 um of the 0.48 um site.
      - serious
@@ -105,6 +105,41 @@ First review
      - none
      - No change. The original check does not compare fill, tap or other cells with no device, and answers N/A for them.
      - The original check of signoff/uxret_hd.toml, whose report notes that cells with no device are not compared.
+
+Found while building the rule table
+-----------------------------------
+
+These cases came up when the rule table was checked against the kit's Magic and KLayout decks and tried on a trial tap, fill and transistor pair in Magic's full DRC and the KLayout deck. Each changes a value of the architecture's Rule table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The plan kept MV n diffusion 0.34 um from the n-well (diff/tap.9). Magic's deck accepts that, but the KLayout deck asks 0.43 um (hvdifftap.18, and hvdifftap.20 for an MV p tap), so a trial at 0.38 um passed Magic and failed KLayout.
+     - serious
+     - The bands keep 0.43 um from the n-well edge.
+     - The gap rows of the rule table, checked whenever it loads (tcltest rules-load and rules-gap-table).
+   * - B2
+     - A one-site MV p tap between two logic cells cuts their HVNTM, because Magic keeps HVNTM 0.185 um from MV p taps, and leaves a gap under hvntm.2 (0.7 um). Taps beside the device bands therefore do not abut logic cells.
+     - serious
+     - The taps of tap_1 lie in their own bands along the rail edges, 0.135 um inside them, below and above full-width HVNTM and implant bands that every cell carries.
+     - The gap rows of the rule table. Abutment of the target cells is not built yet (item 3, retargeter).
+   * - B3
+     - With those bands the device room is 0.63 um for N and 0.96 um for P, so a width factor of 1.5 on the hd inv_1 (0.65 and 1.0 um) cannot fit the 4.07 um row, and the vertical pass would fail on every cell.
+     - serious
+     - The width factors are 0.95 for both polarities, so the widest hd devices fill the bands. A table whose factor overfills a band does not load.
+     - tcltest rules-factor-fit, rules-factor-edge, rules-factor-past and rules-factor-past-p.
+   * - B4
+     - The HVI hint was to run 0.185 um past the top and bottom edges, short of the n-well, which runs 0.195 um past the top edge.
+     - minor
+     - The HVI hint runs 0.195 um past the top and bottom edges.
+     - The gap rows of the rule table (hvnwell.9).
 
 Second review
 -------------

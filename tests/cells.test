@@ -16,6 +16,7 @@ foreach cell {inv_1 conb_1 tap_1 fill_1} {
     test cells-drawn-$cell "uxret_hd__$cell.mag matches its drawing script" -setup {
         set copy [makeDirectory drawn_$cell]
         file mkdir [file join $copy cells $cell]
+        file copy [file join $root rules] $copy
         file copy [file join $root cells draw.tcl] [file join $copy cells]
         file copy [file join $root cells $cell draw.tcl] [file join $copy cells $cell]
     } -body {

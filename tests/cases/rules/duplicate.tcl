@@ -1,0 +1,3 @@
+entry grid 0.005 um x.1b
+entry row.height 4.07 um specification
+entry row.height 4.07 um specification

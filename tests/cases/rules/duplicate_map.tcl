@@ -1,0 +1,3 @@
+entry grid 0.005 um x.1b
+map ndiff mvndiff
+map ndiff mvpdiff

@@ -1,0 +1,352 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set table [file join $root rules target.tcl]
+set cases [file join $root tests cases rules]
+source [file join $root rules load.tcl]
+
+# A copy of the real table with one line changed, so that it fails for that
+# line only. The pattern must match exactly once.
+proc derived {name pattern replacement} {
+    global table scratch
+    set handle [open $table]
+    set text [read $handle]
+    close $handle
+    if {[regsub -line -all $pattern $text $replacement text] != 1} {
+        error "derived $name: the pattern matches the table [regexp -line -all $pattern $text] times"
+    }
+    set path [file join $scratch $name.tcl]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc load_error {path} {
+    if {![catch {target::load $path} message]} {
+        return "loaded"
+    }
+    return $message
+}
+
+set scratch [makeDirectory derived $cases]
+
+test rules-load {the rule table loads and checks itself} -body {
+    target::load $table
+} -result $table
+
+# row and tracks
+
+test rules-height-tracks {4.07 um is 11 met1 pitches of 0.37 um on the grid} -body {
+    list [target::units row.height] [target::units met1.pitch] \
+        [expr {[target::units row.height] == [target::get row.met1_tracks] * [target::units met1.pitch]}]
+} -result {814 74 1}
+
+test rules-height-off {a row one grid step off 11 pitches fails} -body {
+    load_error [derived height {^entry row.height +4.07 } {entry row.height 4.075 }]
+} -match glob -result {*derived/height.tcl: row.height 4.075 is not 11 met1 pitches of 0.37}
+
+test rules-site-tracks {vertical tracks sit at the site centres} -body {
+    list [target::get site.width] [target::get vertical.pitch] [target::get vertical.offset]
+} -result {0.48 0.48 0.24}
+
+# keep-outs
+
+test rules-keepout-pairs {every listed pair of keep-outs adds up to its rule} -body {
+    set short {}
+    set checked 0
+    foreach pair [target::pairs] {
+        foreach a [dict get $pair first] {
+            foreach b [dict get $pair second] {
+                incr checked
+                if {![target::pair_ok [target::get keepout.$a] [target::get keepout.$b] [dict get $pair rule]]} {
+                    lappend short "$a $b"
+                }
+            }
+        }
+    }
+    list $checked $short
+} -result {86 {}}
+
+test rules-pair-exact {MV n diffusion and p tap keep-outs meet 0.37 um exactly} -body {
+    list [target::pair_ok 0.215 0.155 0.37] [target::pair_ok 0.155 0.215 0.37]
+} -result {1 1}
+
+test rules-pair-short {a pair 0.005 um short fails, in both orders} -body {
+    list [target::pair_ok 0.215 0.150 0.37] [target::pair_ok 0.150 0.215 0.37]
+} -result {0 0}
+
+test rules-pair-table {a table whose keep-outs fall short does not load} -body {
+    load_error [derived keepout {^entry keepout.mvndiff +0.215 } {entry keepout.mvndiff 0.21 }]
+} -match glob -result {*derived/keepout.tcl:*: pair mvndiff mvpsubdiff: keep-outs 0.21 + 0.155 are short of 0.37 (diff/tap.15b)}
+
+test rules-gap-table {a band 0.005 um too close to the n-well does not load} -body {
+    load_error [derived gap {^entry band.ndevice.top +1.55 } {entry band.ndevice.top 1.555 }]
+} -match glob -result {*derived/gap.tcl:*: gap band.ndevice.top nwell.bottom: 0.425 um is short of 0.43 (hvdifftap.18)}
+
+test rules-factor-fit {the widest scaled hd devices fill their bands at most} -body {
+    list [format %.4f [expr {[target::get width_factor.n] * [target::get source.ndevice.height]}]] \
+         [format %.4f [expr {[target::get width_factor.p] * [target::get source.pdevice.height]}]]
+} -result {0.6175 0.9500}
+
+test rules-factor-edge {a factor that fills the n band to within a grid step loads} -body {
+    load_error [derived factor_edge {^entry width_factor.n +0.95 } {entry width_factor.n 0.969 }]
+} -result loaded
+
+test rules-factor-past {a factor that overfills the n band does not load} -body {
+    load_error [derived factor_past {^entry width_factor.n +0.95 } {entry width_factor.n 0.97 }]
+} -match glob -result {*derived/factor_past.tcl:*: entry width_factor.n: 0.97 takes the hd 0.65 um device to 0.6305 um, past the 0.63 um band}
+
+test rules-factor-past-p {a factor that overfills the p band does not load} -body {
+    load_error [derived factor_past_p {^entry width_factor.p +0.95 } {entry width_factor.p 0.961 }]
+} -match glob -result {*derived/factor_past_p.tcl:*: entry width_factor.p: 0.961 takes the hd 1.0 um device to 0.961 um, past the 0.96 um band}
+
+# well taps
+
+test rules-tap-table {the table's tap distance keeps every diffusion within 15 um} -body {
+    set worst [target::tap_worst [target::get tap.distance] [target::get site.width]]
+    list $worst [expr {$worst <= [target::get latchup.distance]}]
+} -result {14.64 1}
+
+test rules-tap-row-start {the first cell of a row is 14.4 + 0.24 um from its tap} -body {
+    target::tap_reach 14.4 0.48 28.8
+} -result 14.64
+
+# An inner pair of rows 29.28 um long at d = 14.7: the odd row gets no tap
+# (2d is past the end) and the even row's one tap at 14.4 um leaves the last
+# cell 29.28 - 14.52 = 14.76 um away, more than the 14.52 um at the start.
+test rules-tap-row-end {the last cell of a row can be the farthest} -body {
+    target::tap_reach 14.7 0.24 29.28 0.48
+} -result 14.76
+
+test rules-tap-past {one site more of tap distance puts a diffusion past 15 um} -body {
+    target::tap_worst 14.88 0.48
+} -result 15.12
+
+test rules-tap-past-table {a table with that distance does not load} -body {
+    load_error [derived tap {^entry tap.distance +14.4 } {entry tap.distance 14.88 }]
+} -match glob -result {*derived/tap.tcl:*: entry tap.distance: 14.88 lets a diffusion lie 15.12 um from a tap of its well, past latchup.distance 15.0}
+
+test rules-tap-openroad {openroad's tapcell places taps where the model says} -setup {
+    set work [makeDirectory tapcell]
+    set site [target::get site.width]
+    set height [target::get row.height]
+    set handle [open [file join $work cells.lef] w]
+    puts $handle [string map [list @site $site @height $height] {VERSION 5.8 ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+SITE uxret_hv
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE @site BY @height ;
+END uxret_hv
+LAYER li1
+  TYPE ROUTING ;
+  DIRECTION VERTICAL ;
+  PITCH @site ;
+  WIDTH 0.17 ;
+END li1
+MACRO tap_1
+  CLASS CORE WELLTAP ;
+  SIZE @site BY @height ;
+  SYMMETRY X Y ;
+  SITE uxret_hv ;
+END tap_1
+MACRO load_1
+  CLASS CORE ;
+  SIZE @site BY @height ;
+  SYMMETRY X Y ;
+  SITE uxret_hv ;
+END load_1
+END LIBRARY}]
+    close $handle
+    set handle [open [file join $work top.v] w]
+    puts $handle "module top ();\n  load_1 u1 ();\nendmodule"
+    close $handle
+    set handle [open [file join $work place.tcl] w]
+    puts $handle "cd [list $work]"
+    puts $handle {
+        read_lef cells.lef
+        read_verilog top.v
+        link_design top
+        initialize_floorplan -die_area {0 0 60.5 21} -core_area {0 0 60.5 21} -site uxret_hv
+        tapcell -distance $::env(DISTANCE) -tapcell_master tap_1
+        set block [ord::get_db_block]
+        foreach row [$block getRows] {
+            set box [$row getBBox]
+            puts "uxret: row [$box yMin] [$box xMin] [$box xMax]"
+        }
+        foreach inst [$block getInsts] {
+            if {[[$inst getMaster] getName] eq "tap_1"} {
+                puts "uxret: tap [lindex [$inst getLocation] 1] [lindex [$inst getLocation] 0]"
+            }
+        }
+    }
+    close $handle
+} -body {
+    set mismatches {}
+    foreach distance [list [target::get tap.distance] 10] {
+        set ::env(DISTANCE) $distance
+        set output [exec openroad -no_init -no_splash -exit [file join $work place.tcl] </dev/null 2>@1]
+        set rows {}
+        set taps {}
+        foreach line [split $output \n] {
+            if {[regexp {^uxret: row (\d+) (\d+) (\d+)} $line -> y x0 x1]} {
+                dict set rows $y [list $x0 $x1]
+            } elseif {[regexp {^uxret: tap (\d+) (\d+)} $line -> y x]} {
+                dict lappend taps $y $x
+            }
+        }
+        set ys [lsort -integer [dict keys $rows]]
+        if {[llength $ys] != 5} {
+            lappend mismatches "$distance: [llength $ys] rows"
+        }
+        foreach y $ys index [lsearch -all $ys *] {
+            lassign [dict get $rows $y] x0 x1
+            set kind [expr {$index == 0 || $index == [llength $ys] - 1 ? "edge"
+                            : $index % 2 ? "odd" : "even"}]
+            set placed {}
+            if {[dict exists $taps $y]} {
+                set placed [lsort -integer [lmap x [dict get $taps $y] {expr {$x - $x0}}]]
+            }
+            set model [target::tap_columns $distance [expr {($x1 - $x0) / 1000.0}] $site $kind]
+            if {$placed ne $model} {
+                lappend mismatches "$distance row $index: openroad {$placed} model {$model}"
+            }
+        }
+    }
+    set mismatches
+} -cleanup {
+    unset -nocomplain ::env(DISTANCE)
+    removeDirectory tapcell
+} -result {}
+
+# layer names
+
+test rules-map-magic {every layer the table names is a type of sky130A, and a made-up one is not} -body {
+    set names {}
+    dict for {from to} [target::layer_map] {
+        lappend names $from $to
+    }
+    foreach name [target::names] {
+        if {[string match keepout.* $name]} {
+            lappend names [string range $name 8 end]
+        }
+    }
+    set unknown [target::unknown_types [concat $names ndiffusio mvnwire]]
+    list [llength [lsort -unique $names]] $unknown
+} -result {32 {ndiffusio mvnwire}}
+
+# a bad table fails with a message
+
+test rules-garbled {a garbled entry names the file, the line and the entry} -body {
+    load_error [file join $cases garbled.tcl]
+} -match glob -result {*/garbled.tcl:2: entry row.height: expects NAME VALUE UNIT SOURCE, got 3 words}
+
+test rules-duplicate {a duplicate entry names both lines} -body {
+    load_error [file join $cases duplicate.tcl]
+} -match glob -result {*/duplicate.tcl:3: entry row.height: declared again (first at line 2)}
+
+test rules-duplicate-map {a duplicate layer map fails} -body {
+    load_error [file join $cases duplicate_map.tcl]
+} -match glob -result {*/duplicate_map.tcl:3: map ndiff: declared again}
+
+test rules-command {the table runs no command but its declarations} -body {
+    load_error [file join $cases command.tcl]
+} -match glob -result {*/command.tcl:2: invalid command name "set"}
+
+test rules-unfinished {an unbalanced brace fails at its line} -body {
+    load_error [file join $cases unfinished.tcl]
+} -match glob -result {*/unfinished.tcl:2: unfinished command}
+
+test rules-unknown {an entry the table does not define fails} -body {
+    load_error [file join $cases unknown.tcl]
+} -match glob -result {*/unknown.tcl:2: entry row.heigth: not an entry of the rule table}
+
+test rules-offgrid {a length off the 0.005 um grid fails} -body {
+    load_error [derived offgrid {^entry row.height +4.07 } {entry row.height 4.072 }]
+} -match glob -result {*derived/offgrid.tcl:*: entry row.height: 4.072 is off the 0.005 um grid}
+
+test rules-not-numeric {a length that is not a number fails} -body {
+    load_error [derived numeric {^entry gate.length +0.50 } {entry gate.length 0.5o }]
+} -match glob -result {*derived/numeric.tcl:*: entry gate.length: 0.5o is not a length in um}
+
+test rules-missing {a missing entry fails} -body {
+    load_error [derived missing {^entry tap.distance .*$} {}]
+} -match glob -result {*derived/missing.tcl: entry tap.distance: missing}
+
+test rules-missing-map {a missing layer map fails} -body {
+    load_error [derived missing_map {^map scpmoshvt .*$} {}]
+} -match glob -result {*derived/missing_map.tcl: map scpmoshvt: missing}
+
+test rules-missing-file {a missing table fails} -body {
+    load_error [file join $cases nothere.tcl]
+} -match glob -result {*/nothere.tcl: cannot read it (*}
+
+test rules-kept {a table that fails leaves the loaded one in place} -body {
+    load_error [file join $cases garbled.tcl]
+    target::get row.height
+} -result 4.07
+
+# source row, from the kit
+
+test rules-source-row {the hd row as the kit's LEF gives it} -body {
+    lmap name {site site_width row_height met1_pitch met1_offset li1_pitch rail_layer rail_width
+               nwell_bottom nwell_top_extension pin_layer} {
+        target::source_row $name
+    }
+} -result {unithd 0.46 2.72 0.34 0.17 0.46 met1 0.48 1.305 0.19 li1}
+
+test rules-pdk-unset {without PDK_ROOT the table does not load} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    load_error $table
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {PDK_ROOT is not set; the source row is read from the kit's sky130_fd_sc_hd LEF}
+
+test rules-nokit {a kit without the hd LEF fails with the file's name} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [makeDirectory nokit]
+} -body {
+    load_error $table
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+    removeDirectory nokit
+} -match glob -result {*/nokit/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef: cannot read it (*}
+
+# other interpreters
+
+test rules-magic-tcl {the loader runs in Magic's Tcl} -setup {
+    set script [makeFile [list apply {{root} {
+        source [file join $root rules load.tcl]
+        target::load [file join $root rules target.tcl]
+        puts "uxret: [target::get row.height] [target::get tap.distance]"
+        quit -noprompt
+    }} $root] magic_load.tcl]
+} -body {
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set output [exec magic -dnull -noconsole -rcfile $rcfile $script </dev/null 2>@1]
+    lsearch -inline -all [split $output \n] uxret:*
+} -cleanup {
+    removeFile magic_load.tcl
+} -result {{uxret: 4.07 14.4}}
+
+test rules-openroad-tcl {the loader runs in openroad} -setup {
+    set script [makeFile [list apply {{root} {
+        source [file join $root rules load.tcl]
+        target::load [file join $root rules target.tcl]
+        puts "uxret: [target::get row.height] [target::get tap.distance]"
+    }} $root] openroad_load.tcl]
+} -body {
+    set output [exec openroad -no_init -no_splash -exit $script </dev/null 2>@1]
+    lsearch -inline -all [split $output \n] uxret:*
+} -cleanup {
+    removeFile openroad_load.tcl
+} -result {{uxret: 4.07 14.4}}
+
+removeDirectory derived $cases
+cleanupTests
