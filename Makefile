@@ -33,7 +33,8 @@ endef
 $(foreach cell,$(HD_CELLS),$(eval $(call hd_cell,$(cell))))
 
 test: all
-	$(call timed,unit,tclsh tests/all.tcl)
+	@mkdir -p build/tests
+	$(call timed,unit,tclsh tests/all.tcl -tmpdir build/tests)
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
