@@ -30,6 +30,15 @@ proc pin {name layer x1 y1 x2 y2 index direction use} {
     port use $use
 }
 
+# a new cell saved beside the script that draws it
+proc begin {cell sites} {
+    cd [file dirname [file normalize [info script]]]
+    load $cell -force
+    select top cell
+    erase *
+    frame $sites
+}
+
 # rails, wells and rail contacts common to every cell
 proc frame {sites} {
     global row_height site_width rail_width nwell_bottom nwell_top_extension nwell_side_overhang

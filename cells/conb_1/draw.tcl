@@ -1,11 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. draw.tcl]
-cd $here
-load uxret_hd__conb_1 -force
-select top cell
-erase *
-
-set width [frame 3]
+source [file join [file dirname [file normalize [info script]]] .. draw.tcl]
+set width [begin uxret_hd__conb_1 3]
 
 # n devices: diode-connected tie on the left, LO driver on the right
 rect ndiff 0.135 0.235 1.245 0.885

@@ -1,11 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. draw.tcl]
-cd $here
-load uxret_hd__fill_1 -force
-select top cell
-erase *
-
-set width [frame 1]
+source [file join [file dirname [file normalize [info script]]] .. draw.tcl]
+set width [begin uxret_hd__fill_1 1]
 supply_pins $width {VGND 1 VNB 2 VPB 3 VPWR 4}
 
 finish uxret_hd__fill_1 1 {CORE SPACER} cells/fill_1/draw.tcl {

@@ -1,11 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. draw.tcl]
-cd $here
-load uxret_hd__inv_1 -force
-select top cell
-erase *
-
-set width [frame 3]
+source [file join [file dirname [file normalize [info script]]] .. draw.tcl]
+set width [begin uxret_hd__inv_1 3]
 
 # n device
 rect ndiff 0.36 0.235 1.04 0.885

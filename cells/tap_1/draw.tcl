@@ -1,11 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. draw.tcl]
-cd $here
-load uxret_hd__tap_1 -force
-select top cell
-erase *
-
-set width [frame 1]
+source [file join [file dirname [file normalize [info script]]] .. draw.tcl]
+set width [begin uxret_hd__tap_1 1]
 
 # p tap to VGND
 rect psd 0.145 0.33 0.315 0.84
