@@ -13,7 +13,7 @@ The source library holds inv_1, conb_1, tap_1 and fill_1. The retargeter, the 4.
 
 | path | contents |
 | --- | --- |
-| rules/ | the rule table of the target row and its loader |
+| rules/ | the rule table of the target row, its loader and its checks |
 | cells/CELL/ | source layout (.mag), the Magic Tcl script that drew it, SPICE schematic, Verilog model |
 | views/ | Magic batch script that writes GDS and LEF |
 | signoff/ | sign-off configurations, locked limits, the pending list |
@@ -26,7 +26,7 @@ The source library holds inv_1, conb_1, tap_1 and fill_1. The retargeter, the 4.
     make          # builds every view of every cell that exists, into build/
     make test     # every test, then signoff run on each configuration, then prints signoff/pending
 
-`make test` is what CI runs (.ci/run). A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
+`make test` is what CI runs (.ci/run). `make` first loads the rule table with `tclsh rules/load.tcl rules/target.tcl`, which checks it against its own rules and stops the build with the file, line and entry of any fault. A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
 
 ## Sign-off
 
