@@ -39,20 +39,27 @@ proc begin {cell sites} {
     frame $sites
 }
 
+# met1 rail centred on its row edge, as x1 y1 x2 y2
+proc rail {name width} {
+    global row_height rail_width
+    set edge [expr {$name eq "VPWR" ? $row_height : 0}]
+    set half [expr {$rail_width / 2.0}]
+    list 0 [expr {$edge - $half}] $width [expr {$edge + $half}]
+}
+
 # rails, wells and rail contacts common to every cell
 proc frame {sites} {
-    global row_height site_width rail_width nwell_bottom nwell_top_extension nwell_side_overhang
+    global row_height site_width nwell_bottom nwell_top_extension nwell_side_overhang
     set width [expr {$sites * $site_width}]
     set top $row_height
-    set rail [expr {$rail_width / 2.0}]
 
     rect nwell -$nwell_side_overhang $nwell_bottom [expr {$width + $nwell_side_overhang}] [expr {$top + $nwell_top_extension}]
     rect pwell 0 0 $width $nwell_bottom
 
     rect li1 0 -0.085 $width 0.085
     rect li1 0 [expr {$top - 0.085}] $width [expr {$top + 0.085}]
-    rect metal1 0 -$rail $width $rail
-    rect metal1 0 [expr {$top - $rail}] $width [expr {$top + $rail}]
+    rect metal1 {*}[rail VGND $width]
+    rect metal1 {*}[rail VPWR $width]
     for {set i 0} {$i < $sites} {incr i} {
         set x [expr {$i * $site_width + 0.145}]
         rect mcon $x -0.085 [expr {$x + 0.17}] 0.085
@@ -62,13 +69,10 @@ proc frame {sites} {
 }
 
 proc supply_pins {width indices} {
-    global row_height rail_width
-    set top $row_height
-    set rail [expr {$rail_width / 2.0}]
     foreach {name index} $indices {
         switch $name {
-            VGND { pin VGND metal1 0 -$rail $width $rail $index inout ground }
-            VPWR { pin VPWR metal1 0 [expr {$top - $rail}] $width [expr {$top + $rail}] $index inout power }
+            VGND { pin VGND metal1 {*}[rail VGND $width] $index inout ground }
+            VPWR { pin VPWR metal1 {*}[rail VPWR $width] $index inout power }
             VNB  { pin VNB pwell 0.145 0.5 0.315 0.67 $index inout ground }
             VPB  { pin VPB nwell 0.145 2.0 0.315 2.17 $index inout power }
         }

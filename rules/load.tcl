@@ -141,21 +141,23 @@ proc target::declare_map {args} {
 }
 
 proc target::declare_pair {args} {
-    variable staged
-    if {[llength $args] != 4} {
-        error "pair [lindex $args 0]: expects LAYERS LAYERS RULE SOURCE, got [llength $args] words"
-    }
-    lassign $args first second rule source
-    dict lappend staged pairs [dict create first $first second $second rule $rule source $source line [where]]
+    declare_row pair {LAYERS LAYERS RULE SOURCE} {first second rule source} $args
 }
 
 proc target::declare_gap {args} {
+    declare_row gap {LOW HIGH RULE SOURCE} {low high rule source} $args
+}
+
+proc target::declare_row {kind words fields values} {
     variable staged
-    if {[llength $args] != 4} {
-        error "gap [lindex $args 0]: expects LOW HIGH RULE SOURCE, got [llength $args] words"
+    if {[llength $values] != [llength $fields]} {
+        error "$kind [lindex $values 0]: expects $words, got [llength $values] words"
     }
-    lassign $args low high rule source
-    dict lappend staged gaps [dict create low $low high $high rule $rule source $source line [where]]
+    set row [dict create line [where]]
+    foreach field $fields value $values {
+        dict set row $field $value
+    }
+    dict lappend staged ${kind}s $row
 }
 
 proc target::where {} {
@@ -276,9 +278,7 @@ proc target::get {name} {
 
 proc target::source {name} {
     variable entries
-    if {![dict exists $entries $name]} {
-        error "rule table: no entry $name (is the table loaded?)"
-    }
+    get $name
     dict get $entries $name source
 }
 

@@ -30,7 +30,7 @@ proc load_error {path} {
     return $message
 }
 
-set scratch [makeDirectory derived $cases]
+set scratch [makeDirectory derived]
 
 test rules-load {the rule table loads and checks itself} -body {
     target::load $table
