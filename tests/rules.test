@@ -257,6 +257,11 @@ test rules-command {the table runs no command but its declarations} -body {
     load_error [file join $cases command.tcl]
 } -match glob -result {*/command.tcl:2: invalid command name "set"}
 
+test rules-garbled-rows {a pair or gap row with a word missing fails at its line} -body {
+    list [load_error [derived short_pair {^pair metal1 metal1 0.14 met1.2$} {pair metal1 metal1 0.14}]] \
+         [load_error [derived short_gap {^gap implant.upper +row.height +0.38 +n/psd.1$} {gap implant.upper row.height 0.38}]]
+} -match glob -result {{*derived/short_pair.tcl:*: pair metal1: expects LAYERS LAYERS RULE SOURCE, got 3 words} {*derived/short_gap.tcl:*: gap implant.upper: expects LOW HIGH RULE SOURCE, got 3 words}}
+
 test rules-unfinished {an unbalanced brace fails at its line} -body {
     load_error [file join $cases unfinished.tcl]
 } -match glob -result {*/unfinished.tcl:2: unfinished command}
