@@ -31,11 +31,12 @@ proc pin {name layer x1 y1 x2 y2 index direction use} {
 }
 
 # a new cell saved beside the script that draws it
+# The cell is created empty rather than loaded from its old .mag, because
+# erasing a loaded cell keeps its properties and so any hint the script dropped.
 proc begin {cell sites} {
     cd [file dirname [file normalize [info script]]]
-    load $cell -force
-    select top cell
-    erase *
+    cellname create $cell
+    load $cell
     frame $sites
 }
 
