@@ -19,6 +19,18 @@ proc target::check_template {path table} {
         error "$path: vertical.pitch is not the site width"
     }
 
+    # rail contacts on the vertical tracks
+    set site [height_of $entries site.width]
+    if {[height_of $entries rail.contact.pitch] != $site} {
+        set line [dict get $entries rail.contact.pitch line]
+        error "$path:$line: entry rail.contact.pitch: [value_of $entries rail.contact.pitch] is not the site width [value_of $entries site.width]"
+    }
+    set centre [expr {2 * [height_of $entries rail.contact.offset] + [height_of $entries mcon.size]}]
+    if {$centre != 2 * [height_of $entries vertical.offset]} {
+        set line [dict get $entries rail.contact.offset line]
+        error "$path:$line: entry rail.contact.offset: [value_of $entries rail.contact.offset] puts the rail contact off the vertical track at [value_of $entries vertical.offset], so a neighbour flipped in x merges it with its own (ct.1_b)"
+    }
+
     # keep-out pairs
     foreach pair [dict get $table pairs] {
         dict with pair {}
@@ -92,6 +104,28 @@ proc target::height_of {entries operand} {
         incr total [to_nm $term]
     }
     return $total
+}
+
+# Enclosures {x y} of a column of count diffusion contacts across a device
+# of the given height: licon.5c's larger value goes in y where the column
+# fits it, and in x where only licon.5a fits in y.
+proc target::contact_enclosures {height count} {
+    set room [to_nm $height]
+    set size [to_nm [get licon.size]]
+    set spacing [to_nm [pair_rule mvndiffc mvndiffc]]
+    set all_round [get mvdiffc.enclosure]
+    set one_axis [get mvdiffc.enclosure_one_axis]
+    if {$count < 1} {
+        error "a contact column needs at least one contact"
+    }
+    set column [expr {$count * $size + ($count - 1) * $spacing}]
+    if {$column + 2 * [to_nm $one_axis] <= $room} {
+        return [list $all_round $one_axis]
+    }
+    if {$column + 2 * [to_nm $all_round] <= $room} {
+        return [list $one_axis $all_round]
+    }
+    error "$count contacts do not fit across a $height um device"
 }
 
 # Two layers facing across a side edge are their keep-outs apart.

@@ -8,10 +8,13 @@ namespace eval target {
         vertical.pitch um  vertical.offset um
         site.name name  site.width um  site.class text  site.symmetry text
         rail.layer name  rail.width um  rail.vpwr.edge name  rail.vgnd.edge name
+        rail.contact.offset um  rail.contact.pitch um
         pin.layer name  pin.crossings count
         device.nfet name  device.pfet name  gate.length um  gate.width um
         source.ndevice.height um  source.pdevice.height um
         width_factor.n ratio  width_factor.p ratio
+        licon.size um  mcon.size um
+        mvdiffc.enclosure um  mvdiffc.enclosure_one_axis um
         mvdiff.width um  mvdiff.spacing um  mvtap.spacing um
         mvndiff.to_mvpsubdiff um  mvndiff.to_nwell um  mvpsubdiff.to_nwell um
         nwell.over_mvpdiff um  nwell.over_mvnsubdiff um
@@ -19,6 +22,7 @@ namespace eval target {
         band.ptap.bottom um  band.ptap.top um  band.ndevice.bottom um  band.ndevice.top um
         band.pdevice.bottom um  band.pdevice.top um  band.ntap.bottom um  band.ntap.top um
         implant.lower um  implant.middle um  implant.upper um
+        npc.bottom um  npc.top um  polycont.low um  polycont.high um
         hvntm.bottom um  hvntm.top um
         hvi.side_extension um  hvi.top_extension um  hvi.bottom_extension um
         keepout.mvpdiff um  keepout.mvpmos um  keepout.mvpdiffc um
@@ -291,6 +295,35 @@ proc target::unit {name} {
 # a length in grid units
 proc target::units {name} {
     expr {[to_nm [get $name]] / [to_nm [get grid]]}
+}
+
+# the greatest rule of the pair rows that face layer a with layer b
+proc target::pair_rule {a b} {
+    variable pairs
+    set greatest ""
+    foreach pair $pairs {
+        dict with pair {
+            if {($a in $first && $b in $second) || ($b in $first && $a in $second)} {
+                if {$greatest eq "" || [to_nm $rule] > [to_nm $greatest]} {
+                    set greatest $rule
+                }
+            }
+        }
+    }
+    if {$greatest eq ""} {
+        error "rule table: no pair row for $a and $b"
+    }
+    return $greatest
+}
+
+# whole sites that hold a length in um
+proc target::sites_for {length} {
+    set site [to_nm [get site.width]]
+    set nm [to_nm $length]
+    if {$nm <= 0} {
+        error "$length um holds no site"
+    }
+    expr {($nm + $site - 1) / $site}
 }
 
 proc target::names {} {

@@ -25,6 +25,13 @@ entry rail.width            0.48   um    specification
 entry rail.vpwr.edge        top    name  specification
 entry rail.vgnd.edge        bottom name  specification
 
+# Rail contacts are centred on the vertical tracks, so a neighbour flipped in
+# x and the flipped row across the rail put theirs on the same places. At the
+# hd cells' 0.145 um a flipped neighbour's contact lies 0.02 um off and the
+# two merge into one 0.19 um mcon.
+entry rail.contact.offset   0.155  um    "ct.1_b against a neighbour flipped in x"
+entry rail.contact.pitch    0.48   um    "site width"
+
 # signal pins
 entry pin.layer             li1    name  specification
 entry pin.crossings         1      count specification
@@ -43,13 +50,24 @@ entry source.pdevice.height 1.0    um    "hd inv_1 pfet"
 entry width_factor.n        0.95   ratio "device bands"
 entry width_factor.p        0.95   ratio "device bands"
 
+# contacts
+entry licon.size            0.17   um    licon.1
+entry mcon.size             0.17   um    "ct.1_a, ct.1_b"
+# MV diffusion encloses a contact by licon.5a on every side and by licon.5c
+# on both sides of one axis. Which axis gets 0.06 um decides how many
+# contacts fit across a device band.
+entry mvdiffc.enclosure          0.04 um licon.5a
+entry mvdiffc.enclosure_one_axis 0.06 um licon.5c
+
 # MV diffusion and tap
 entry mvdiff.width          0.29   um    diff/tap.14
 entry mvdiff.spacing        0.30   um    diff/tap.15a
 entry mvtap.spacing         0.27   um    diff/tap.3
 entry mvndiff.to_mvpsubdiff 0.37   um    diff/tap.15b
-# Magic checks only the 0.34 um of diff/tap.9; the periphery rules and the
-# KLayout deck ask 0.43 um for MV n diffusion, so the bands keep 0.43.
+# Magic's deck checks only the 0.34 um of diff/tap.9, and sky130A_mr.drc,
+# the KLayout deck that signoff runs, has no hvdifftap rule. The kit's full
+# KLayout deck (sky130A.lydrc) asks 0.43 um, so the bands keep 0.43 and only
+# the gap rows below guard it.
 entry mvndiff.to_nwell      0.43   um    hvdifftap.18
 entry mvpsubdiff.to_nwell   0.43   um    hvdifftap.20
 entry nwell.over_mvpdiff    0.33   um    diff/tap.17
@@ -93,6 +111,16 @@ entry implant.upper         3.395  um    "n/psd.5b below the n tap"
 entry hvntm.bottom          0.735  um    "hvntm.6a above the p tap"
 entry hvntm.top             1.98   um    "hvntm.5 below the P devices"
 
+# MASKHINTS_NPC band between the device bands, full width in every cell.
+# Magic grows NPC 0.10 um round each poly contact and bridges it only inside
+# one cell, so a contact near a side edge would break npc.2 against a mirrored
+# neighbour. Every poly contact lies in the window that licon.14 and licon.9
+# with psdm.5a leave between the device bands, so its grown NPC is inside.
+entry npc.bottom            1.64   um    "licon.4 above the N devices"
+entry npc.top               2.22   um    "licon.4 below the P devices"
+entry polycont.low          1.74   um    "licon.14 above the N devices"
+entry polycont.high         2.075  um    "licon.9 + psdm.5a below the P devices"
+
 # MASKHINTS_HVI over the outline and the n-well overhang, and past both edges
 # as far as the n-well top. Magic grows the HVI of the tap's p tap to the
 # 0.84 um least width, 0.08 um below the bottom edge, which the hint covers.
@@ -107,11 +135,11 @@ entry hvi.bottom_extension  0.195  um    "as the top"
 entry keepout.mvpdiff        0.15   um    "diff/tap.17 with the n-well overhang"
 entry keepout.mvpmos         0.15   um    "as mvpdiff"
 entry keepout.mvpdiffc       0.19   um    "mvpdiff + licon.5a"
-entry keepout.mvndiff        0.215  um    "diff/tap.15b against a tap"
-entry keepout.mvnmos         0.215  um    "as mvndiff"
-entry keepout.mvndiffc       0.255  um    "mvndiff + licon.5a"
+entry keepout.mvndiff        0.15   um    "half diff/tap.15a"
+entry keepout.mvnmos         0.15   um    "as mvndiff"
+entry keepout.mvndiffc       0.19   um    "mvndiff + licon.5a"
 entry keepout.mvnsubdiff     0.155  um    "diff/tap.19, one-site tap"
-entry keepout.mvpsubdiff     0.155  um    "diff/tap.15b, one-site tap"
+entry keepout.mvpsubdiff     0.155  um    "diff/tap.3, one-site tap"
 entry keepout.mvnsubdiffcont 0.155  um    "flush with its tap"
 entry keepout.mvpsubdiffcont 0.155  um    "flush with its tap"
 entry keepout.poly           0.105  um    "half poly.2"
@@ -121,7 +149,6 @@ entry keepout.viali          0.10   um    "metal1 + met1.4"
 entry keepout.metal1         0.07   um    "half met1.2"
 
 pair {mvndiff mvnmos mvpdiff mvpmos} {mvndiff mvnmos mvpdiff mvpmos} 0.30 diff/tap.15a
-pair {mvndiff mvnmos} mvpsubdiff 0.37 diff/tap.15b
 pair {mvndiff mvnmos mvpdiff mvpmos mvnsubdiff} mvnsubdiff 0.27 diff/tap.3
 pair mvpsubdiff mvpsubdiff 0.27 diff/tap.3
 pair {mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont polycont} \
@@ -139,9 +166,10 @@ pair viali viali 0.19 mcon.2
 pair metal1 metal1 0.14 met1.2
 
 # vertical template
-# A p tap lies only in the p tap band, so its 0.76 um from MV diffusion in
-# the n-well is held by the bands here, not by keep-outs. A height added to
-# itself measures a band against its mirror across a rail edge.
+# A p tap lies only in the p tap band, so its 0.37 um from MV n diffusion and
+# its 0.76 um from MV diffusion in the n-well are held by the bands here, not
+# by keep-outs. A height added to itself measures a band against its mirror
+# across a rail edge.
 gap 0                       band.ptap.bottom+band.ptap.bottom 0.27 diff/tap.3
 gap band.ptap.bottom        band.ptap.top        0.415 psd.10b
 gap band.ptap.top           implant.lower        0.125 n/psd.5b
@@ -174,6 +202,14 @@ gap 0                       nwell.bottom+nwell.bottom 2.0 nwell.8
 gap nwell.side_overhang     hvi.side_extension   0     hvnwell.9
 gap nwell.top_extension     hvi.top_extension    0     hvnwell.9
 gap 0                       hvi.bottom_extension 0.08  "HVI that Magic grows"
+gap band.ndevice.top        npc.bottom           0.09  licon.4
+gap npc.top                 band.pdevice.bottom  0.09  licon.4
+gap npc.bottom              npc.top              0.27  npc.1
+gap band.ndevice.top        polycont.low         0.19  licon.14
+gap polycont.high           band.pdevice.bottom  0.235 "licon.9 + psdm.5a"
+gap polycont.low            polycont.high        0.17  licon.1
+gap npc.bottom              polycont.low         0.10  "NPC grown round a poly contact"
+gap polycont.high           npc.top              0.10  "NPC grown round a poly contact"
 gap hvntm.bottom            hvntm.top            0.7   hvntm.1
 gap 0                       hvntm.bottom+hvntm.bottom 0.7 hvntm.2
 gap 0                       implant.lower        0.38  n/psd.1

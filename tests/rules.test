@@ -23,8 +23,12 @@ proc derived {name pattern replacement} {
     return $path
 }
 
+# A table that loads replaces the real one, which is loaded again so that
+# later tests read the real values.
 proc load_error {path} {
+    global table
     if {![catch {target::load $path} message]} {
+        target::load $table
         return "loaded"
     }
     return $message
@@ -67,19 +71,54 @@ test rules-keepout-pairs {every listed pair of keep-outs adds up to its rule} -b
         }
     }
     list $checked $short
-} -result {86 {}}
+} -result {84 {}}
 
-test rules-pair-exact {MV n diffusion and p tap keep-outs meet 0.37 um exactly} -body {
-    list [target::pair_ok 0.215 0.155 0.37] [target::pair_ok 0.155 0.215 0.37]
-} -result {1 1}
+test rules-pair-exact {keep-outs that meet their rule exactly pass, in both orders} -body {
+    list [target::pair_ok 0.15 0.15 0.30] [target::pair_ok 0.19 0.11 0.30] [target::pair_ok 0.11 0.19 0.30]
+} -result {1 1 1}
 
 test rules-pair-short {a pair 0.005 um short fails, in both orders} -body {
-    list [target::pair_ok 0.215 0.150 0.37] [target::pair_ok 0.150 0.215 0.37]
-} -result {0 0}
+    list [target::pair_ok 0.15 0.145 0.30] [target::pair_ok 0.145 0.15 0.30] \
+         [target::pair_ok 0.19 0.105 0.30] [target::pair_ok 0.105 0.19 0.30]
+} -result {0 0 0 0}
 
 test rules-pair-table {a table whose keep-outs fall short does not load} -body {
-    load_error [derived keepout {^entry keepout.mvndiff +0.215 } {entry keepout.mvndiff 0.21 }]
-} -match glob -result {*derived/keepout.tcl:*: pair mvndiff mvpsubdiff: keep-outs 0.21 + 0.155 are short of 0.37 (diff/tap.15b)}
+    load_error [derived keepout {^entry keepout.mvndiff +0.15 } {entry keepout.mvndiff 0.145 }]
+} -match glob -result {*derived/keepout.tcl:*: pair mvndiff mvndiff: keep-outs 0.145 + 0.145 are short of 0.30 (diff/tap.15a)}
+
+# The p tap band lies 0.37 um below the N devices in y, so diff/tap.15b holds
+# at any x and no side-edge pair of MV n diffusion with MV p tap is needed.
+test rules-tap-band-gap {the p tap band holds diff/tap.15b in y, exactly} -body {
+    set rows [lmap gap [target::gaps] {
+        if {[dict get $gap low] ne "band.ptap.top" || [dict get $gap high] ne "band.ndevice.bottom"} continue
+        list [dict get $gap rule] [dict get $gap source]
+    }]
+    list [expr {[target::units band.ndevice.bottom] - [target::units band.ptap.top]}] $rows \
+         [load_error [derived tap_band {^(gap band.ptap.top +band.ndevice.bottom +)0.37 } {\10.375 }]]
+} -match glob -result {74 {{0.37 diff/tap.15b}} {*derived/tap_band.tcl:*: gap band.ptap.top band.ndevice.bottom: 0.37 um is short of 0.375 (diff/tap.15b)}}
+
+test rules-pair-rule {a pair's rule is found in either order} -body {
+    list [target::pair_rule mvndiffc mvnmos] [target::pair_rule mvnmos mvndiffc] \
+         [target::pair_rule mvpsubdiff mvpsubdiff] [target::pair_rule mvpdiff polycont]
+} -result {0.055 0.055 0.27 0.235}
+
+test rules-pair-rule-greatest {of two rows for one pair the greater rule wins, in both orders} -body {
+    set rules {}
+    foreach {name lines} {
+        after  "pair {mvndiffc mvpdiffc} {mvnmos mvpmos} 0.055 licon.11\npair mvnmos mvndiffc 0.08 test"
+        before "pair mvnmos mvndiffc 0.08 test\npair {mvndiffc mvpdiffc} {mvnmos mvpmos} 0.055 licon.11"
+    } {
+        target::load [derived greatest_$name {^pair \{mvndiffc mvpdiffc\} \{mvnmos mvpmos\} 0.055 licon.11$} $lines]
+        lappend rules [target::pair_rule mvndiffc mvnmos] [target::pair_rule mvnmos mvndiffc]
+    }
+    set rules
+} -cleanup {
+    target::load $table
+} -result {0.08 0.08 0.08 0.08}
+
+test rules-pair-rule-missing {a pair with no row fails} -body {
+    list [catch {target::pair_rule metal1 mvnmos} message] $message
+} -result {1 {rule table: no pair row for metal1 and mvnmos}}
 
 test rules-gap-table {a band 0.005 um too close to the n-well does not load} -body {
     load_error [derived gap {^entry band.ndevice.top +1.55 } {entry band.ndevice.top 1.555 }]
@@ -101,6 +140,97 @@ test rules-factor-past {a factor that overfills the n band does not load} -body 
 test rules-factor-past-p {a factor that overfills the p band does not load} -body {
     load_error [derived factor_past_p {^entry width_factor.p +0.95 } {entry width_factor.p 0.961 }]
 } -match glob -result {*derived/factor_past_p.tcl:*: entry width_factor.p: 0.961 takes the hd 1.0 um device to 0.961 um, past the 0.96 um band}
+
+# device row by hand
+
+test rules-sites {a length takes the whole sites that hold it} -body {
+    lmap length {0.48 0.485 1.44 1.445 0.005} {target::sites_for $length}
+} -result {1 2 3 4 1}
+
+test rules-sites-empty {no length holds no site} -body {
+    list [catch {target::sites_for 0} message] $message
+} -result {1 {0 um holds no site}}
+
+# licon.5c goes in y where the column fits it, else in x
+test rules-contacts-fit {contact columns at the edge of each enclosure} -body {
+    lmap {height count} {0.63 2  0.625 2  0.59 2  0.29 1  0.285 1  0.25 1  0.97 3  0.965 3  0.93 3} {
+        target::contact_enclosures $height $count
+    }
+} -result {{0.04 0.06} {0.06 0.04} {0.06 0.04} {0.04 0.06} {0.06 0.04} {0.06 0.04} {0.04 0.06} {0.06 0.04} {0.06 0.04}}
+
+test rules-contacts-past {a column 0.005 um too tall for its device fails} -body {
+    lmap {height count} {0.925 3  0.585 2  0.245 1} {
+        catch {target::contact_enclosures $height $count} message
+        set message
+    }
+} -result {{3 contacts do not fit across a 0.925 um device} {2 contacts do not fit across a 0.585 um device} {1 contacts do not fit across a 0.245 um device}}
+
+# The hd inv_1 nfet (0.65 um, two contacts a side) comes out 0.615 um wide on
+# the grid, which holds its two contacts only with licon.5a in y, so the row
+# is 2 x (0.06 + 0.17 + 0.055) + 0.50 = 1.07 um. A single contact a side would
+# give the review's 1.03 um. Either way 0.15 um keep-outs give 3 sites and
+# the old 0.215 um give 4.
+test rules-inv1-n-row {the inv_1 N row takes 3 sites at the table's keep-outs and 4 at 0.215 um} -body {
+    set width [expr {[target::to_nm [target::get source.ndevice.height]] * [target::get width_factor.n]}]
+    set width [expr {int($width) / [target::to_nm [target::get grid]] * [target::to_nm [target::get grid]] / 1000.0}]
+    set rows {}
+    foreach count {2 1} {
+        lassign [target::contact_enclosures $width $count] along across
+        set row [expr {2 * ([target::to_nm $along] + [target::to_nm [target::get licon.size]]
+                            + [target::to_nm [target::pair_rule mvndiffc mvnmos]])
+                       + [target::to_nm [target::get gate.length]]}]
+        set table_row [expr {$row + 2 * [target::to_nm [target::get keepout.mvndiff]]}]
+        set old_row [expr {$row + 2 * 215}]
+        lappend rows [expr {$row / 1000.0}] \
+            [target::sites_for [expr {$table_row / 1000.0}]] [target::sites_for [expr {$old_row / 1000.0}]]
+    }
+    list $width $rows
+} -result {0.615 {1.07 3 4 1.03 3 4}}
+
+# NPC band
+
+test rules-npc-window {a poly contact anywhere in its window has its grown NPC inside the band} -body {
+    lmap name {npc.bottom polycont.low polycont.high npc.top} {target::get $name}
+} -result {1.64 1.74 2.075 2.22}
+
+test rules-npc-low {a band 0.005 um above the lowest poly contact's NPC does not load} -body {
+    load_error [derived npc_low {^entry npc.bottom +1.64 } {entry npc.bottom 1.645 }]
+} -match glob -result {*derived/npc_low.tcl:*: gap npc.bottom polycont.low: 0.095 um is short of 0.10 (NPC grown round a poly contact)}
+
+test rules-npc-high {a band 0.005 um below the highest poly contact's NPC does not load} -body {
+    load_error [derived npc_high {^entry npc.top +2.22 } {entry npc.top 2.17 }]
+} -match glob -result {*derived/npc_high.tcl:*: gap polycont.high npc.top: 0.095 um is short of 0.10 (NPC grown round a poly contact)}
+
+test rules-npc-edge {a band that just holds the highest poly contact's NPC loads} -body {
+    load_error [derived npc_edge {^entry npc.top +2.22 } {entry npc.top 2.175 }]
+} -result loaded
+
+test rules-npc-diffusion {a band 0.005 um too close to the N device contacts does not load} -body {
+    list [load_error [derived npc_n {^entry npc.bottom +1.64 } {entry npc.bottom 1.635 }]] \
+         [load_error [derived npc_p {^entry npc.top +2.22 } {entry npc.top 2.225 }]]
+} -match glob -result {{*derived/npc_n.tcl:*: gap band.ndevice.top npc.bottom: 0.085 um is short of 0.09 (licon.4)} {*derived/npc_p.tcl:*: gap npc.top band.pdevice.bottom: 0.085 um is short of 0.09 (licon.4)}}
+
+test rules-polycont-window {a poly contact window past licon.14 or licon.9 does not load} -body {
+    list [load_error [derived polycont_low {^entry polycont.low +1.74 } {entry polycont.low 1.735 }]] \
+         [load_error [derived polycont_high {^entry polycont.high +2.075 } {entry polycont.high 2.08 }]]
+} -match glob -result {{*derived/polycont_low.tcl:*: gap band.ndevice.top polycont.low: 0.185 um is short of 0.19 (licon.14)} {*derived/polycont_high.tcl:*: gap polycont.high band.pdevice.bottom: 0.23 um is short of 0.235 (licon.9 + psdm.5a)}}
+
+# rail contacts
+
+test rules-rail-contact {rail contacts are centred on the vertical tracks} -body {
+    list [target::get rail.contact.offset] [target::get rail.contact.pitch] \
+        [expr {[target::units rail.contact.offset] * 2 + [target::units mcon.size] == [target::units vertical.offset] * 2}]
+} -result {0.155 0.48 1}
+
+test rules-rail-contact-off {rail contacts 0.005 um either side of the track, or at the hd offset, do not load} -body {
+    lmap offset {0.15 0.16 0.145} {
+        load_error [derived rail_$offset {^entry rail.contact.offset +0.155 } "entry rail.contact.offset $offset "]
+    }
+} -match glob -result {{*derived/rail_0.15.tcl:*: entry rail.contact.offset: 0.15 puts the rail contact off the vertical track at 0.24, so a neighbour flipped in x merges it with its own (ct.1_b)} {*derived/rail_0.16.tcl:*: entry rail.contact.offset: 0.16 puts*} {*derived/rail_0.145.tcl:*: entry rail.contact.offset: 0.145 puts*}}
+
+test rules-rail-contact-pitch {a rail contact pitch other than the site does not load} -body {
+    load_error [derived rail_pitch {^entry rail.contact.pitch +0.48 } {entry rail.contact.pitch 0.46 }]
+} -match glob -result {*derived/rail_pitch.tcl:*: entry rail.contact.pitch: 0.46 is not the site width 0.48}
 
 # well taps
 
