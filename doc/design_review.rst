@@ -98,8 +98,8 @@ First review
    * - R17
      - Half-rule keep-outs do not fit a one-site tap. MV n diffusion to MV p tap needs 0.37 um (diff/tap.15b), or 0.185 um a side, and the tap contact alone takes 0.17 um of the 0.48 um site.
      - serious
-     - Each layer has its own keep-out in the rule table, chosen so that any two add up to their spacing rule (MV n diffusion 0.215 um, tap 0.155 um).
-     - The rule-table tcltest case on keep-out sums, in which a pair 0.005 um short fails. Abutment of uxret_hv__tap_1 with every cell is not built yet (item 3, retargeter).
+     - Each layer has its own keep-out in the rule table, chosen so that any two add up to their spacing rule (tap 0.155 um). The 0.215 um first given to MV n diffusion for this pair is gone since T2, because the taps now lie in their own bands and the band gap holds diff/tap.15b in y.
+     - The rule-table tcltest cases on keep-out sums, in which a pair 0.005 um short fails, and rules-tap-band-gap for the band gap. Abutment of uxret_hv__tap_1 with every cell is not built yet (item 3, retargeter).
    * - not taken
      - A source fill_1 with rails and n-well only equals the kit's fill_1 in first metal, so the original check would fail.
      - none
@@ -121,7 +121,7 @@ These cases came up when the rule table was checked against the kit's Magic and 
      - fix
      - covered by
    * - B1
-     - The plan kept MV n diffusion 0.34 um from the n-well (diff/tap.9). Magic's deck accepts that, but the KLayout deck asks 0.43 um (hvdifftap.18, and hvdifftap.20 for an MV p tap), so a trial at 0.38 um passed Magic and failed KLayout.
+     - The plan kept MV n diffusion 0.34 um from the n-well (diff/tap.9). Magic's deck accepts that, but the kit's full KLayout deck (sky130A.lydrc) asks 0.43 um (hvdifftap.18, and hvdifftap.20 for an MV p tap), so a trial at 0.38 um passed Magic and failed that deck. sky130A_mr.drc, the KLayout deck that signoff runs, has no hvdifftap rule, so only the rule table's gap rows guard the 0.43 um.
      - serious
      - The bands keep 0.43 um from the n-well edge.
      - The gap rows of the rule table, checked whenever it loads (tcltest rules-load and rules-gap-table).
@@ -165,7 +165,7 @@ A second review of the revised plan raised three more cases. None of the parts t
    * - S2
      - Setup and minimum pulse width were to be found with an ideal ramp and no output load, although Q and Q_N are storage nodes written through access NMOS. With the largest permitted loads on both, GATE closing at the Liberty limit can leave X1 and X2 unswitched, so the write is lost while timing analysis passes. The write bench loaded Q only and stated no GATE width or setup.
      - serious
-     - Setup and minimum pulse width are found with uxret_hv__inv_1 drivers and the maximum load on both Q and Q_N, for both data values. The write bench runs at those Liberty limits and loads.
+     - Superseded in part by T3 and T5. The Liberty keeps signoff's definition of setup and pulse width, and the write bench drives D and D_N through uxret_hv__inv_1 with the largest load on both Q and Q_N, for both data values, timing GATE from the Liberty.
      - Not built yet. Item 6, characterisation, and its write bench. Pending row uxret:review:write_at_liberty_limits.
      - Not built yet.
    * - S3
@@ -174,3 +174,53 @@ A second review of the revised plan raised three more cases. None of the parts t
      - Each pin gets a chosen track crossing as a constraint in both axes, the choices are searched for the fewest sites, and the project checks that every LEF pin covers a crossing. The source cells already place their li1 pins on crossings of the hd row's li1 tracks (vertical pitch 0.46 um, offset 0.23 um, horizontal pitch 0.34 um, offset 0.17 um), so the source side adds nothing to the problem.
      - Not built yet. Item 3, retargeter. Pending row uxret:review:pins_on_tracks.
      - Not built yet.
+
+Third review
+------------
+
+A third review worked the rule table through inv_1 and conb_1 on the 4.07 um row. A trial of the mended template, with inv_1, tap_1 and fill_1 drawn by hand on it and judged by signoff's drc, abutment, lvs and lef, passed once T6 was mended. The trial cells were not committed. T1, T2, T6 and T7 are mended in the rule table and the drawing procs. T3 to T5 change parts that are not built yet, so each stands as a pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The target row had no NPC band. Magic grows NPC 0.10 um round each poly contact and bridges it only inside one cell. An inv_1 input contact at its keep-out (x = 0.155 um) puts NPC 0.055 um from the edge, so inv_1 beside its mirror image leaves 0.11 um between NPC shapes against the 0.27 um of npc.2. conb_1 fails the same way at both edges.
+     - serious
+     - A full-width NPC band from 1.64 to 2.22 um, 0.09 um clear of both device bands (licon.4). Every poly contact lies between 1.74 and 2.075 um (licon.14 from the N devices, licon.9 with psdm.5a from the P devices), so its grown NPC lies inside the band. The table does not load if the band, the window or the clearances are 0.005 um short.
+     - tcltest rules-npc-window, rules-npc-low, rules-npc-high, rules-npc-edge, rules-npc-diffusion and rules-polycont-window. Abutment of the target inv_1 and conb_1 with their mirror images is not built yet (item 3, retargeter).
+   * - T2
+     - MV n diffusion kept 0.215 um from the side edges, a value left from the time when taps sat beside the device bands. inv_1's N row then takes 4 sites instead of 3.
+     - serious
+     - MV n diffusion and MV nmos keep 0.15 um (half diff/tap.15a) and MV n diffusion contacts 0.19 um. The side-edge pair of MV n diffusion with MV p tap is dropped, because the p tap band lies 0.37 um below the N devices and holds diff/tap.15b in y. Working inv_1 through showed that its 0.615 um nfet holds its two contacts a side only with licon.5a in y, so licon.5c's 0.06 um goes in x and the N row is 1.07 um, not the 1.03 um of the review. It takes 3 sites at 0.15 um keep-outs and 4 at 0.215 um either way.
+     - tcltest rules-inv1-n-row, rules-contacts-fit, rules-contacts-past, rules-tap-band-gap and rules-pair-table. inv_1 at 3 sites on the target row is not built yet (item 3, retargeter).
+   * - T3
+     - signoff's arcs check simulates each setup and pulse width with the library's ramp at the lightest table load and requires the cell to be disturbed at 70 % of it. Setup found with inv_1 drivers and 20 fF on Q and Q_N came out near 1.2 ns at tt against about 0.1 ns with the ramp at 1 fF, so such a Liberty value could not be confirmed.
+     - serious
+     - Setup, hold and pulse width are measured with the library's ramp, as signoff defines them. Where the load on Q and Q_N moves them materially, the constraint tables are indexed by output load if OpenSTA reads that cleanly, and otherwise the datasheet states the dependence.
+     - Not built yet. Item 6, characterisation (signoff arcs on dicelatch_1). Pending row uxret:review:constraints_by_ramp.
+   * - T4
+     - Synthesis of tmr_reg8 through OpenROAD-flow-scripts onto uxret_hv failed. The flattened run merged the three register copies into one, ABC stopped on an RTL voter because the library has no 2-input gate, and before diceff_1 and buf_2 there is no flip-flop to map to and no clock buffer.
+     - serious
+     - The flow's platform comes with item 11, after diceff_1 and buf_2. The register is a module kept by hierarchy, the voters are uxret_hv__maj3_1 instances, and the block report fails unless it counts 24 flip-flops and 8 maj3.
+     - Not built yet. Item 11, the block synthesised through OpenROAD-flow-scripts. Pending row uxret:review:block_synthesis.
+   * - T5
+     - A write bench with the drivers, loads, data values and corner of the searches that set its limits can only fail by the characteriser's rounding, and sf has no place in a configuration whose corners are tt and ss.
+     - moderate
+     - With T3 the Liberty comes from the ramp, so the write bench, which drives D and D_N through inv_1 with the largest loads and times GATE from the Liberty at the slews and loads it produces, is an independent check. It runs at tt and ss in signoff, and at sf through make corners with its result in the datasheet.
+     - Not built yet. Item 6, characterisation, and item 12, datasheets and other corners. Pending row uxret:review:independent_write_bench.
+   * - T6
+     - Rail contacts copied from the hd cells at x = 0.145 + 0.48 k um lie 0.02 um off those of a neighbour flipped in x, which shares the rail. The two merge into one 0.19 um mcon against ct.1_b, 58 times in the trial.
+     - serious
+     - The rule table holds the rail contact offset and pitch, 0.155 um and 0.48 um, which centre each contact on a vertical track. It also holds the MV diffusion contact enclosure as its pair of values, 0.04 um (licon.5a) and 0.06 um on one axis (licon.5c).
+     - tcltest rules-rail-contact, rules-rail-contact-off (0.005 um either side of the track and the hd offset) and rules-rail-contact-pitch. Abutment of every target cell is not built yet (item 3, retargeter).
+   * - T7
+     - The source drawing procs loaded the old .mag and erased its paint, but its properties survived. A mask hint dropped from a drawing script stayed in the redrawn .mag, and the test that holds each .mag equal to its script could not see it.
+     - minor
+     - Each drawing starts from a cell created empty.
+     - tcltest cells-redraw-hint, which drops the HVTP band from a copy of the drawing procs and redraws inv_1 over its old .mag. It fails with the old procs.
