@@ -171,7 +171,7 @@ A second review of the revised plan raised three more cases. None of the parts t
    * - S3
      - The retargeter has no step that puts signal pins on the routing tracks. A 0.17 um pin from x = 0.35 to 0.52 um covers no vertical track (tracks at 0.24, 0.72 um and on), and no signoff check sees it.
      - serious
-     - Each pin gets a chosen track crossing as a constraint in both axes, the choices are searched for the fewest sites, and the project checks that every LEF pin covers a crossing. The source cells already place their li1 pins on crossings of the hd row's li1 tracks (vertical pitch 0.46 um, offset 0.23 um, horizontal pitch 0.34 um, offset 0.17 um), so the source side adds nothing to the problem.
+     - The retargeter rounds each pin onto a track crossing inside its relaxation. In x the bound on a pin's right edge only grows as its left edge moves right, so the relaxation still ends at the least solution and the pins add no site beyond what the source order forces. The project checks that every LEF pin covers a crossing. The source cells already place their li1 pins on crossings of the hd row's li1 tracks (vertical pitch 0.46 um, offset 0.23 um, horizontal pitch 0.34 um, offset 0.17 um), so the source side adds nothing to the problem.
      - Not built yet. Item 3, retargeter. Pending row uxret:review:pins_on_tracks.
      - Not built yet.
 
