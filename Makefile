@@ -6,7 +6,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-HD_CELLS := inv_1 conb_1 tap_1 fill_1
+HD_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1
 HD_VIEWS := $(foreach cell,$(HD_CELLS),build/hd/gds/uxret_hd__$(cell).gds build/hd/lef/uxret_hd__$(cell).lef)
 
 CONFIGURATIONS := uxret_hd
