@@ -5,15 +5,24 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := build/venv
 
-HD_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1
-HD_VIEWS := $(foreach cell,$(HD_CELLS),build/hd/gds/uxret_hd__$(cell).gds build/hd/lef/uxret_hd__$(cell).lef)
+HD_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1
+# make views CELL=NAME rebuilds one cell's views, as a fault build does
+ifneq ($(filter-out $(HD_CELLS),$(CELL)),)
+$(error CELL=$(CELL) is not a source cell; the source cells are $(HD_CELLS))
+endif
+VIEW_CELLS := $(or $(CELL),$(HD_CELLS))
+HD_VIEWS := $(foreach cell,$(VIEW_CELLS),build/hd/gds/uxret_hd__$(cell).gds build/hd/lef/uxret_hd__$(cell).lef)
 
 CONFIGURATIONS := uxret_hd
 
 timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, peak %M kB" $(2)
 
-.PHONY: all rules views test unit signoff pending clean
+HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
+
+.PHONY: all rules views test unit check-separation signoff pending clean
 
 all: rules views
 
@@ -32,11 +41,30 @@ build/hd/gds/uxret_hd__$(1).gds build/hd/lef/uxret_hd__$(1).lef &: cells/$(1)/ux
 endef
 $(foreach cell,$(HD_CELLS),$(eval $(call hd_cell,$(cell))))
 
-test: all
+test: all $(VENV)/bin/pytest
 	@mkdir -p build/tests
 	$(call timed,unit,tclsh tests/all.tcl -tmpdir build/tests)
+	$(call timed,pytest,$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests)
+	$(MAKE) --no-print-directory check-separation
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
+
+# pytest beside the kit's klayout module, which the venv sees through the system site
+$(VENV)/bin/pytest: tests/requirements.txt
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q -r tests/requirements.txt
+	touch $@
+
+# every cell with a hardening table, on the source row
+check-separation: $(foreach cell,$(HARDENED),build/hd/gds/uxret_hd__$(cell).gds)
+	@[ -n "$(HARDENED)" ] || { echo "check-separation: no hardening table found" >&2; exit 1; }
+	@status=0; \
+	for cell in $(HARDENED); do \
+	    echo "uxret_hd__$$cell:"; \
+	    $(PYTHON_EXE) checks/separation.py build/hd/gds/uxret_hd__$$cell.gds \
+	        cells/$$cell/uxret_hd__$$cell.hardening.tcl || status=1; \
+	done; \
+	exit $$status
 
 # only SIGNOFF PASS signs off; OPEN passes here while every failure is on signoff/pending
 signoff: all

@@ -28,7 +28,7 @@ proc draw {copy cell} {
 }
 
 # each committed .mag is what its drawing script paints
-foreach cell {inv_1 conb_1 tap_1 fill_1 maj3_1} {
+foreach cell {inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1} {
     test cells-drawn-$cell "uxret_hd__$cell.mag matches its drawing script" -setup {
         set copy [copy_cell drawn_$cell $cell]
     } -body {
