@@ -44,7 +44,7 @@ First review
      - The DICE latch is written through access NMOS that pass a weak 1, by whatever drives D and D_N. A slave written straight from a master storage node needs one 0.75 um pull-down and the access device in series to overcome two 1.5 um PMOS, and no check exercised that write. The load on D includes the storage nodes while GATE is high.
      - serious
      - No storage node drives another DICE cell's D or D_N directly, D and D_N come from matched drivers, and a write bench drives the latch through uxret_hv__inv_1 pairs with a stated Q load at tt, ss and sf. D and D_N capacitance is characterised with GATE high.
-     - Not built yet. Item 6, characterisation (the write bench, and the liberty and arcs checks).
+     - Not built yet. Item 6, characterisation (the write bench, and the liberty and arcs checks). The core PMOS of dicelatch_1 is sized from benches/write_margin (cells/dicelatch_1/sizing.rst), which writes the latch through inv_1 drivers on both rows.
    * - R7
      - CI did not fit a 2-core machine. Characterisation alone was budgeted at 120 CPU-minutes, so about 60 minutes on 2 cores before any signoff run.
      - serious
@@ -64,7 +64,7 @@ First review
      - A fault build that reached make lib characterised every cell again, and with cut_voter_pulldown applied the maj3_1 measures never trigger, so the build crashed before the check.
      - minor
      - Fault builds run make views for their one cell and never characterise.
-     - Not built yet. Item 4, hardening constraints and faults (ignore_separation, thin_device), and item 6, characterisation (cut_voter_pulldown).
+     - The [[fault]] cut_voter_pulldown in signoff/uxret_hd.toml builds with make views CELL=maj3_1 and is caught by logic on the source maj3_1. ignore_separation and thin_device are not built yet (item 4).
    * - R11
      - The strike bench loaded the models again for each of 24 strikes at a corner, and a command bench receives one cell's netlist, so it could not reach the plain latch.
      - minor
@@ -79,7 +79,7 @@ First review
      - The separation check traced diffusion under the gate, which joins every source to its drain, so every node reached VGND.
      - minor
      - Tracing uses only diffusion that is not covered by poly.
-     - Not built yet. Item 2, source DICE latch and voter with the separation check (a unit case with one node on each side of a gate).
+     - tests/test_separation.py, test_gate_does_not_join_source_to_drain (one node on each side of a gate measures the gate length, 0.150 um), run by make test.
    * - R14
      - The hand check of critical charge (node capacitance times half the supply, about 8 fC) is 5 to 10 times below the simulated value, because the restoring device removes most of a 100 ps pulse. It cannot catch a factor of 2.
      - minor
@@ -160,7 +160,7 @@ A second review of the revised plan raised three more cases. None of the parts t
      - The hardening table lists only the same-state pairs. A strike on an adjacent pair that raises Xi and lowers X(i+1) leaves both nodes floating at wrong values, and the two remaining nodes follow them, so the latch flips.
      - serious
      - Every pair that flips in the study goes into the hardening table and is struck in both states by the strike bench. Where a pair is defined by diffusion type, the separation check and the retargeter tell p diffusion from n diffusion.
-     - Not built yet. Items 2 (source DICE latch and voter, separation check), 4 (hardening constraints and faults) and 7 (strike bench and twins). Pending row uxret:review:adjacent_pairs.
+     - The source uxret_hd__dicelatch_1 has the four typed adjacent rows in its hardening table, and make check-separation measures them on its GDS. The target cell waits for item 4 and the strike bench for item 7. Pending row uxret:review:adjacent_pairs.
      - Not built yet. The case holds in the schematic study benches/strike/pairs_schematic.spice at tt, 25 C and 3.3 V with 150 fC. Each adjacent pair flipped the latch in the state where the strike raised Xi and lowered X(i+1), and kept it in the other state. No single-node strike flipped it, and both same-state pairs flipped it in both states.
    * - S2
      - Setup and minimum pulse width were to be found with an ideal ramp and no output load, although Q and Q_N are storage nodes written through access NMOS. With the largest permitted loads on both, GATE closing at the Liberty limit can leave X1 and X2 unswitched, so the write is lost while timing analysis passes. The write bench loaded Q only and stated no GATE width or setup.
