@@ -160,7 +160,8 @@ proc margin::main {argv} {
     puts $handle [deck $library $corner $models]
     close $handle
 
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+    # ngspice leaves model messages in its working folder, so it runs in the run folder
+    if {[catch {exec sh -c "cd [file dirname $deck] && ngspice -b [file tail $deck]" 2>@1} output]} {
         puts stderr "margin.tcl: ngspice failed on $deck: [lindex [split $output \n] end]"
         return 1
     }
