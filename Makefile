@@ -49,7 +49,7 @@ test: all $(VENV)/bin/pytest
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
-# pytest beside the kit's klayout module, which the venv sees through the system site
+# pytest in a venv that still sees the klayout module of PYTHON_EXE
 $(VENV)/bin/pytest: tests/requirements.txt
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install -q -r tests/requirements.txt

@@ -96,7 +96,7 @@ class Traced:
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         layer = lambda pair, name: self.netlist.make_polygon_layer(layout.layer(*pair), name)
 
-        # a gate must not join its source to its drain (R13)
+        # a gate must not join its source to its drain
         self.diffusion = layer(DIFF, "diff") - layer(POLY, "poly")
         self.netlist.register(self.diffusion, "source_drain")
         conductors = [self.diffusion, layer(LICON, "licon"), layer(LI1, "li1"), layer(MCON, "mcon"), layer(MET1, "met1")]
