@@ -45,29 +45,24 @@ rect poly 1.90 1.535 4.905 1.685
 rect poly 4.755 0.105 4.905 0.235
 rect poly 4.755 0.885 4.905 1.685
 
-# access gates A1 and A3 share one strip over D
-rect poly 2.33 0.995 4.35 1.325
-foreach {x1 x2} {2.33 2.48  4.20 4.35} {
+# A4, N1, A1, A3 and A2 end in the contact row
+foreach {x1 x2} {0.40 0.55  1.775 1.925  2.33 2.48  4.20 4.35  6.27 6.42} {
     rect poly $x1 0.105 $x2 0.235
     rect poly $x1 0.885 $x2 0.995
 }
 
-# A4, N1 and A2 end in their contact pads
-foreach {x1 x2 pad1 pad2} {0.40 0.55 0.105 0.55  1.775 1.925 1.715 1.985  6.27 6.42 6.27 6.61} {
-    rect poly $x1 0.105 $x2 0.235
-    rect poly $x1 0.885 $x2 0.995
-    rect poly $pad1 0.995 $pad2 1.325
-}
+# access gates A1 and A3 share one strip over D
+rect poly 2.33 0.995 4.35 1.325
 
 # P3 drops to its own pad beside N3
 rect poly 5.175 2.485 5.325 2.615
 rect poly 5.175 0.995 5.325 2.065
 rect poly 5.175 0.995 5.445 1.325
 
-# pads on the X1, X4 and X3 gates
-rect poly 1.235 0.995 1.505 1.325
-rect poly 4.695 0.995 4.965 1.325
-rect poly 5.655 0.995 5.925 1.325
+# pads on the A4, X1, N1, X4, X3 and A2 gates
+foreach {x1 x2} {0.105 0.55  1.235 1.505  1.715 1.985  4.695 4.965  5.655 5.925  6.27 6.61} {
+    rect poly $x1 0.995 $x2 1.325
+}
 
 # poly contacts, all in the row of the NPC band
 foreach x {0.155 1.285 1.765 2.905 4.745 5.225 5.705 6.39} {
