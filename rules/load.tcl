@@ -13,8 +13,9 @@ namespace eval target {
         device.nfet name  device.pfet name  gate.length um  gate.width um
         source.ndevice.height um  source.pdevice.height um
         width_factor.n ratio  width_factor.p ratio
+        width.poly um  width.locali um  width.metal1 um  area.locali um2  area.metal1 um2
         licon.size um  mcon.size um
-        mvdiffc.enclosure um  mvdiffc.enclosure_one_axis um
+        mvdiffc.enclosure um  mvdiffc.enclosure_one_axis um  tapc.enclosure um
         mvdiff.width um  mvdiff.spacing um  mvtap.spacing um
         mvndiff.to_mvpsubdiff um  mvndiff.to_nwell um  mvpsubdiff.to_nwell um
         nwell.over_mvpdiff um  nwell.over_mvnsubdiff um
@@ -224,6 +225,11 @@ proc target::check_value {value unit grid_nm} {
             }
             if {[catch {to_nm $value} nm] || $nm % $grid_nm != 0} {
                 error "$value is off the $grid um grid"
+            }
+        }
+        um2 {
+            if {![regexp {^[0-9]+\.[0-9]{1,6}$} $value] || $value <= 0} {
+                error "$value is not an area in um2"
             }
         }
         count {

@@ -50,6 +50,13 @@ entry source.pdevice.height 1.0    um    "hd inv_1 pfet"
 entry width_factor.n        0.95   ratio "device bands"
 entry width_factor.p        0.95   ratio "device bands"
 
+# least widths of the routing layers
+entry width.poly            0.15   um    poly.1a
+entry width.locali          0.17   um    li.1
+entry width.metal1          0.14   um    met1.1
+entry area.locali           0.0561 um2   li.6
+entry area.metal1           0.083  um2   met1.6
+
 # contacts
 entry licon.size            0.17   um    licon.1
 entry mcon.size             0.17   um    "ct.1_a, ct.1_b"
@@ -58,6 +65,8 @@ entry mcon.size             0.17   um    "ct.1_a, ct.1_b"
 # contacts fit across a device band.
 entry mvdiffc.enclosure          0.04 um licon.5a
 entry mvdiffc.enclosure_one_axis 0.06 um licon.5c
+# a tap contact in a one-site tap has no room in x, so all of licon.7 goes in y
+entry tapc.enclosure        0.12   um    licon.7
 
 # MV diffusion and tap
 entry mvdiff.width          0.29   um    diff/tap.14

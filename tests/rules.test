@@ -408,6 +408,11 @@ test rules-not-numeric {a length that is not a number fails} -body {
     load_error [derived numeric {^entry gate.length +0.50 } {entry gate.length 0.5o }]
 } -match glob -result {*derived/numeric.tcl:*: entry gate.length: 0.5o is not a length in um}
 
+test rules-area {an area that is not a positive decimal in um2 fails} -body {
+    list [load_error [derived area_text {^entry area.locali .*$} {entry area.locali 0.05x1 um2 li.6}]] \
+        [load_error [derived area_zero {^entry area.locali .*$} {entry area.locali 0.0 um2 li.6}]]
+} -match glob -result {{*derived/area_text.tcl:*: entry area.locali: 0.05x1 is not an area in um2} {*derived/area_zero.tcl:*: entry area.locali: 0.0 is not an area in um2}}
+
 test rules-missing {a missing entry fails} -body {
     load_error [derived missing {^entry tap.distance .*$} {}]
 } -match glob -result {*derived/missing.tcl: entry tap.distance: missing}
