@@ -1,0 +1,4 @@
+* cut off before .ends
+.subckt uxret_hd__no_ends A VGND VNB VPB VPWR Y
+XMn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
