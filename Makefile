@@ -16,15 +16,21 @@ endif
 VIEW_CELLS := $(or $(CELL),$(HD_CELLS))
 HD_VIEWS := $(foreach cell,$(VIEW_CELLS),build/hd/gds/uxret_hd__$(cell).gds build/hd/lef/uxret_hd__$(cell).lef)
 
+# cells that the retargeter takes to the 4.07 um row so far
+HV_CELLS := inv_1 conb_1 tap_1 fill_1
+HV_MAGS := $(foreach cell,$(HV_CELLS),build/hv/mag/uxret_hv__$(cell).mag)
+HV_SCHEMATICS := $(foreach cell,$(HV_CELLS),build/hv/spice/uxret_hv__$(cell).spice)
+RETARGETER := retarget/retarget.tcl retarget/layout.tcl retarget/graph.tcl rules/target.tcl rules/load.tcl rules/checks.tcl
+
 CONFIGURATIONS := uxret_hd
 
 timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, peak %M kB" $(2)
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views test unit check-separation signoff pending clean
+.PHONY: all rules views retarget check-rows test unit check-separation signoff pending clean
 
-all: rules views
+all: rules views retarget
 
 rules:
 	tclsh rules/load.tcl rules/target.tcl
@@ -41,11 +47,62 @@ build/hd/gds/uxret_hd__$(1).gds build/hd/lef/uxret_hd__$(1).lef &: cells/$(1)/ux
 endef
 $(foreach cell,$(HD_CELLS),$(eval $(call hd_cell,$(cell))))
 
+# Each cell is written even when Magic's DRC finds errors, so that a fault
+# build still reaches its check; the count goes beside the cell and the
+# retarget target fails once all cells are done.
+define hv_cell
+build/hv/mag/uxret_hv__$(1).mag: cells/$(1)/uxret_hd__$(1).mag $(RETARGETER)
+	@mkdir -p build/hv/log
+	SOURCE=$$< OUT=build/hv /usr/bin/time -f "uxret_hv__$(1): retarget wall %e s" \
+	    $(MAGIC) retarget/retarget.tcl > build/hv/log/uxret_hv__$(1).retarget.log 2>&1 \
+	    || { grep -h '^retarget' build/hv/log/uxret_hv__$(1).retarget.log >&2; exit 1; }
+	@grep -h '^uxret_hv__\|^retarget' build/hv/log/uxret_hv__$(1).retarget.log
+
+build/hv/spice/uxret_hv__$(1).spice: cells/$(1)/uxret_hd__$(1).spice retarget/schematic.tcl rules/target.tcl rules/load.tcl
+	tclsh retarget/schematic.tcl $$< $$@
+endef
+$(foreach cell,$(HV_CELLS),$(eval $(call hv_cell,$(cell))))
+
+# make retarget SRC=path/to/cell.mag takes a user's own cell, and its schematic beside it
+ifneq ($(SRC),)
+retarget:
+	@mkdir -p build/hv/log
+	SOURCE=$(SRC) OUT=build/hv $(MAGIC) retarget/retarget.tcl \
+	    > build/hv/log/$(notdir $(basename $(SRC))).retarget.log 2>&1 \
+	    || { grep -h '^retarget' build/hv/log/$(notdir $(basename $(SRC))).retarget.log >&2; exit 1; }
+	@grep -h '^uxret_hv__\|^retarget' build/hv/log/$(notdir $(basename $(SRC))).retarget.log
+	@if [ -f $(basename $(SRC)).spice ]; then \
+	    tclsh retarget/schematic.tcl $(basename $(SRC)).spice \
+	        build/hv/spice/uxret_hv__$(patsubst uxret_hd__%,%,$(notdir $(basename $(SRC)))).spice; \
+	fi
+	@read name count < build/hv/mag/uxret_hv__$(patsubst uxret_hd__%,%,$(notdir $(basename $(SRC)))).drc; \
+	    [ "$$count" = 0 ] || { echo "retarget: $$name has $$count DRC errors" >&2; exit 1; }
+else
+retarget: $(HV_MAGS) $(HV_SCHEMATICS)
+	@status=0; \
+	for cell in $(HV_CELLS); do \
+	    read name count < build/hv/mag/uxret_hv__$$cell.drc; \
+	    [ "$$count" = 0 ] || { echo "retarget: $$name has $$count DRC errors" >&2; status=1; }; \
+	done; \
+	exit $$status
+endif
+
+# every target cell between two taps, in Magic's full DRC with the latch-up rules
+check-rows: retarget
+	@status=0; \
+	for cell in $(HV_CELLS); do \
+	    CELLS="uxret_hv__tap_1 uxret_hv__$$cell uxret_hv__tap_1" MAG=build/hv/mag \
+	        $(MAGIC) retarget/row.tcl < /dev/null > build/hv/log/row_$$cell.log 2>&1 || status=1; \
+	    grep -h '^row' build/hv/log/row_$$cell.log; \
+	done; \
+	exit $$status
+
 test: all $(VENV)/bin/pytest
 	@mkdir -p build/tests
 	$(call timed,unit,tclsh tests/all.tcl -tmpdir build/tests)
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests)
 	$(MAKE) --no-print-directory check-separation
+	$(MAKE) --no-print-directory check-rows
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 

@@ -1,0 +1,1122 @@
+namespace eval retarget {
+    # Magic types of the target row, by the region they belong to. A contact
+    # belongs to the regions it joins, and a gate to both diffusion and poly.
+    variable classes {
+        diff {mvndiff mvpdiff mvnsubdiff mvpsubdiff mvnmos mvpmos
+              mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont}
+        poly {poly polycont mvnmos mvpmos}
+        li   {locali mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont polycont viali}
+        met  {metal1 viali}
+    }
+
+    # the plain drawing layer of each region, whose spacing holds between its shapes
+    variable bodies {
+        diff {mvndiff mvpdiff mvnsubdiff mvpsubdiff mvnmos mvpmos}
+        poly {poly polycont mvnmos mvpmos}
+        li   {locali}
+        met  {metal1}
+    }
+    variable body_rules {diff {mvndiff mvndiff} poly {poly poly} li {locali locali} met {metal1 metal1}}
+
+    variable gates {mvnmos mvpmos}
+    variable contacts {mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont polycont viali}
+    variable kept {poly polycont locali viali metal1}
+    variable wells {nwell pwell}
+}
+
+# A length in the .mag's own unit, 5 nm at magscale 1 2.
+proc retarget::units {value} {
+    set nm [target::to_nm $value]
+    set grid [target::to_nm [target::get grid]]
+    if {$nm % $grid} {
+        error "$value um is off the [target::get grid] um grid"
+    }
+    expr {$nm / $grid}
+}
+
+# units back to a decimal length in um, as the rule table writes them
+proc retarget::um {units} {
+    set nm [expr {$units * [target::to_nm [target::get grid]]}]
+    set text [format %.3f [expr {$nm / 1000.0}]]
+    set text [string trimright [string trimright $text 0] .]
+    expr {$text eq "-0" ? "0" : $text}
+}
+
+# reading the source
+
+proc retarget::read_mag {path} {
+    if {![file readable $path]} {
+        error "$path: cannot read it"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set tiles {}
+    set labels {}
+    set properties {}
+    set section ""
+    set scale ""
+    set ended 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$ended} {
+            if {[string trim $line] ne ""} {
+                error "$path:$number: text after << end >>"
+            }
+            continue
+        }
+        if {$number == 1 && $line ne "magic"} {
+            error "$path:1: not a Magic layout"
+        }
+        if {$number == 2 && $line ne "tech sky130A"} {
+            error "$path:2: not a sky130A layout"
+        }
+        if {$number <= 2 || [string trim $line] eq "" || [regexp {^timestamp \d+$} $line]} {
+            continue
+        }
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set scale "$numerator $denominator"
+        } elseif {[regexp {^<< (\S+) >>$} $line -> section]} {
+            if {$section eq "end"} {
+                set ended 1
+            }
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            if {$section in {"" labels properties}} {
+                error "$path:$number: a rect outside a layer"
+            }
+            if {$x2 <= $x1 || $y2 <= $y1} {
+                error "$path:$number: an empty rect"
+            }
+            if {$section ne "checkpaint"} {
+                lappend tiles [list $section $x1 $y1 $x2 $y2]
+            }
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            lappend labels [dict create layer $layer x1 $x1 y1 $y1 x2 $x2 y2 $y2 name $name port ""]
+        } elseif {[regexp {^port (\d+) \S+ (\S+) (\S+)$} $line -> index use direction]} {
+            if {![llength $labels]} {
+                error "$path:$number: a port with no label"
+            }
+            set last [lindex $labels end]
+            dict set last port [list $index $use $direction]
+            lset labels end $last
+        } elseif {$section eq "properties" && [regexp {^string (\S+) (.*)$} $line -> name value]} {
+            dict set properties $name $value
+        } elseif {[regexp {^use } $line]} {
+            error "$path:$number: the layout holds a subcell; flatten it first"
+        } else {
+            error "$path:$number: cannot read \"$line\""
+        }
+    }
+    if {!$ended} {
+        error "$path: no << end >>, so the layout is cut off"
+    }
+    if {$scale ne "1 2"} {
+        error "$path: magscale is \"$scale\", not 1 2"
+    }
+    if {![dict exists $properties FIXED_BBOX]} {
+        error "$path: no FIXED_BBOX, so the cell has no outline"
+    }
+    set box [dict get $properties FIXED_BBOX]
+    if {[llength $box] != 4 || [llength [lmap number $box {expr {[string is integer -strict $number] ? [continue] : $number}}]]} {
+        error "$path: FIXED_BBOX \"$box\" is not four numbers"
+    }
+    dict create path $path tiles $tiles labels $labels properties $properties box $box
+}
+
+# Target type of a source layer, or "well" for what the template redraws.
+proc retarget::target_type {layer} {
+    variable kept
+    variable wells
+    set map [target::layer_map]
+    if {[dict exists $map $layer]} {
+        return [dict get $map $layer]
+    }
+    if {$layer in $kept} {
+        return $layer
+    }
+    if {$layer in $wells} {
+        return well
+    }
+    error "unknown layer $layer"
+}
+
+# cell model
+
+# Fills the arrays of the current cell from a read layout. Tiles are
+# numbered; each has a type, a source box and a kind (gate, contact, label,
+# frame or shape).
+proc retarget::model {layout} {
+    variable cell
+    variable contacts
+    variable gates
+    array unset cell
+    set cell(count) 0
+    set path [dict get $layout path]
+
+    lassign [dict get $layout box] bx1 by1 bx2 by2
+    set source_height [units [target::source_row row_height]]
+    if {$by1 != 0 || $by2 != $source_height || $bx1 != 0} {
+        error "$path: outline [dict get $layout box] is not a cell of the [target::source_row row_height] um row"
+    }
+    set cell(source_width) $bx2
+    set cell(source_height) $source_height
+    set cell(height) [units [target::get row.height]]
+
+    set rail_half [expr {[units [target::source_row rail_width]] / 2}]
+    set strip_half [expr {[units [target::get mcon.size]] / 2}]
+    set frame {}
+
+    foreach tile [dict get $layout tiles] {
+        lassign $tile layer x1 y1 x2 y2
+        if {[catch {target_type $layer} type]} {
+            error "$path: $type"
+        }
+        if {$type eq "well"} {
+            continue
+        }
+        set half [expr {$type eq "metal1" ? $rail_half : $strip_half}]
+        if {$type in {locali metal1 viali}} {
+            set rail ""
+            foreach {edge name} [list 0 VGND $source_height VPWR] {
+                if {$y1 >= $edge - $half && $y2 <= $edge + $half} {
+                    set rail $name
+                }
+            }
+            if {$rail ne ""} {
+                dict lappend frame [list $rail $type] $y1 $y2
+                continue
+            }
+        }
+        add_tile $type [expr {$type in $gates ? "gate" : ($type in $contacts ? "contact" : "shape")}] $x1 $y1 $x2 $y2
+    }
+
+    # each rail layer becomes one full-width frame tile
+    dict for {key spans} $frame {
+        lassign $key rail type
+        set low [tcl::mathfunc::min {*}$spans]
+        set high [tcl::mathfunc::max {*}$spans]
+        set index [add_tile $type frame 0 $low $cell(source_width) $high]
+        set cell($index,rail) $rail
+    }
+
+    set cell(supplies) {}
+    foreach label [dict get $layout labels] {
+        dict with label {}
+        if {$port eq ""} {
+            set use signal
+        } else {
+            set use [lindex $port 1]
+        }
+        if {$layer in {nwell pwell} || $use in {power ground}} {
+            lappend cell(supplies) $label
+            continue
+        }
+        if {[catch {target_type $layer} type] || $type ni {locali metal1}} {
+            error "$path: label $name is on $layer, not on li1 or metal1"
+        }
+        set index [add_tile $type label $x1 $y1 $x2 $y2]
+        set cell($index,name) $name
+        set cell($index,port) $port
+    }
+    set cell(properties) [dict get $layout properties]
+}
+
+proc retarget::add_tile {type kind x1 y1 x2 y2} {
+    variable cell
+    set index $cell(count)
+    incr cell(count)
+    set cell($index,type) $type
+    set cell($index,kind) $kind
+    set cell($index,box) [list $x1 $y1 $x2 $y2]
+    return $index
+}
+
+proc retarget::tiles {args} {
+    variable cell
+    set found {}
+    for {set i 0} {$i < $cell(count)} {incr i} {
+        if {![llength $args] || $cell($i,kind) in $args} {
+            lappend found $i
+        }
+    }
+    return $found
+}
+
+proc retarget::regions_of {type} {
+    variable classes
+    set found {}
+    dict for {region types} $classes {
+        if {$type in $types} {
+            lappend found $region
+        }
+    }
+    return $found
+}
+
+# Two closed boxes that overlap or share an edge of some length.
+proc retarget::joined {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    expr {$x >= 0 && $y >= 0 && ($x > 0 || $y > 0)}
+}
+
+proc retarget::touching {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+
+# Connected shapes of each region in the source, as a component number for
+# every tile in the region. Labels belong to no component.
+proc retarget::components {} {
+    variable cell
+    variable classes
+    set shapes [lmap i [tiles] {expr {$cell($i,kind) eq "label" ? [continue] : $i}}]
+    dict for {region types} $classes {
+        set members [lmap i $shapes {expr {$cell($i,type) in $types ? $i : [continue]}}]
+        foreach i $members {
+            set parent($i) $i
+        }
+        foreach i $members {
+            foreach j $members {
+                if {$j <= $i || ![joined $cell($i,box) $cell($j,box)]} continue
+                set root_i [root parent $i]
+                set root_j [root parent $j]
+                if {$root_i ne $root_j} {
+                    set parent($root_j) $root_i
+                }
+            }
+        }
+        foreach i $members {
+            set cell($i,$region) [root parent $i]
+        }
+        array unset parent
+    }
+
+    set gates [tiles gate]
+    foreach i [tiles] {
+        set cell($i,gates) {}
+        if {$cell($i,kind) in {gate label}} continue
+        foreach g $gates {
+            if {[touching $cell($i,box) $cell($g,box)]} {
+                lappend cell($i,gates) $g
+            }
+        }
+    }
+}
+
+proc retarget::root {name node} {
+    upvar 1 $name parent
+    while {$parent($node) ne $node} {
+        set node $parent($node)
+    }
+    return $node
+}
+
+# spacing rules
+
+# For every pair of target types, the rules that can hold between them as a
+# list of {rule region}. A region means the rule holds only between
+# different shapes of it.
+proc retarget::rule_table {} {
+    variable bodies
+    variable body_rules
+    variable classes
+    variable rules
+    array unset rules
+    foreach pair [target::pairs] {
+        dict with pair {
+            set all [concat $first $second]
+            set region ""
+            dict for {name types} $bodies {
+                if {[llength [lmap t $all {expr {$t in $types ? [continue] : $t}}]] == 0} {
+                    set region $name
+                    break
+                }
+            }
+            set distance [units $rule]
+            foreach a $first {
+                foreach b $second {
+                    lappend rules($a,$b) [list $distance $region]
+                    if {$a ne $b} {
+                        lappend rules($b,$a) [list $distance $region]
+                    }
+                }
+            }
+        }
+    }
+    dict for {region pair} $body_rules {
+        set distance [units [target::pair_rule {*}$pair]]
+        foreach a [dict get $classes $region] {
+            foreach b [dict get $classes $region] {
+                lappend rules($a,$b) [list $distance $region]
+            }
+        }
+    }
+}
+
+# Least spacing between two tiles, or 0 where no rule holds. Poly and
+# diffusion that both meet one gate are the two sides of that gate's
+# corner, where poly.4 does not apply.
+proc retarget::spacing {i j} {
+    variable cell
+    variable rules
+    set key $cell($i,type),$cell($j,type)
+    if {![info exists rules($key)]} {
+        return 0
+    }
+    foreach gate $cell($i,gates) {
+        if {$gate in $cell($j,gates)} {
+            return 0
+        }
+    }
+    set least 0
+    foreach rule $rules($key) {
+        lassign $rule distance region
+        if {$region ne "" && [info exists cell($i,$region)] && [info exists cell($j,$region)]
+            && $cell($i,$region) eq $cell($j,$region)} {
+            continue
+        }
+        set least [expr {max($least, $distance)}]
+    }
+    return $least
+}
+
+# least x (or y) distance that keeps two boxes a rule apart when the other
+# axis leaves the given gap
+proc retarget::euclid {rule gap} {
+    if {$gap >= $rule} {
+        return 0
+    }
+    if {$gap <= 0} {
+        return $rule
+    }
+    set square [expr {$rule * $rule - $gap * $gap}]
+    set root [expr {isqrt($square)}]
+    if {$root * $root < $square} {
+        incr root
+    }
+    return $root
+}
+
+proc retarget::least_width {type} {
+    switch -- $type {
+        poly { units [target::get width.poly] }
+        locali { units [target::get width.locali] }
+        metal1 { units [target::get width.metal1] }
+        mvndiff - mvpdiff - mvnsubdiff - mvpsubdiff { units [target::get mvdiff.width] }
+        default { return 0 }
+    }
+}
+
+# device sizes
+
+# W of a target device: the source W times the polarity's factor, down to
+# the grid, and at least the smallest model bin
+proc retarget::device_width {type source_width} {
+    set polarity [expr {$type eq "mvnmos" ? "n" : "p"}]
+    set grid [target::to_nm [target::get grid]]
+    set factor [target::to_nm [target::get width_factor.$polarity]]
+    set nm [expr {$source_width * $grid * $factor / 1000}]
+    set nm [expr {$nm - $nm % $grid}]
+    expr {max($nm, [target::to_nm [target::get gate.width]]) / $grid}
+}
+
+proc retarget::device_length {source_length} {
+    expr {max($source_length, [units [target::get gate.length]])}
+}
+
+# vertical placement
+
+# Source spans that land on fixed places of the target row, as sorted
+# {source_low source_high target_low target_high what}.
+proc retarget::features {} {
+    variable cell
+    set spans {}
+    foreach {what types} {
+        "n devices" mvnmos
+        "p devices" mvpmos
+        "p taps" {mvpsubdiff mvpsubdiffcont}
+        "n taps" {mvnsubdiff mvnsubdiffcont}
+        "poly contacts" polycont
+    } {
+        set low ""
+        set high ""
+        foreach i [tiles gate contact shape] {
+            if {$cell($i,type) ni $types} continue
+            lassign $cell($i,box) x1 y1 x2 y2
+            if {$low eq "" || $y1 < $low} { set low $y1 }
+            if {$high eq "" || $y2 > $high} { set high $y2 }
+        }
+        if {$low eq ""} continue
+        set height [expr {$high - $low}]
+        switch -- $what {
+            "n devices" {
+                set bottom [units [target::get band.ndevice.bottom]]
+                set target [list $bottom [expr {$bottom + [scaled n $height]}]]
+            }
+            "p devices" {
+                set top [units [target::get band.pdevice.top]]
+                set target [list [expr {$top - [scaled p $height]}] $top]
+            }
+            "p taps" {
+                set target [list [units [target::get band.ptap.bottom]] [units [target::get band.ptap.top]]]
+            }
+            "n taps" {
+                set target [list [units [target::get band.ntap.bottom]] [units [target::get band.ntap.top]]]
+            }
+            "poly contacts" {
+                set window_low [units [target::get polycont.low]]
+                set room [expr {[units [target::get polycont.high]] - $window_low}]
+                if {$height > $room} {
+                    error "the poly contacts span [um $height] um in y, more than the [um $room] um window of the target row"
+                }
+                set bottom [expr {$window_low + ($room - $height) / 2}]
+                set target [list $bottom [expr {$bottom + $height}]]
+            }
+        }
+        lappend spans [list $low $high {*}$target $what]
+    }
+    lappend spans [list 0 0 0 0 "bottom edge"]
+    lappend spans [list $cell(source_height) $cell(source_height) $cell(height) $cell(height) "top edge"]
+    set spans [lsort -integer -index 0 $spans]
+
+    set last ""
+    foreach span $spans {
+        if {$last ne ""} {
+            if {[lindex $span 0] < [lindex $last 1] || [lindex $span 2] < [lindex $last 3]} {
+                error "the [lindex $last 4] and the [lindex $span 4] overlap in y, so the rows cannot be mapped apart"
+            }
+        }
+        set last $span
+    }
+    return $spans
+}
+
+proc retarget::scaled {polarity height} {
+    set factor [target::to_nm [target::get width_factor.$polarity]]
+    expr {($height * $factor + 500) / 1000}
+}
+
+# The band map. Inside a feature a y scales with it. In a gap that grows,
+# the lower half moves with the feature below and the upper half with the
+# one above, so short shapes next to a feature keep their size; a gap that
+# shrinks scales.
+proc retarget::map_y {spans y} {
+    set below ""
+    foreach span $spans {
+        lassign $span s1 s2 t1 t2
+        if {$y >= $s1 && $y <= $s2} {
+            if {$s2 == $s1} {
+                return $t1
+            }
+            return [expr {$t1 + (2 * ($y - $s1) * ($t2 - $t1) + ($s2 - $s1)) / (2 * ($s2 - $s1))}]
+        }
+        if {$y < $s1} {
+            if {$below eq ""} {
+                return [expr {$y - $s1 + $t1}]
+            }
+            lassign $below - a_s - a_t
+            set source_gap [expr {$s1 - $a_s}]
+            set target_gap [expr {$t1 - $a_t}]
+            if {$target_gap >= $source_gap} {
+                if {2 * ($y - $a_s) <= $source_gap} {
+                    return [expr {$y - $a_s + $a_t}]
+                }
+                return [expr {$y - $s1 + $t1}]
+            }
+            return [expr {$a_t + (2 * ($y - $a_s) * $target_gap + $source_gap) / (2 * $source_gap)}]
+        }
+        set below $span
+    }
+    lassign $below - s2 - t2
+    expr {$y - $s2 + $t2}
+}
+
+proc retarget::place_y {} {
+    variable cell
+    set spans [features]
+    graph::reset
+    foreach i [tiles] {
+        lassign $cell($i,box) x1 y1 x2 y2
+        graph::edge $i.b $y1
+        graph::edge $i.t $y2
+    }
+    array unset anchor
+
+    # devices take their new W from the edge nearer their rail
+    foreach i [tiles gate] {
+        lassign $cell($i,box) x1 y1 x2 y2
+        set width [device_width $cell($i,type) [expr {$y2 - $y1}]]
+        set cell($i,w) $width
+        graph::tie $i.b $i.t $width "(the W of a device)"
+        if {$cell($i,type) eq "mvnmos"} {
+            set anchor($i.b) [map_y $spans $y1]
+        } else {
+            set anchor($i.b) [expr {[map_y $spans $y2] - $width}]
+        }
+    }
+
+    contact_columns $spans anchor
+
+    foreach i [tiles contact label] {
+        lassign $cell($i,box) x1 y1 x2 y2
+        set height [expr {$y2 - $y1}]
+        if {[is_pin $i]} {
+            set height [expr {max($height, [units [target::get mcon.size]])}]
+        }
+        graph::tie $i.b $i.t $height "(a fixed size)"
+    }
+    # the rails and their contact rows, redrawn on the target edges
+    foreach i [tiles frame] {
+        set edge [expr {$cell($i,rail) eq "VGND" ? 0 : $cell(height)}]
+        set half [expr {[units [target::get [expr {$cell($i,type) eq "metal1" ? "rail.width" : "mcon.size"}]]] / 2}]
+        set anchor($i.b) [expr {$edge - $half}]
+        set anchor($i.t) [expr {$edge + $half}]
+    }
+
+    relations y
+    labels_inside y
+    # diffusion heights follow the gates and contacts
+    foreach i [tiles shape] {
+        lassign $cell($i,box) x1 y1 x2 y2
+        set height [expr {$y2 - $y1}]
+        if {"diff" in [regions_of $cell($i,type)]} {
+            set height 0
+        }
+        graph::at_least $i.b $i.t [expr {min($height, [least_width $cell($i,type)])}] "(least width)"
+    }
+    spacings y
+
+    hints $spans hints
+    set ceilings [graph::ceilings [array get anchor]]
+    pin_tracks $ceilings hints anchor
+    set ceilings [graph::ceilings [array get anchor]]
+
+    # anchors are fixed; every other edge goes to its mapped place or as far
+    # below it as the anchors above need
+    foreach i [tiles] {
+        lassign $cell($i,box) x1 y1 x2 y2
+        foreach side {b t} source [list $y1 $y2] {
+            set edge $i.$side
+            if {[info exists anchor($edge)]} {
+                graph::bound $edge $anchor($edge)
+                continue
+            }
+            lassign [graph::find $edge] root shift
+            set hint $hints($edge)
+            if {[dict exists $ceilings $root]} {
+                set hint [expr {min($hint, [dict get $ceilings $root] + $shift)}]
+            }
+            graph::bound $edge $hint
+        }
+    }
+    set values [graph::solve]
+
+    foreach i [tiles] {
+        set cell($i,y1) [graph::value $values $i.b]
+        set cell($i,y2) [graph::value $values $i.t]
+    }
+    foreach edge [array names anchor] {
+        set placed [graph::value $values $edge]
+        if {$placed != $anchor($edge)} {
+            lassign [split $edge .] i side
+            error "[describe $i] does not fit the row: it must sit at y [um $anchor($edge)] um and is pushed to [um $placed] um by [graph::chain $edge]"
+        }
+    }
+    foreach i [tiles gate] {
+        set band [expr {$cell($i,type) eq "mvnmos" ? "ndevice" : "pdevice"}]
+        set bottom [units [target::get band.$band.bottom]]
+        set top [units [target::get band.$band.top]]
+        if {$cell($i,y1) < $bottom || $cell($i,y2) > $top} {
+            error "[describe $i] becomes [um $cell($i,w)] um wide and lands at y [um $cell($i,y1)] to [um $cell($i,y2)] um, outside the device band [target::get band.$band.bottom] to [target::get band.$band.top] um"
+        }
+    }
+    set low [units [target::get polycont.low]]
+    set high [units [target::get polycont.high]]
+    foreach i [tiles contact] {
+        if {$cell($i,type) eq "polycont" && ($cell($i,y1) < $low || $cell($i,y2) > $high)} {
+            error "[describe $i] lies outside the poly contact window [target::get polycont.low] to [target::get polycont.high] um"
+        }
+    }
+}
+
+# Where each edge would go by the band map. A shape with one edge in a
+# feature keeps its source height from that edge, so an end cap or a pad
+# stays with its device; a shape in a gap moves as a whole.
+proc retarget::hints {spans name} {
+    variable cell
+    upvar 1 $name hint
+    foreach i [tiles] {
+        lassign $cell($i,box) x1 y1 x2 y2
+        set low [in_feature $spans $y1]
+        set high [in_feature $spans $y2]
+        if {$low && $high} {
+            set hint($i.b) [map_y $spans $y1]
+            set hint($i.t) [map_y $spans $y2]
+        } elseif {$low} {
+            set hint($i.b) [map_y $spans $y1]
+            set hint($i.t) [expr {$hint($i.b) + $y2 - $y1}]
+        } elseif {$high} {
+            set hint($i.t) [map_y $spans $y2]
+            set hint($i.b) [expr {$hint($i.t) - $y2 + $y1}]
+        } elseif {[gap_of $spans $y1] == [gap_of $spans $y2]} {
+            set centre [expr {($y1 + $y2) / 2}]
+            set shift [expr {[map_y $spans $centre] - $centre}]
+            set hint($i.b) [expr {$y1 + $shift}]
+            set hint($i.t) [expr {$y2 + $shift}]
+        } else {
+            set hint($i.b) [map_y $spans $y1]
+            set hint($i.t) [map_y $spans $y2]
+        }
+    }
+}
+
+proc retarget::in_feature {spans y} {
+    foreach span $spans {
+        if {$y >= [lindex $span 0] && $y <= [lindex $span 1]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc retarget::gap_of {spans y} {
+    set index 0
+    foreach span $spans {
+        if {$y < [lindex $span 0]} break
+        incr index
+    }
+    return $index
+}
+
+# Each pin is anchored on the met1 track nearest its mapped place among
+# those that clear the rails and that the anchors above leave room for. On
+# a tie the lower track wins.
+proc retarget::pin_tracks {ceilings name anchor_name} {
+    variable cell
+    upvar 1 $name hint $anchor_name anchor
+    set offset [units [target::get met1.offset]]
+    set pitch [units [target::get met1.pitch]]
+    set half [expr {[units [target::get mcon.size]] / 2}]
+    set rail [expr {[units [target::get rail.width]] / 2}]
+    foreach i [tiles label] {
+        if {![is_pin $i]} continue
+        lassign [graph::find $i.t] root shift
+        lassign $cell($i,box) x1 y1 x2 y2
+        set size [expr {max($y2 - $y1, 2 * $half)}]
+        set ceiling [expr {[dict exists $ceilings $root] ? [dict get $ceilings $root] + $shift : $cell(height)}]
+        set centre [expr {($hint($i.b) + $hint($i.t)) / 2}]
+        set best ""
+        for {set track $offset} {$track < $cell(height)} {incr track $pitch} {
+            if {$track - $half < $rail || $track + $half > $cell(height) - $rail || $track + $half > $ceiling} continue
+            set distance [expr {abs($track - $centre)}]
+            if {$best eq "" || $distance < $nearest} {
+                set best $track
+                set nearest $distance
+            }
+        }
+        if {$best eq ""} {
+            error "pin $cell($i,name) has no met1 track below y [um $ceiling] um"
+        }
+        set cell($i,track) $best
+        set anchor($i.b) [expr {$best + $half - $size}]
+    }
+}
+
+# Contacts in a diffusion are laid out again across its new height, as many
+# as the source column has. licon.5c goes in y where the column fits it and
+# in x otherwise.
+proc retarget::contact_columns {spans anchor_name} {
+    variable cell
+    upvar 1 $anchor_name anchor
+    set size [units [target::get licon.size]]
+    set pitch [expr {$size + [units [target::pair_rule mvndiffc mvndiffc]]}]
+    set columns {}
+    foreach i [tiles contact] {
+        if {$cell($i,type) in {polycont viali}} continue
+        lassign $cell($i,box) x1 y1 x2 y2
+        dict lappend columns [list $cell($i,diff) $x1 $x2] $i
+    }
+    dict for {column members} $columns {
+        lassign $column component x1 x2
+        set members [lsort -command [list apply {{a b} {
+            expr {[lindex $::retarget::cell($a,box) 1] - [lindex $::retarget::cell($b,box) 1]}
+        }}] $members]
+
+        # the diffusion across the column, and where its ends go
+        set spansy {}
+        foreach j [tiles gate contact shape] {
+            if {![info exists cell($j,diff)] || $cell($j,diff) ne $component} continue
+            lassign $cell($j,box) jx1 jy1 jx2 jy2
+            if {$jx1 <= $x1 && $jx2 >= $x2} {
+                lappend spansy [list $jy1 $jy2]
+            }
+        }
+        lassign [cover $spansy [lindex $cell([lindex $members 0],box) 1]] low high
+        set ends {}
+        foreach end [list $low $high] side {1 3} {
+            set placed [map_y $spans $end]
+            foreach g [tiles gate] {
+                if {$cell($g,diff) ne $component} continue
+                lassign $cell($g,box) gx1 gy1 gx2 gy2
+                if {$gy1 == $end} {
+                    set placed $anchor($g.b)
+                } elseif {$gy2 == $end} {
+                    set placed [expr {$anchor($g.b) + $cell($g,w)}]
+                }
+            }
+            lappend ends $placed
+        }
+        lassign $ends bottom top
+        set room [expr {$top - $bottom}]
+        set count [llength $members]
+        set stack [expr {$count * $size + ($count - 1) * ($pitch - $size)}]
+
+        if {[string match *sub* $cell([lindex $members 0],type)]} {
+            set enclosure_y [units [target::get tapc.enclosure]]
+            set enclosure_x 0
+            if {$stack + 2 * $enclosure_y > $room} {
+                error "$count tap contacts need [um [expr {$stack + 2 * $enclosure_y}]] um of tap and the tap band holds [um $room] um"
+            }
+        } else {
+            if {[catch {target::contact_enclosures [um $room] $count} enclosures]} {
+                error "[describe [lindex $members 0]]: $enclosures"
+            }
+            lassign $enclosures enclosure_x enclosure_y
+            set enclosure_x [units $enclosure_x]
+            set enclosure_y [units $enclosure_y]
+        }
+        set start [expr {$bottom + $enclosure_y + ($room - $stack - 2 * $enclosure_y) / 2}]
+        foreach j $members {
+            set anchor($j.b) $start
+            set cell($j,enclosure_x) $enclosure_x
+            incr start $pitch
+        }
+    }
+}
+
+# the merged span of a list of spans that holds a point
+proc retarget::cover {spans point} {
+    set merged {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span a b
+        if {[llength $merged] && $a <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $b)}]
+        } else {
+            lappend merged [list $a $b]
+        }
+    }
+    foreach span $merged {
+        if {$point >= [lindex $span 0] && $point <= [lindex $span 1]} {
+            return $span
+        }
+    }
+    error "no diffusion around the contact at y [um $point] um"
+}
+
+# the least position at or above the given one where a pin of the given
+# size covers a track crossing
+proc retarget::on_track {offset pitch size position} {
+    set half [expr {[units [target::get mcon.size]] / 2}]
+    set track [expr {$offset + $pitch * int(ceil(double($position + $half - $offset) / $pitch))}]
+    expr {max($position, $track + $half - $size)}
+}
+
+proc retarget::is_pin {i} {
+    variable cell
+    expr {$cell($i,kind) eq "label" && $cell($i,port) ne "" && [lindex $cell($i,port) 1] eq "signal"}
+}
+
+proc retarget::describe {i} {
+    variable cell
+    lassign $cell($i,box) x1 y1 x2 y2
+    if {$cell($i,kind) eq "label"} {
+        return "label $cell($i,name)"
+    }
+    return "$cell($i,type) at ([um $x1], [um $y1]) in the source"
+}
+
+# Order and coincidence of touching tiles of one region, along one axis.
+proc retarget::relations {axis} {
+    variable cell
+    set sides [expr {$axis eq "x" ? {l r} : {b t}}]
+    set column [expr {$axis eq "x" ? 0 : 1}]
+    set all [tiles]
+    if {$axis eq "x"} {
+        set all [lmap i $all {expr {$cell($i,kind) eq "frame" ? [continue] : $i}}]
+    }
+    foreach i $all {
+        set regions($i) [regions_of $cell($i,type)]
+    }
+    foreach i $all {
+        foreach j $all {
+            if {$j <= $i} continue
+            set shared 0
+            foreach region $regions($i) {
+                if {$region in $regions($j)} { set shared 1 }
+            }
+            if {!$shared || ![touching $cell($i,box) $cell($j,box)]} continue
+            if {$cell($i,kind) eq "label" || $cell($j,kind) eq "label"} continue
+            foreach side_i $sides offset_i [list $column [expr {$column + 2}]] {
+                set source_i [lindex $cell($i,box) $offset_i]
+                foreach side_j $sides offset_j [list $column [expr {$column + 2}]] {
+                    set source_j [lindex $cell($j,box) $offset_j]
+                    if {$source_i == $source_j} {
+                        graph::tie $i.$side_i $j.$side_j 0 "(edges that meet in the source)"
+                    } elseif {$source_i < $source_j} {
+                        graph::at_least $i.$side_i $j.$side_j 0
+                    } else {
+                        graph::at_least $j.$side_j $i.$side_i 0
+                    }
+                }
+            }
+        }
+    }
+}
+
+# A label may slide along the run of shapes it lies on but not leave it.
+# The run is every shape of the label's layer, contacts included, that
+# overlaps the label across the axis and joins up along it.
+proc retarget::labels_inside {axis} {
+    variable cell
+    lassign [expr {$axis eq "x" ? {l r 0 2 1 3} : {b t 1 3 0 2}}] low high first second across_first across_second
+    foreach i [tiles label] {
+        set box $cell($i,box)
+        set region [regions_of $cell($i,type)]
+        set run {}
+        foreach j [tiles shape contact] {
+            if {$region ni [regions_of $cell($j,type)]} continue
+            set other $cell($j,box)
+            if {min([lindex $box $across_second], [lindex $other $across_second])
+                - max([lindex $box $across_first], [lindex $other $across_first]) <= 0} continue
+            lappend run [list [lindex $other $first] [lindex $other $second] $j]
+        }
+        set merged {}
+        foreach span [lsort -integer -index 0 $run] {
+            lassign $span a b j
+            if {[llength $merged] && $a <= [lindex $merged end 1]} {
+                if {$b > [lindex $merged end 1]} {
+                    lset merged end 1 $b
+                    lset merged end 3 $j
+                }
+            } else {
+                lappend merged [list $a $b $j $j]
+            }
+        }
+        foreach span $merged {
+            lassign $span a b bottom top
+            if {$a <= [lindex $box $first] && $b >= [lindex $box $second]} {
+                graph::at_least $bottom.$low $i.$low 0 "(a label on its shape)"
+                graph::at_least $i.$high $top.$high 0 "(a label on its shape)"
+            }
+        }
+    }
+}
+
+# Spacing arcs along one axis. In y they cover the pairs that overlap in x
+# in the source; in x the pairs apart in x, reduced by the y gap already
+# placed so that the corners are legal.
+proc retarget::spacings {axis} {
+    variable cell
+    set all [lmap i [tiles] {expr {$cell($i,kind) eq "label" ? [continue] : $i}}]
+    if {$axis eq "x"} {
+        set all [lmap i $all {expr {$cell($i,kind) eq "frame" ? [continue] : $i}}]
+    }
+    foreach i $all {
+        lassign $cell($i,box) ix1 iy1 ix2 iy2
+        foreach j $all {
+            if {$j <= $i} continue
+            lassign $cell($j,box) jx1 jy1 jx2 jy2
+            if {$ix1 <= $jx2 && $jx1 <= $ix2 && $iy1 <= $jy2 && $jy1 <= $iy2} continue
+            set rule [spacing $i $j]
+            if {$rule == 0} continue
+            if {$axis eq "y"} {
+                if {$ix1 > $jx2 || $jx1 > $ix2} continue
+                if {$iy2 < $jy1} {
+                    graph::at_least $i.t $j.b $rule "(spacing)"
+                } else {
+                    graph::at_least $j.t $i.b $rule "(spacing)"
+                }
+                continue
+            }
+            if {$ix1 <= $jx2 && $jx1 <= $ix2} continue
+            set gap [expr {max($cell($i,y1), $cell($j,y1)) - min($cell($i,y2), $cell($j,y2))}]
+            set distance [euclid $rule $gap]
+            if {$distance == 0} continue
+            if {$ix2 < $jx1} {
+                graph::at_least $i.r $j.l $distance "(spacing)"
+            } else {
+                graph::at_least $j.r $i.l $distance "(spacing)"
+            }
+        }
+    }
+}
+
+# horizontal compaction
+
+proc retarget::place_x {} {
+    variable cell
+    graph::reset
+    set shapes [lmap i [tiles] {expr {$cell($i,kind) eq "frame" ? [continue] : $i}}]
+    foreach i $shapes {
+        lassign $cell($i,box) x1 y1 x2 y2
+        graph::edge $i.l $x1
+        graph::edge $i.r $x2
+    }
+
+    foreach i $shapes {
+        lassign $cell($i,box) x1 y1 x2 y2
+        set width [expr {$x2 - $x1}]
+        switch -- $cell($i,kind) {
+            gate {
+                graph::tie $i.l $i.r [device_length $width] "(the L of a device)"
+            }
+            contact {
+                graph::tie $i.l $i.r $width "(a fixed size)"
+            }
+            label {
+                if {[is_pin $i]} {
+                    set width [expr {max($width, [units [target::get mcon.size]])}]
+                    graph::snap $i.l [list retarget::on_track [units [target::get vertical.offset]] [units [target::get vertical.pitch]] $width]
+                }
+                graph::tie $i.l $i.r $width "(a fixed size)"
+            }
+            shape {
+                set least [least_width $cell($i,type)]
+                if {[lone $i]} {
+                    set least [expr {max($least, [area_width $cell($i,type) [expr {$cell($i,y2) - $cell($i,y1)}]])}]
+                }
+                graph::at_least $i.l $i.r [expr {min($width, $least)}] "(least width)"
+            }
+        }
+    }
+    relations x
+    labels_inside x
+    enclosures
+    spacings x
+
+    foreach i $shapes {
+        if {$cell($i,kind) ne "label"} {
+            graph::bound $i.l [units [target::get keepout.$cell($i,type)]]
+        }
+    }
+    set values [graph::solve]
+
+    set right 0
+    foreach i $shapes {
+        set cell($i,x1) [graph::value $values $i.l]
+        set cell($i,x2) [graph::value $values $i.r]
+        if {$cell($i,x1) < 0} {
+            error "[describe $i] has no place in x: nothing holds it inside the cell"
+        }
+        set keepout [expr {$cell($i,kind) eq "label" ? 0 : [units [target::get keepout.$cell($i,type)]]}]
+        set right [expr {max($right, $cell($i,x2) + $keepout)}]
+    }
+    set site [units [target::get site.width]]
+    set cell(sites) [expr {max(1, ($right + $site - 1) / $site)}]
+    set cell(width) [expr {$cell(sites) * $site}]
+    foreach i [tiles frame] {
+        set cell($i,x1) 0
+        set cell($i,x2) $cell(width)
+    }
+}
+
+# whether a tile is a whole shape of its own, with nothing else of its region
+proc retarget::lone {i} {
+    variable cell
+    foreach region [regions_of $cell($i,type)] {
+        foreach j [tiles gate contact shape frame] {
+            if {$j != $i && [info exists cell($j,$region)] && $cell($j,$region) eq $cell($i,$region)} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# width that a lone li1 or metal1 shape of the placed height needs for its least area
+proc retarget::area_width {type height} {
+    if {$type ni {locali metal1} || $height <= 0} {
+        return 0
+    }
+    set grid [target::to_nm [target::get grid]]
+    set area [expr {round([target::get area.$type] * 1000000)}]
+    set nm [expr {($area + $height * $grid - 1) / ($height * $grid)}]
+    expr {($nm + $grid - 1) / $grid}
+}
+
+# A diffusion contact next to the end of its diffusion keeps the enclosure
+# in x that its column chose.
+proc retarget::enclosures {} {
+    variable cell
+    foreach c [tiles contact] {
+        if {![info exists cell($c,enclosure_x)] || $cell($c,enclosure_x) == 0} continue
+        lassign $cell($c,box) cx1 cy1 cx2 cy2
+        foreach t [tiles shape] {
+            if {![info exists cell($t,diff)] || $cell($t,diff) ne $cell($c,diff)} continue
+            lassign $cell($t,box) tx1 ty1 tx2 ty2
+            if {min($ty2, $cy2) - max($ty1, $cy1) <= 0} continue
+            if {$tx2 == $cx1 && ![neighbour $t left]} {
+                graph::at_least $t.l $c.l $cell($c,enclosure_x) "(contact enclosure)"
+            }
+            if {$tx1 == $cx2 && ![neighbour $t right]} {
+                graph::at_least $c.r $t.r $cell($c,enclosure_x) "(contact enclosure)"
+            }
+        }
+    }
+}
+
+# whether diffusion of the same shape continues past one side of a tile
+proc retarget::neighbour {t side} {
+    variable cell
+    lassign $cell($t,box) tx1 ty1 tx2 ty2
+    foreach u [tiles gate contact shape] {
+        if {$u == $t || ![info exists cell($u,diff)] || $cell($u,diff) ne $cell($t,diff)} continue
+        lassign $cell($u,box) ux1 uy1 ux2 uy2
+        if {min($ty2, $uy2) - max($ty1, $uy1) <= 0} continue
+        if {($side eq "left" && $ux2 == $tx1) || ($side eq "right" && $ux1 == $tx2)} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# checks after placement
+
+# Every pair that a rule holds apart, measured again on the placed cell.
+proc retarget::check_spacing {} {
+    variable cell
+    set problems {}
+    set all [lmap i [tiles] {expr {$cell($i,kind) eq "label" ? [continue] : $i}}]
+    foreach i $all {
+        foreach j $all {
+            if {$j <= $i || [touching $cell($i,box) $cell($j,box)]} continue
+            set rule [spacing $i $j]
+            if {$rule == 0} continue
+            set dx [expr {max($cell($i,x1), $cell($j,x1)) - min($cell($i,x2), $cell($j,x2))}]
+            set dy [expr {max($cell($i,y1), $cell($j,y1)) - min($cell($i,y2), $cell($j,y2))}]
+            set dx [expr {max($dx, 0)}]
+            set dy [expr {max($dy, 0)}]
+            if {$dx * $dx + $dy * $dy < $rule * $rule} {
+                lappend problems "[describe $i] and [describe $j] are closer than [um $rule] um"
+            }
+        }
+    }
+    return $problems
+}
+
+# the whole retarget of one read layout, leaving the placed cell in the arrays
+proc retarget::run {layout} {
+    variable cell
+    model $layout
+    rule_table
+    components
+    place_y
+    place_x
+    set cell(problems) [check_spacing]
+}

@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797718401
+<< locali >>
+rect 20 260 88 294
+rect 100 329 168 363
+<< properties >>
+string FIXED_BBOX 0 0 276 544
+<< end >>

@@ -1,0 +1,372 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases retarget]
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+source [file join $root rules load.tcl]
+target::load [file join $root rules target.tcl]
+source [file join $root retarget graph.tcl]
+source [file join $root retarget layout.tcl]
+
+proc source_cell {name} {
+    global root
+    file join $root cells $name uxret_hd__$name.mag
+}
+
+# placed box of the tile whose source box is given
+proc placed {box} {
+    upvar #0 retarget::cell cell
+    foreach i [retarget::tiles] {
+        if {$cell($i,box) eq $box} {
+            return [list $cell($i,x1) $cell($i,y1) $cell($i,x2) $cell($i,y2)]
+        }
+    }
+    error "no tile at $box"
+}
+
+# The shapes of each region as connected groups of source boxes, found from
+# the source boxes or from the placed ones.
+proc groups {which} {
+    upvar #0 retarget::cell cell
+    set result {}
+    dict for {region types} $retarget::classes {
+        set members {}
+        foreach i [retarget::tiles gate contact shape frame] {
+            if {$cell($i,type) in $types} {
+                lappend members $i
+            }
+        }
+        foreach i $members {
+            set parent($i) $i
+            set box($i) [expr {$which eq "source" ? $cell($i,box) : [list $cell($i,x1) $cell($i,y1) $cell($i,x2) $cell($i,y2)]}]
+        }
+        foreach i $members {
+            foreach j $members {
+                if {$j > $i && [retarget::joined $box($i) $box($j)]} {
+                    set a [retarget::root parent $i]
+                    set b [retarget::root parent $j]
+                    if {$a ne $b} { set parent($b) $a }
+                }
+            }
+        }
+        set found {}
+        foreach i $members {
+            dict lappend found [retarget::root parent $i] $cell($i,box)
+        }
+        dict set result $region [lsort [lmap group [dict values $found] {lsort $group}]]
+        array unset parent
+        array unset box
+    }
+    return $result
+}
+
+# exit status, retarget messages and whether a cell was written
+proc retarget_run {source out} {
+    global root magicrc
+    set ::env(SOURCE) $source
+    set ::env(OUT) $out
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $root retarget retarget.tcl] </dev/null 2>@1
+    } output]
+    set name uxret_hv__[regsub {^uxret_hd__} [file rootname [file tail $source]] ""]
+    set messages [lsearch -all -inline -regexp [split $output \n] {^(retarget|uxret_hv__)}]
+    list $status $messages [file exists [file join $out mag $name.mag]]
+}
+
+proc text_without_timestamp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -line {^timestamp \d+$} $text "" text
+    return $text
+}
+
+# constraint graph
+
+test graph-greatest {the greatest arc into an edge wins, in either order} -body {
+    set result {}
+    foreach order {{a b} {b a}} {
+        graph::reset
+        graph::edge a 0
+        graph::edge b 0
+        graph::edge c 10
+        graph::bound a 0
+        graph::bound b 0
+        foreach from $order weight [expr {$order eq "a b" ? {5 7} : {7 5}}] {
+            graph::at_least $from c $weight
+        }
+        lappend result [graph::value [graph::solve] c]
+    }
+    set result
+} -result {7 7}
+
+test graph-tie {edges tied twice at different distances are infeasible} -body {
+    graph::reset
+    graph::edge a 0
+    graph::edge b 5
+    graph::tie a b 5
+    graph::tie a b 6
+} -returnCodes error -match glob -result {infeasible: a and b must be 5 and 6 apart*}
+
+# One arc against source order: two passes settle it. A cycle of weight 0
+# is the limit and holds; weight 1 is a positive cycle.
+test graph-cycle-limit {a zero cycle settles and a positive one is refused} -body {
+    set result {}
+    foreach back {-5 -3 -2} {
+        graph::reset
+        graph::edge x 0
+        graph::edge y 10
+        graph::bound x 0
+        graph::at_least x y 3
+        graph::at_least y x $back "(back)"
+        if {[catch {graph::solve} values]} {
+            lappend result [string range $values 0 30]
+        } else {
+            lappend result [list [graph::value $values x] [graph::value $values y]]
+        }
+    }
+    set result
+} -result {{0 3} {0 3} {infeasible: the constraints sti}}
+
+test graph-ceilings {a top pulls the edges below it down, and misses the others} -body {
+    graph::reset
+    foreach {name position} {a 0 b 5 c 9 d 20} {
+        graph::edge $name $position
+    }
+    graph::at_least a b 4
+    graph::at_least b c 3
+    graph::tie c d 2
+    set ceilings [graph::ceilings {c 10}]
+    list [dict get $ceilings [lindex [graph::find a] 0]] [dict get $ceilings [lindex [graph::find b] 0]] [dict exists $ceilings d]
+} -result {3 7 0}
+
+# a 0.17 um pin on the vertical tracks (0.24 + 0.48 k um, in 5 nm units 48 + 96 k)
+test graph-snap-track {a pin moves up to the next position that covers a track} -body {
+    lmap position {30 31 32 127 128} {retarget::on_track 48 96 34 $position}
+} -result {31 31 127 127 223}
+
+test graph-snap-wide {a wider pin needs to move less} -body {
+    lmap position {14 15 50} {retarget::on_track 48 96 51 $position}
+} -result {14 15 110}
+
+# spacing
+
+# li.3 is 0.17 um (34 units). With 0.10 um between in y the x gap must be
+# at least sqrt(0.17^2 - 0.10^2) = 0.1375 um, 28 units: 27 leaves the corners
+# 0.1698 um apart and 28 leaves 0.1720 um.
+test euclid-values {the corner distance rounds up to the grid} -body {
+    list [retarget::euclid 34 20] [expr {27 * 27 + 20 * 20 < 34 * 34}] [expr {28 * 28 + 20 * 20 >= 34 * 34}] \
+        [retarget::euclid 34 0] [retarget::euclid 34 33] [retarget::euclid 34 34] [retarget::euclid 34 35]
+} -result {28 1 1 34 9 0 0}
+
+test spacing-greatest {the greatest rule of a pair holds, whichever row comes first} -body {
+    upvar #0 retarget::cell cell
+    array unset cell
+    foreach i {0 1} type {probe_a probe_b} {
+        set cell($i,type) $type
+        set cell($i,gates) {}
+    }
+    set result {}
+    foreach rows {{{42 ""} {60 ""}} {{60 ""} {42 ""}}} {
+        set retarget::rules(probe_a,probe_b) $rows
+        lappend result [retarget::spacing 0 1]
+    }
+    unset retarget::rules(probe_a,probe_b)
+    set result
+} -result {60 60}
+
+test spacing-same-shape {a rule of one layer does not hold inside one shape} -body {
+    upvar #0 retarget::cell cell
+    array unset cell
+    foreach i {0 1} {
+        set cell($i,type) locali
+        set cell($i,gates) {}
+        set cell($i,li) 7
+    }
+    set retarget::rules(locali,locali) {{34 li}}
+    set same [retarget::spacing 0 1]
+    set cell(1,li) 8
+    list $same [retarget::spacing 0 1]
+} -result {0 34}
+
+# reading
+
+test read-missing {a missing layout fails with its name} -body {
+    retarget::read_mag [file join $cases nothere.mag]
+} -returnCodes error -match glob -result {*nothere.mag: cannot read it}
+
+test read-cut {a layout cut off before << end >> fails} -body {
+    retarget::read_mag [file join $cases uxret_hd__cut.mag]
+} -returnCodes error -match glob -result {*uxret_hd__cut.mag: no << end >>, so the layout is cut off}
+
+test read-garbled {a rect with three numbers fails at its line} -body {
+    retarget::read_mag [file join $cases uxret_hd__garbled.mag]
+} -returnCodes error -match glob -result {*uxret_hd__garbled.mag:7: cannot read "rect 100 327 160"}
+
+test read-unknown-layer {a layer the map does not know fails} -body {
+    retarget::model [retarget::read_mag [file join $cases uxret_hd__unknown_layer.mag]]
+} -returnCodes error -match glob -result {*uxret_hd__unknown_layer.mag: unknown layer metal2}
+
+# devices and the band map
+
+test device-width {W scales by 0.95 down to the grid, and never below 0.42 um} -body {
+    lmap width {130 200 84 88 89 90} {retarget::device_width mvnmos $width}
+} -result {123 190 84 84 84 85}
+
+test device-length {L becomes 0.5 um unless the source is longer} -body {
+    lmap length {30 100 101} {retarget::device_length $length}
+} -result {100 100 101}
+
+# A gap that grows moves its lower half with the feature below and its upper
+# half with the one above; a point on the middle (23.5) goes with the lower
+# half.
+test map-gap-halves {each half of a growing gap keeps its distance to its feature} -body {
+    set spans {{0 0 0 0 bottom} {47 177 184 307 n} {544 544 814 814 top}}
+    lmap y {-17 21 23 24 47 177 360 361 527} {retarget::map_y $spans $y}
+} -result {-17 21 23 161 184 307 490 631 797}
+
+# placement of the real cells
+
+foreach name {inv_1 conb_1 tap_1 fill_1} sites {3 5 1 1} {
+    test place-$name {$name keeps every connection and meets every spacing once placed} -body {
+        retarget::run [retarget::read_mag [source_cell $name]]
+        list $retarget::cell(sites) [expr {[groups source] eq [groups placed]}] $retarget::cell(problems)
+    } -result [list $sites 1 {}]
+}
+
+# The Y strap of inv_1 is one li1 box from the n drain contacts to the p
+# drain contacts, across the middle band that grows by 0.175 um. It must
+# still reach the top n contact and the bottom p contact, and the gate poly
+# both gates.
+test place-strap {a strap across a band edge stays joined (R1)} -body {
+    retarget::run [retarget::read_mag [source_cell inv_1]]
+    set strap [placed {150 161 247 309}]
+    set n_contact [placed {166 127 200 161}]
+    set p_contact [placed {166 309 200 343}]
+    set poly [placed {125 265 155 297}]
+    set p_gate [placed {125 297 155 497}]
+    list [retarget::joined $strap $n_contact] [retarget::joined $strap $p_contact] \
+        [retarget::joined $poly $p_gate] [lindex $strap 1] [lindex $strap 3]
+} -result {1 1 1 296 474}
+
+test place-diagonal-inside {a diagonal pair 0.005 um inside li.3 gets the x gap for its corners (R2)} -body {
+    retarget::run [retarget::read_mag [file join $cases uxret_hd__diagonal_inside.mag]]
+    set a [placed {20 260 88 294}]
+    set b [placed {100 327 168 361}]
+    list [expr {[lindex $b 1] - [lindex $a 3]}] [expr {[lindex $b 0] - [lindex $a 2]}]
+} -result {33 9}
+
+test place-diagonal-outside {a diagonal pair 0.005 um outside li.3 needs no x gap (R2)} -body {
+    retarget::run [retarget::read_mag [file join $cases uxret_hd__diagonal_outside.mag]]
+    set a [placed {20 260 88 294}]
+    set b [placed {100 329 168 363}]
+    list [expr {[lindex $b 1] - [lindex $a 3]}] [lindex $b 0]
+} -result {35 17}
+
+test place-wide-device {a device that overfills its band is refused} -body {
+    retarget::run [retarget::read_mag [file join $cases uxret_hd__wide.mag]]
+} -returnCodes error -match glob -result {mvnmos at (0.625, 0.235) in the source becomes 0.95 um wide and lands at y 0.92 to 1.87 um, outside the device band 0.92 to 1.55 um}
+
+# the retargeter in Magic
+
+test magic-inv_1 {inv_1 retargets with no DRC error} -setup {
+    set out [makeDirectory magic_inv_1]
+} -body {
+    lassign [retarget_run [source_cell inv_1] $out] status messages written
+    list $status [lsearch -inline $messages *errors*] $written
+} -cleanup {
+    removeDirectory magic_inv_1
+} -result {0 {uxret_hv__inv_1: 0 Magic DRC errors in drc(fast), 0 spacing check errors} 1}
+
+test magic-same-twice {the same source twice gives the same cell} -setup {
+    set first [makeDirectory twice_1]
+    set second [makeDirectory twice_2]
+} -body {
+    retarget_run [source_cell conb_1] $first
+    retarget_run [source_cell conb_1] $second
+    expr {[text_without_timestamp [file join $first mag uxret_hv__conb_1.mag]]
+        eq [text_without_timestamp [file join $second mag uxret_hv__conb_1.mag]]}
+} -cleanup {
+    removeDirectory twice_1
+    removeDirectory twice_2
+} -result 1
+
+test magic-wide-device {a cell that does not fit fails and leaves no cell} -setup {
+    set out [makeDirectory wide]
+    file mkdir [file join $out mag]
+    close [open [file join $out mag uxret_hv__wide.mag] w]
+} -body {
+    retarget_run [file join $cases uxret_hd__wide.mag] $out
+} -cleanup {
+    removeDirectory wide
+} -match glob -result {1 {{retarget: *uxret_hd__wide.mag: mvnmos at (0.625, 0.235) in the source becomes 0.95 um wide*}} 0}
+
+test magic-unknown-layer {an unknown layer fails with a message and no cell} -setup {
+    set out [makeDirectory unknown]
+} -body {
+    retarget_run [file join $cases uxret_hd__unknown_layer.mag] $out
+} -cleanup {
+    removeDirectory unknown
+} -match glob -result {1 {{retarget: *uxret_hd__unknown_layer.mag: unknown layer metal2}} 0}
+
+test magic-missing {a missing source fails with its name} -setup {
+    set out [makeDirectory missing]
+} -body {
+    retarget_run [file join $cases nothere.mag] $out
+} -cleanup {
+    removeDirectory missing
+} -match glob -result {1 {{retarget: *nothere.mag: *nothere.mag: cannot read it}} 0}
+
+test magic-garbled {a garbled source fails at its line} -setup {
+    set out [makeDirectory garbled]
+} -body {
+    retarget_run [file join $cases uxret_hd__garbled.mag] $out
+} -cleanup {
+    removeDirectory garbled
+} -match glob -result {1 {{retarget: *uxret_hd__garbled.mag:7: cannot read "rect 100 327 160"}} 0}
+
+test magic-diagonal {both diagonal pairs pass Magic's DRC as placed} -setup {
+    set out [makeDirectory diagonal]
+} -body {
+    lmap case {inside outside} {
+        lassign [retarget_run [file join $cases uxret_hd__diagonal_$case.mag] $out] status messages
+        lsearch -inline $messages *errors*
+    }
+} -cleanup {
+    removeDirectory diagonal
+} -result {{uxret_hv__diagonal_inside: 0 Magic DRC errors in drc(fast), 0 spacing check errors} {uxret_hv__diagonal_outside: 0 Magic DRC errors in drc(fast), 0 spacing check errors}}
+
+# a row of target cells in Magic's full DRC: exit status and the error lines
+proc row_run {folder cells} {
+    global root magicrc
+    set ::env(CELLS) $cells
+    set ::env(MAG) $folder
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $root retarget row.tcl] </dev/null 2>@1
+    } output]
+    list $status [lsearch -all -inline -regexp [split $output \n] {^row}]
+}
+
+test magic-one-site {a one-site cell alone meets nwell.1, its only errors being the tap rules of the full style (R3)} -setup {
+    set out [makeDirectory one_site]
+} -body {
+    lassign [retarget_run [source_cell fill_1] $out] status messages
+    lassign [row_run [file join $out mag] uxret_hv__fill_1] row_status errors
+    list [lsearch -inline $messages *errors*] $row_status [lsort -unique [lmap line $errors {regexp -inline {\([a-z0-9./]+\)} $line}]]
+} -cleanup {
+    removeDirectory one_site
+} -result {{uxret_hv__fill_1: 0 Magic DRC errors in drc(fast), 0 spacing check errors} 1 {{} (nwell.4)}}
+
+test magic-taps-abut {two tap_1 side by side leave no implant or HVI gap (R16)} -setup {
+    set out [makeDirectory taps]
+} -body {
+    retarget_run [source_cell tap_1] $out
+    retarget_run [source_cell fill_1] $out
+    list [row_run [file join $out mag] {uxret_hv__tap_1 uxret_hv__tap_1}] \
+        [row_run [file join $out mag] {uxret_hv__tap_1 uxret_hv__fill_1 uxret_hv__tap_1}]
+} -cleanup {
+    removeDirectory taps
+} -result {{0 {{row uxret_hv__tap_1 uxret_hv__tap_1: 0 Magic DRC errors}}} {0 {{row uxret_hv__tap_1 uxret_hv__fill_1 uxret_hv__tap_1: 0 Magic DRC errors}}}}
+
+cleanupTests
