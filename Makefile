@@ -53,7 +53,7 @@ $(foreach cell,$(HD_CELLS),$(eval $(call hd_cell,$(cell))))
 define hv_cell
 build/hv/mag/uxret_hv__$(1).mag: cells/$(1)/uxret_hd__$(1).mag $(RETARGETER)
 	@mkdir -p build/hv/log
-	SOURCE=$$< OUT=build/hv /usr/bin/time -f "uxret_hv__$(1): retarget wall %e s" \
+	@SOURCE=$$< OUT=build/hv /usr/bin/time -f "uxret_hv__$(1): retarget wall %e s" \
 	    $(MAGIC) retarget/retarget.tcl > build/hv/log/uxret_hv__$(1).retarget.log 2>&1 \
 	    || { grep -h '^retarget' build/hv/log/uxret_hv__$(1).retarget.log >&2; exit 1; }
 	@grep -h '^uxret_hv__\|^retarget' build/hv/log/uxret_hv__$(1).retarget.log
@@ -67,7 +67,7 @@ $(foreach cell,$(HV_CELLS),$(eval $(call hv_cell,$(cell))))
 ifneq ($(SRC),)
 retarget:
 	@mkdir -p build/hv/log
-	SOURCE=$(SRC) OUT=build/hv $(MAGIC) retarget/retarget.tcl \
+	@SOURCE=$(SRC) OUT=build/hv $(MAGIC) retarget/retarget.tcl \
 	    > build/hv/log/$(notdir $(basename $(SRC))).retarget.log 2>&1 \
 	    || { grep -h '^retarget' build/hv/log/$(notdir $(basename $(SRC))).retarget.log >&2; exit 1; }
 	@grep -h '^uxret_hv__\|^retarget' build/hv/log/$(notdir $(basename $(SRC))).retarget.log

@@ -19,17 +19,17 @@ First review
      - The vertical mapping moved rectangles without resizing them. The nfet gate of inv_1 widened from 0.65 to 0.75 um while its source and drain stayed 0.65 um wide, a size mismatch in LVS, and the gate poly and the Y strap came apart across the grown middle band.
      - serious
      - Both edges of every rectangle go through the band map. Source overlaps and abutments are constraints of the vertical pass, and a device's source, drain and contacts take its new W.
-     - Not built yet. Item 3, retargeter (lvs of each retargeted cell, and a retargeter unit case with a strap across a band edge).
+     - tcltest place-strap (inv_1's Y strap still reaches its top n contact and bottom p contact, and the gate poly both gates) and place-inv_1, place-conb_1, place-tap_1 and place-fill_1 (every connected shape of the source is one shape after placement). lvs of each retargeted cell comes with the target views (item 3).
    * - R2
      - The x compaction constrained only pairs that overlap in y. Two li1 pads of maj3_1 offset 0.10 um in y and 0.30 um in x could close to 0.10 um against the 0.17 um of li.3.
      - serious
      - Every pair closer in y than its rule gets the x distance that makes the corner-to-corner distance legal, and every spacing is checked again in both axes after x is placed.
-     - Not built yet. Item 3, retargeter (drc of each retargeted cell, and a unit case with a diagonal pair 0.005 um inside and outside the rule).
+     - tcltest place-diagonal-inside and place-diagonal-outside (li1 pads 0.165 and 0.175 um apart in y get an x gap of 0.045 um and none), euclid-values, and magic-diagonal, in which Magic's DRC passes both placed pairs. The retargeter measures every pair again once placed and counts a pair too close as an error.
    * - R3
      - A one-site tap_1 or fill_1 with its n-well inside the outline is narrower than nwell.1 (0.84 um). At a row end, MV p diffusion 0.15 um from the edge has only 0.15 um of n-well against the 0.33 um of diff/tap.17 and diff/tap.19.
      - serious
      - The n-well runs 0.18 um past each side edge, MV p diffusion and MV n tap stay 0.15 um inside, and the HVI hint covers the overhang.
-     - Not built yet. Item 3, retargeter (drc of uxret_hv__tap_1 and uxret_hv__fill_1 alone), and item 5, routed block and area report (drc at the row ends).
+     - tcltest magic-one-site (the retargeted fill_1 alone, whose only error in Magic's full style is nwell.4) and make check-rows (every target cell between two uxret_hv__tap_1 in Magic's full style). drc at the row ends of the routed block is not built yet (item 5).
    * - R4
      - The thin_device fault could not fail LVS. An nfet with only its type left unconverted reads back from the GDS as nfet_g5v0d10v5 under the HVI hint, and the retargeter's own DRC stop turned the fault build into a crash instead of a catch.
      - serious
@@ -94,12 +94,12 @@ First review
      - Two one-site taps abutted at 0.48 um leave gaps under nsdm.1 and psdm.1 (0.38 um) between their implants. A fill between taps fails hvi.2a where the HVI that Magic grows from the tap's MV p tap ends 0.005 um below the fill's hinted HVI.
      - serious
      - Implant hints (NSDM, PSDM, and HVNTM where Magic generates it) are full-width bands at fixed heights, and the HVI hint runs past the top and bottom edges as well as the sides.
-     - The rule table checks its implant and HVNTM bands against their widths and against their mirrors across a rail edge whenever it loads, and the tcltest case rules-load loads it. Abutment of every target cell pair and drc of tap_1 and fill_1 between taps are not built yet (item 3, retargeter).
+     - The rule table checks its implant and HVNTM bands against their widths and against their mirrors across a rail edge whenever it loads, and the tcltest case rules-load loads it. tcltest magic-taps-abut puts two retargeted tap_1 side by side, and a fill_1 between two, in Magic's full style with no error. Abutment of every target cell pair in every flip comes with signoff/uxret_hv.toml (item 3).
    * - R17
      - Half-rule keep-outs do not fit a one-site tap. MV n diffusion to MV p tap needs 0.37 um (diff/tap.15b), or 0.185 um a side, and the tap contact alone takes 0.17 um of the 0.48 um site.
      - serious
      - Each layer has its own keep-out in the rule table, chosen so that any two add up to their spacing rule (tap 0.155 um). The 0.215 um first given to MV n diffusion for this pair is gone since T2, because the taps now lie in their own bands and the band gap holds diff/tap.15b in y.
-     - The rule-table tcltest cases on keep-out sums, in which a pair 0.005 um short fails, and rules-tap-band-gap for the band gap. Abutment of uxret_hv__tap_1 with every cell is not built yet (item 3, retargeter).
+     - The rule-table tcltest cases on keep-out sums, in which a pair 0.005 um short fails, and rules-tap-band-gap for the band gap. make check-rows puts every target cell between two uxret_hv__tap_1. Abutment in every flip comes with signoff/uxret_hv.toml (item 3).
    * - not taken
      - A source fill_1 with rails and n-well only equals the kit's fill_1 in first metal, so the original check would fail.
      - none
@@ -172,8 +172,8 @@ A second review of the revised plan raised three more cases. None of the parts t
      - The retargeter has no step that puts signal pins on the routing tracks. A 0.17 um pin from x = 0.35 to 0.52 um covers no vertical track (tracks at 0.24, 0.72 um and on), and no signoff check sees it.
      - serious
      - The retargeter rounds each pin onto a track crossing inside its relaxation. In x the bound on a pin's right edge only grows as its left edge moves right, so the relaxation still ends at the least solution and the pins add no site beyond what the source order forces. The project checks that every LEF pin covers a crossing. The source cells already place their li1 pins on crossings of the hd row's li1 tracks (vertical pitch 0.46 um, offset 0.23 um, horizontal pitch 0.34 um, offset 0.17 um), so the source side adds nothing to the problem.
-     - Not built yet. Item 3, retargeter. Pending row uxret:review:pins_on_tracks.
-     - Not built yet.
+     - The retargeter anchors each pin on the met1 track nearest its mapped place, and in x moves a pin's left edge up to the next position that covers a vertical track inside the relaxation (tcltest graph-snap-track, graph-snap-wide). The project's check that every LEF pin covers a crossing is not built yet. Pending row uxret:review:pins_on_tracks.
+     - inv_1's A and Y pins and conb_1's HI and LO pins each cover one crossing in the placed cells.
 
 Third review
 ------------
@@ -193,12 +193,12 @@ A third review worked the rule table through inv_1 and conb_1 on the 4.07 um row
      - The target row had no NPC band. Magic grows NPC 0.10 um round each poly contact and bridges it only inside one cell. An inv_1 input contact at its keep-out (x = 0.155 um) puts NPC 0.055 um from the edge, so inv_1 beside its mirror image leaves 0.11 um between NPC shapes against the 0.27 um of npc.2. conb_1 fails the same way at both edges.
      - serious
      - A full-width NPC band from 1.64 to 2.22 um, 0.09 um clear of both device bands (licon.4). Every poly contact lies between 1.74 and 2.075 um (licon.14 from the N devices, licon.9 with psdm.5a from the P devices), so its grown NPC lies inside the band. The table does not load if the band, the window or the clearances are 0.005 um short.
-     - tcltest rules-npc-window, rules-npc-low, rules-npc-high, rules-npc-edge, rules-npc-diffusion and rules-polycont-window. Abutment of the target inv_1 and conb_1 with their mirror images is not built yet (item 3, retargeter).
+     - tcltest rules-npc-window, rules-npc-low, rules-npc-high, rules-npc-edge, rules-npc-diffusion and rules-polycont-window. The retargeter fails on a poly contact outside the window. Abutment of the target inv_1 and conb_1 with their mirror images comes with signoff/uxret_hv.toml (item 3).
    * - T2
      - MV n diffusion kept 0.215 um from the side edges, a value left from the time when taps sat beside the device bands. inv_1's N row then takes 4 sites instead of 3.
      - serious
      - MV n diffusion and MV nmos keep 0.15 um (half diff/tap.15a) and MV n diffusion contacts 0.19 um. The side-edge pair of MV n diffusion with MV p tap is dropped, because the p tap band lies 0.37 um below the N devices and holds diff/tap.15b in y. Working inv_1 through showed that its 0.615 um nfet holds its two contacts a side only with licon.5a in y, so licon.5c's 0.06 um goes in x and the N row is 1.07 um, not the 1.03 um of the review. It takes 3 sites at 0.15 um keep-outs and 4 at 0.215 um either way.
-     - tcltest rules-inv1-n-row, rules-contacts-fit, rules-contacts-past, rules-tap-band-gap and rules-pair-table. inv_1 at 3 sites on the target row is not built yet (item 3, retargeter).
+     - tcltest rules-inv1-n-row, rules-contacts-fit, rules-contacts-past, rules-tap-band-gap and rules-pair-table. The retargeted inv_1 takes 3 sites (tcltest place-inv_1).
    * - T3
      - signoff's arcs check simulates each setup and pulse width with the library's ramp at the lightest table load and requires the cell to be disturbed at 70 % of it. Setup found with inv_1 drivers and 20 fF on Q and Q_N came out near 1.2 ns at tt against about 0.1 ns with the ramp at 1 fF, so such a Liberty value could not be confirmed.
      - serious
@@ -218,9 +218,49 @@ A third review worked the rule table through inv_1 and conb_1 on the 4.07 um row
      - Rail contacts copied from the hd cells at x = 0.145 + 0.48 k um lie 0.02 um off those of a neighbour flipped in x, which shares the rail. The two merge into one 0.19 um mcon against ct.1_b, 58 times in the trial.
      - serious
      - The rule table holds the rail contact offset and pitch, 0.155 um and 0.48 um, which centre each contact on a vertical track. It also holds the MV diffusion contact enclosure as its pair of values, 0.04 um (licon.5a) and 0.06 um on one axis (licon.5c).
-     - tcltest rules-rail-contact, rules-rail-contact-off (0.005 um either side of the track and the hd offset) and rules-rail-contact-pitch. Abutment of every target cell is not built yet (item 3, retargeter).
+     - tcltest rules-rail-contact, rules-rail-contact-off (0.005 um either side of the track and the hd offset) and rules-rail-contact-pitch. The retargeter draws its rail contacts from these entries. Abutment of every target cell in every flip comes with signoff/uxret_hv.toml (item 3).
    * - T7
      - The source drawing procs loaded the old .mag and erased its paint, but its properties survived. A mask hint dropped from a drawing script stayed in the redrawn .mag, and the test that holds each .mag equal to its script could not see it.
      - minor
      - Each drawing starts from a cell created empty.
      - tcltest cells-redraw-hint, which drops the HVTP band from a copy of the drawing procs and redraws inv_1 over its old .mag. It fails with the old procs.
+
+Found while building the retargeter
+-----------------------------------
+
+These cases came up when the retargeter was first run on the source cells and its results were put through Magic's DRC. None changes the rule table's values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Magic's default style, drc(fast), leaves out rules that matter on the thick-oxide row (nwell.8, diff/tap.21, hvi.5, hvntm.1, hvntm.2, licon.16), while drc(full) flags nwell.4, LU.2 and LU.3 on every cell that has no tap of its own. A cell alone can therefore not be judged in the full style.
+     - serious
+     - The retargeter judges each cell alone in drc(fast). make check-rows puts every target cell between two uxret_hv__tap_1 and judges the row in drc(full), which is how signoff's drc treats row cells.
+     - make check-rows, run by make test; tcltest magic-one-site and magic-taps-abut.
+   * - C2
+     - ``drc list count total`` gave 0 for a row whose one error (nwell.4 of a lone fill_1) belongs to the row cell, while ``drc listall why`` listed it.
+     - moderate
+     - The retargeter and the row check count the places that ``drc listall why`` gives.
+     - tcltest magic-one-site, which failed while the count came from ``drc list count``.
+   * - C3
+     - poly.4 taken between every poly and diffusion shape holds a gate's poly extension 0.075 um from the diffusion beside its own gate, which meets it at the gate's corner. In inv_1 that asks 0.075 um where the source has 0.06 um, and the vertical pass found a positive cycle.
+     - serious
+     - Poly and diffusion that both touch one gate are not held apart.
+     - tcltest place-inv_1, place-conb_1, place-tap_1 and place-fill_1.
+   * - C4
+     - A li1 pad compacted to its least width, 0.17 um square, misses li.6 (0.0561 um2).
+     - serious
+     - A li1 or metal1 shape that is one rectangle keeps the width that its placed height needs for its least area, from the rule table's area.locali and area.metal1.
+     - tcltest magic-diagonal.
+   * - C5
+     - A pin moved only upward to the next met1 track pushed conb_1's LO pin into the upper contact of its column and maj3_1's Y pin into its p contacts.
+     - serious
+     - Each pin is anchored on the met1 track nearest its mapped place among those that the anchors above leave room for.
+     - tcltest place-conb_1 and magic-same-twice on conb_1.

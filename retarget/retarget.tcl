@@ -163,7 +163,7 @@ proc main {} {
     save [file rootname $mag]
 
     set source_sites [expr {$cell(source_width) * [target::to_nm [target::get grid]] / [target::to_nm [target::source_row site_width]]}]
-    puts "$name: $cell(sites) sites (source $source_sites)"
+    puts "$name: $cell(sites) [expr {$cell(sites) == 1 ? "site" : "sites"}] (source $source_sites)"
     foreach problem $cell(problems) {
         puts "$name: spacing check: $problem"
     }
