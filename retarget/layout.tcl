@@ -297,10 +297,11 @@ proc retarget::components {} {
         array unset parent
     }
 
+    # the gates that each poly or diffusion shape meets
     set gates [tiles gate]
     foreach i [tiles] {
         set cell($i,gates) {}
-        if {$cell($i,kind) in {gate label}} continue
+        if {$cell($i,type) ni {poly mvndiff mvpdiff}} continue
         foreach g $gates {
             if {[touching $cell($i,box) $cell($g,box)]} {
                 lappend cell($i,gates) $g
@@ -369,9 +370,11 @@ proc retarget::spacing {i j} {
     if {![info exists rules($key)]} {
         return 0
     }
-    foreach gate $cell($i,gates) {
-        if {$gate in $cell($j,gates)} {
-            return 0
+    if {($cell($i,type) eq "poly") != ($cell($j,type) eq "poly")} {
+        foreach gate $cell($i,gates) {
+            if {$gate in $cell($j,gates)} {
+                return 0
+            }
         }
     }
     set least 0
@@ -1116,7 +1119,26 @@ proc retarget::run {layout} {
     model $layout
     rule_table
     components
-    place_y
-    place_x
+    if {[catch {
+        place_y
+        place_x
+    } message]} {
+        error [explain $message]
+    }
     set cell(problems) [check_spacing]
+}
+
+# edge names in a message, such as 16.t, spelt out as the source shape's side
+proc retarget::explain {message} {
+    set sides {l left r right b bottom t top}
+    set result ""
+    set start 0
+    foreach {whole index side} [regexp -all -inline -indices {\m(\d+)\.([lrbt])\M} $message] {
+        lassign $whole from to
+        set number [string range $message {*}$index]
+        append result [string range $message $start [expr {$from - 1}]]
+        append result "the [dict get $sides [string range $message {*}$side]] of [describe $number]"
+        set start [expr {$to + 1}]
+    }
+    append result [string range $message $start end]
 }

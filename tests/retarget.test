@@ -190,6 +190,25 @@ test spacing-same-shape {a rule of one layer does not hold inside one shape} -bo
     list $same [retarget::spacing 0 1]
 } -result {0 34}
 
+# inv_1's poly above the p gate and the p diffusion beside the gate meet
+# only at the gate's corner. Poly and diffusion of two different gates keep
+# poly.4, 0.075 um.
+test spacing-gate-corner {poly and diffusion at one gate's corner are not held apart, at two gates they are} -body {
+    retarget::model [retarget::read_mag [source_cell inv_1]]
+    retarget::rule_table
+    retarget::components
+    upvar #0 retarget::cell cell
+    foreach i [retarget::tiles shape] {
+        switch -- $cell($i,box) {
+            {125 265 155 297} { set poly $i }
+            {114 309 125 343} { set diffusion $i }
+        }
+    }
+    set corner [retarget::spacing $poly $diffusion]
+    set cell($diffusion,gates) [list 999]
+    list $corner [retarget::spacing $poly $diffusion] [retarget::spacing $diffusion $poly]
+} -result {0 15 15}
+
 # reading
 
 test read-missing {a missing layout fails with its name} -body {
