@@ -16,8 +16,8 @@ endif
 VIEW_CELLS := $(or $(CELL),$(HD_CELLS))
 HD_VIEWS := $(foreach cell,$(VIEW_CELLS),build/hd/gds/uxret_hd__$(cell).gds build/hd/lef/uxret_hd__$(cell).lef)
 
-# cells that the retargeter takes to the 4.07 um row so far
-HV_CELLS := inv_1 conb_1 tap_1 fill_1
+# dicelatch_1 waits for the retargeter to keep its hardening table
+HV_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1
 HV_MAGS := $(foreach cell,$(HV_CELLS),build/hv/mag/uxret_hv__$(cell).mag)
 HV_SCHEMATICS := $(foreach cell,$(HV_CELLS),build/hv/spice/uxret_hv__$(cell).spice)
 RETARGETER := retarget/retarget.tcl retarget/layout.tcl retarget/graph.tcl rules/target.tcl rules/load.tcl rules/checks.tcl

@@ -247,7 +247,7 @@ test map-gap-halves {each half of a growing gap keeps its distance to its featur
 
 # placement of the real cells
 
-foreach name {inv_1 conb_1 tap_1 fill_1} sites {3 5 1 1} {
+foreach name {inv_1 conb_1 tap_1 fill_1 maj3_1} sites {3 5 1 1 13} {
     test place-$name {$name keeps every connection and meets every spacing once placed} -body {
         retarget::run [retarget::read_mag [source_cell $name]]
         list $retarget::cell(sites) [expr {[groups source] eq [groups placed]}] $retarget::cell(problems)

@@ -7,7 +7,7 @@ uxret is a standard-cell library for SkyWater SKY130 control logic that must tol
 | uxret_hd | 2.72 um, abuts sky130_fd_sc_hd | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt | 1.8 V |
 | uxret_hv | 4.07 um, 11 met1 pitches of 0.37 um | uxret_hv, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5 | 3.3 V |
 
-The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1. The DICE latch carries a hardening table, and the project's separation check measures it on the cell's GDS. The retargeter takes inv_1, conb_1, tap_1 and fill_1 to the 4.07 um row (doc/retarget.rst). Its hardening constraints, the views and sign-off of the 4.07 um library and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
+The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1. The DICE latch carries a hardening table, and the project's separation check measures it on the cell's GDS. The retargeter takes inv_1, conb_1, tap_1, fill_1 and maj3_1 to the 4.07 um row (doc/retarget.rst). Its hardening constraints, the views and sign-off of the 4.07 um library and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
 
 ## Layout of the repository
 
