@@ -44,7 +44,7 @@ A source is refused with a message naming the file, and no cell is written, for 
 Results
 -------
 
-The figures below come from the CI run of .ci/run on a clean clone of this landing, where ``make retarget`` and ``make check-rows`` wrote them into build/hv/log. The time is the wall time of one Magic run, against a budget of 60 s and a goal of 10 s. The kit's site counts are the SIZE of the nearest cell in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef.
+The figures below come from .ci/run on a clean clone of commit 63a00fd, where ``make retarget`` and ``make check-rows`` wrote them into build/hv/log. The time is the wall time of one Magic run, against a budget of 60 s and a goal of 10 s. The kit's site counts are the SIZE of the nearest cell in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,7 @@ The figures below come from the CI run of .ci/run on a clean clone of this landi
      - 3
      - inv_1
      - 3
-     - 1.37
+     - 1.27
      - 0
      - 0
    * - conb_1
@@ -70,7 +70,7 @@ The figures below come from the CI run of .ci/run on a clean clone of this landi
      - 5
      - conb_1
      - 3
-     - 1.42
+     - 2.19
      - 0
      - 0
    * - tap_1
@@ -78,7 +78,7 @@ The figures below come from the CI run of .ci/run on a clean clone of this landi
      - 1
      - tapvpwrvgnd_1
      - 1
-     - 1.25
+     - 1.22
      - 0
      - 0
    * - fill_1
@@ -86,8 +86,16 @@ The figures below come from the CI run of .ci/run on a clean clone of this landi
      - 1
      - fill_1
      - 1
-     - 1.23
+     - 1.10
+     - 0
+     - 0
+   * - maj3_1
+     - 9
+     - 13
+     - maj3_1
+     - 8
+     - 4.57
      - 0
      - 0
 
-conb_1 keeps both gates and all three contact columns in one diffusion. With 0.5 um gates that row is 2.15 um from keep-out to keep-out (0.15 + 0.06 + 0.17 + 0.055 + 0.5 + 0.055 + 0.17 + 0.055 + 0.5 + 0.055 + 0.17 + 0.06 + 0.15 um), which takes 5 sites.
+conb_1 keeps both gates and all three contact columns in one diffusion. With 0.5 um gates that row is 2.15 um from keep-out to keep-out (0.15 + 0.06 + 0.17 + 0.055 + 0.5 + 0.055 + 0.17 + 0.055 + 0.5 + 0.055 + 0.17 + 0.06 + 0.15 um), which takes 5 sites. maj3_1 grows from 9 to 13 sites mostly with its gates, since six gates of 0.5 um take 2.1 um more than the source's 0.15 um ones. uxret_hd__dicelatch_1 is not in the table, because it carries a hardening table, which the retargeter does not keep yet.
