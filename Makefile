@@ -50,13 +50,23 @@ $(foreach cell,$(HD_CELLS),$(eval $(call hd_cell,$(cell))))
 # Each cell is written even when Magic's DRC finds errors, so that a fault
 # build still reaches its check; the count goes beside the cell and the
 # retarget target fails once all cells are done.
+# $(call retarget_cell,SOURCE,NAME) runs the retargeter and prints its summary
+retarget_cell = SOURCE=$(1) OUT=build/hv /usr/bin/time -f "$(2): retarget wall %e s" \
+	    $(MAGIC) retarget/retarget.tcl > build/hv/log/$(2).retarget.log 2>&1 \
+	    || { grep -h '^retarget' build/hv/log/$(2).retarget.log >&2; exit 1; }; \
+	grep -h '^uxret_hv__\|^retarget' build/hv/log/$(2).retarget.log
+# $(call drc_clean,NAMES) fails on any of the named cells with errors
+drc_clean = status=0; \
+	for name in $(1); do \
+	    read name count < build/hv/mag/$$name.drc; \
+	    [ "$$count" = 0 ] || { echo "retarget: $$name has $$count DRC errors" >&2; status=1; }; \
+	done; \
+	exit $$status
+
 define hv_cell
 build/hv/mag/uxret_hv__$(1).mag: cells/$(1)/uxret_hd__$(1).mag $(RETARGETER)
 	@mkdir -p build/hv/log
-	@SOURCE=$$< OUT=build/hv /usr/bin/time -f "uxret_hv__$(1): retarget wall %e s" \
-	    $(MAGIC) retarget/retarget.tcl > build/hv/log/uxret_hv__$(1).retarget.log 2>&1 \
-	    || { grep -h '^retarget' build/hv/log/uxret_hv__$(1).retarget.log >&2; exit 1; }
-	@grep -h '^uxret_hv__\|^retarget' build/hv/log/uxret_hv__$(1).retarget.log
+	@$$(call retarget_cell,$$<,uxret_hv__$(1))
 
 build/hv/spice/uxret_hv__$(1).spice: cells/$(1)/uxret_hd__$(1).spice retarget/schematic.tcl rules/target.tcl rules/load.tcl
 	tclsh retarget/schematic.tcl $$< $$@
@@ -65,26 +75,17 @@ $(foreach cell,$(HV_CELLS),$(eval $(call hv_cell,$(cell))))
 
 # make retarget SRC=path/to/cell.mag takes a user's own cell, and its schematic beside it
 ifneq ($(SRC),)
+SRC_NAME := uxret_hv__$(patsubst uxret_hd__%,%,$(notdir $(basename $(SRC))))
 retarget:
 	@mkdir -p build/hv/log
-	@SOURCE=$(SRC) OUT=build/hv $(MAGIC) retarget/retarget.tcl \
-	    > build/hv/log/$(notdir $(basename $(SRC))).retarget.log 2>&1 \
-	    || { grep -h '^retarget' build/hv/log/$(notdir $(basename $(SRC))).retarget.log >&2; exit 1; }
-	@grep -h '^uxret_hv__\|^retarget' build/hv/log/$(notdir $(basename $(SRC))).retarget.log
+	@$(call retarget_cell,$(SRC),$(SRC_NAME))
 	@if [ -f $(basename $(SRC)).spice ]; then \
-	    tclsh retarget/schematic.tcl $(basename $(SRC)).spice \
-	        build/hv/spice/uxret_hv__$(patsubst uxret_hd__%,%,$(notdir $(basename $(SRC)))).spice; \
+	    tclsh retarget/schematic.tcl $(basename $(SRC)).spice build/hv/spice/$(SRC_NAME).spice; \
 	fi
-	@read name count < build/hv/mag/uxret_hv__$(patsubst uxret_hd__%,%,$(notdir $(basename $(SRC)))).drc; \
-	    [ "$$count" = 0 ] || { echo "retarget: $$name has $$count DRC errors" >&2; exit 1; }
+	@$(call drc_clean,$(SRC_NAME))
 else
 retarget: $(HV_MAGS) $(HV_SCHEMATICS)
-	@status=0; \
-	for cell in $(HV_CELLS); do \
-	    read name count < build/hv/mag/uxret_hv__$$cell.drc; \
-	    [ "$$count" = 0 ] || { echo "retarget: $$name has $$count DRC errors" >&2; status=1; }; \
-	done; \
-	exit $$status
+	@$(call drc_clean,$(foreach cell,$(HV_CELLS),uxret_hv__$(cell)))
 endif
 
 # every target cell between two taps, in Magic's full DRC with the latch-up rules
