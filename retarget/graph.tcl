@@ -116,16 +116,9 @@ proc graph::solve {{floor -1000000000}} {
     variable bounds
     variable snaps
 
-    set roots {}
-    foreach name [array names parent] {
-        if {$parent($name) eq $name} {
-            lappend roots $name
-        }
-    }
-    set order [lsort -command [list apply {{key a b} {
-        set difference [expr {[dict get $key $a] - [dict get $key $b]}]
-        expr {$difference != 0 ? ($difference < 0 ? -1 : 1) : [string compare $a $b]}
-    }} [array get key]] $roots]
+    set order [ordered [lmap name [array names parent] {
+        expr {$parent($name) eq $name ? $name : [continue]}
+    }]]
     set rank 0
     foreach root $order {
         set place($root) $rank
@@ -162,7 +155,6 @@ proc graph::solve {{floor -1000000000}} {
     set limit [expr {$backward + 1}]
     for {set pass 1} {$pass <= $limit + 1} {incr pass} {
         set changed 0
-        set before [array get value]
         foreach root $order {
             set best $value($root)
             foreach {from weight arc} $incoming($root) {
@@ -185,6 +177,7 @@ proc graph::solve {{floor -1000000000}} {
             if {$best > $value($root)} {
                 set value($root) $best
                 set changed 1
+                set last $root
             }
         }
         if {!$changed} {
@@ -192,12 +185,17 @@ proc graph::solve {{floor -1000000000}} {
             set pushes [array get raised]
             return [array get value]
         }
-        set last $root
-        foreach root $order {
-            if {$value($root) > [dict get $before $root]} { set last $root }
-        }
     }
     error "infeasible: the constraints still move after $limit passes, so they hold a positive cycle[cycle raised $last]"
+}
+
+# variables in source order, ties broken by name so that a run repeats
+proc graph::ordered {roots} {
+    variable key
+    lsort -command [list apply {{key a b} {
+        set difference [expr {[dict get $key $a] - [dict get $key $b]}]
+        expr {$difference != 0 ? ($difference < 0 ? -1 : 1) : [string compare $a $b]}
+    }} [array get key]] $roots
 }
 
 # the chain of arcs that set an edge's place in the last solve
@@ -270,10 +268,7 @@ proc graph::ceilings {tops} {
             incr backward
         }
     }
-    set order [lsort -decreasing -command [list apply {{key a b} {
-        set difference [expr {[dict get $key $a] - [dict get $key $b]}]
-        expr {$difference != 0 ? ($difference < 0 ? -1 : 1) : [string compare $a $b]}
-    }} [array get key]] [array names outgoing]]
+    set order [lreverse [ordered [array names outgoing]]]
 
     set limit [expr {$backward + 1}]
     for {set pass 1} {$pass <= $limit + 1} {incr pass} {

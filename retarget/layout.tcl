@@ -752,15 +752,15 @@ proc retarget::contact_columns {spans anchor_name} {
         }}] $members]
 
         # the diffusion across the column, and where its ends go
-        set spansy {}
+        set extents {}
         foreach j [tiles gate contact shape] {
             if {![info exists cell($j,diff)] || $cell($j,diff) ne $component} continue
             lassign $cell($j,box) jx1 jy1 jx2 jy2
             if {$jx1 <= $x1 && $jx2 >= $x2} {
-                lappend spansy [list $jy1 $jy2]
+                lappend extents [list $jy1 $jy2]
             }
         }
-        lassign [cover $spansy [lindex $cell([lindex $members 0],box) 1]] low high
+        lassign [cover $extents [lindex $cell([lindex $members 0],box) 1]] low high
         set ends {}
         foreach end [list $low $high] side {1 3} {
             set placed [map_y $spans $end]
@@ -803,20 +803,31 @@ proc retarget::contact_columns {spans anchor_name} {
     }
 }
 
-# the merged span of a list of spans that holds a point
-proc retarget::cover {spans point} {
+# Spans {low high id} merged where they overlap or meet, as sorted
+# {low high first last}: the id of the span that starts each run and of the
+# one that reaches its top.
+proc retarget::runs {spans} {
     set merged {}
     foreach span [lsort -integer -index 0 $spans] {
-        lassign $span a b
-        if {[llength $merged] && $a <= [lindex $merged end 1]} {
-            lset merged end 1 [expr {max([lindex $merged end 1], $b)}]
+        lassign $span low high id
+        if {[llength $merged] && $low <= [lindex $merged end 1]} {
+            if {$high > [lindex $merged end 1]} {
+                lset merged end 1 $high
+                lset merged end 3 $id
+            }
         } else {
-            lappend merged [list $a $b]
+            lappend merged [list $low $high $id $id]
         }
     }
-    foreach span $merged {
-        if {$point >= [lindex $span 0] && $point <= [lindex $span 1]} {
-            return $span
+    return $merged
+}
+
+# the merged span of a list of spans that holds a point
+proc retarget::cover {spans point} {
+    foreach run [runs $spans] {
+        lassign $run low high
+        if {$point >= $low && $point <= $high} {
+            return [list $low $high]
         }
     }
     error "no diffusion around the contact at y [um $point] um"
@@ -899,19 +910,7 @@ proc retarget::labels_inside {axis} {
                 - max([lindex $box $across_first], [lindex $other $across_first]) <= 0} continue
             lappend run [list [lindex $other $first] [lindex $other $second] $j]
         }
-        set merged {}
-        foreach span [lsort -integer -index 0 $run] {
-            lassign $span a b j
-            if {[llength $merged] && $a <= [lindex $merged end 1]} {
-                if {$b > [lindex $merged end 1]} {
-                    lset merged end 1 $b
-                    lset merged end 3 $j
-                }
-            } else {
-                lappend merged [list $a $b $j $j]
-            }
-        }
-        foreach span $merged {
+        foreach span [runs $run] {
             lassign $span a b bottom top
             if {$a <= [lindex $box $first] && $b >= [lindex $box $second]} {
                 graph::at_least $bottom.$low $i.$low 0 "(a label on its shape)"
