@@ -9,43 +9,73 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 
 HD_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1
-# make views CELL=NAME rebuilds one cell's views, as a fault build does
+# dicelatch_1 waits for the retargeter to keep its hardening table
+HV_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1
+
+# make views CELL=NAME rebuilds one cell's views on both rows, as a fault build does
 ifneq ($(filter-out $(HD_CELLS),$(CELL)),)
 $(error CELL=$(CELL) is not a source cell; the source cells are $(HD_CELLS))
 endif
 VIEW_CELLS := $(or $(CELL),$(HD_CELLS))
-HD_VIEWS := $(foreach cell,$(VIEW_CELLS),build/hd/gds/uxret_hd__$(cell).gds build/hd/lef/uxret_hd__$(cell).lef)
+view_files = build/$(1)/gds/$(2).gds build/$(1)/lef/$(2).lef build/$(1)/pex/$(2).spice
+HD_VIEWS := $(foreach cell,$(VIEW_CELLS),$(call view_files,hd,uxret_hd__$(cell)))
+HV_VIEWS := $(foreach cell,$(filter $(HV_CELLS),$(VIEW_CELLS)),$(call view_files,hv,uxret_hv__$(cell)) build/hv/verilog/uxret_hv__$(cell).v)
+HV_LIBRARY := build/hv/lef/site.lef build/hv/lef/uxret_hv.lef
 
-# dicelatch_1 waits for the retargeter to keep its hardening table
-HV_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1
 HV_MAGS := $(foreach cell,$(HV_CELLS),build/hv/mag/uxret_hv__$(cell).mag)
 HV_SCHEMATICS := $(foreach cell,$(HV_CELLS),build/hv/spice/uxret_hv__$(cell).spice)
 RETARGETER := retarget/retarget.tcl retarget/layout.tcl retarget/graph.tcl rules/target.tcl rules/load.tcl rules/checks.tcl
 
-CONFIGURATIONS := uxret_hd
+CONFIGURATIONS := uxret_hd uxret_hv
 
 timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, peak %M kB" $(2)
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views retarget check-rows test unit check-separation signoff pending clean
+.PHONY: all rules views update-views retarget check-rows check-pins test unit check-separation signoff pending clean
 
 all: rules views retarget
 
 rules:
 	tclsh rules/load.tcl rules/target.tcl
 
-views: $(HD_VIEWS)
+views: $(HD_VIEWS) $(HV_VIEWS) $(if $(CELL),,$(HV_LIBRARY))
+
+# $(call write_views,CELL,LAYOUT,SCHEMATIC,FOLDER) writes the GDS, LEF and
+# extracted netlist of one cell; a cell of a user's own may have no schematic
+write_views = mkdir -p $(4)/log; \
+	CELL=$(1) MAG=$(2) SCHEMATIC=$(3) OUT=$(4) \
+	    $(MAGIC) views/write.tcl < /dev/null > $(4)/log/$(1).views.log 2>&1 \
+	    || { grep -h '^views/' $(4)/log/$(1).views.log >&2; exit 1; }; \
+	grep -h '^views/' $(4)/log/$(1).views.log || true
 
 # source row views
 define hd_cell
-build/hd/gds/uxret_hd__$(1).gds build/hd/lef/uxret_hd__$(1).lef &: cells/$(1)/uxret_hd__$(1).mag cells/$(1)/uxret_hd__$(1).spice views/write.tcl
-	@mkdir -p build/hd
-	CELL=uxret_hd__$(1) MAG=$$< SCHEMATIC=cells/$(1)/uxret_hd__$(1).spice OUT=build/hd \
-	    $(MAGIC) views/write.tcl > build/hd/uxret_hd__$(1).views.log 2>&1 \
-	    || { grep -h '^views/' build/hd/uxret_hd__$(1).views.log >&2; exit 1; }
+$(call view_files,hd,uxret_hd__$(1)) &: cells/$(1)/uxret_hd__$(1).mag cells/$(1)/uxret_hd__$(1).spice views/write.tcl
+	@$$(call write_views,uxret_hd__$(1),$$<,cells/$(1)/uxret_hd__$(1).spice,build/hd)
 endef
 $(foreach cell,$(HD_CELLS),$(eval $(call hd_cell,$(cell))))
+
+# target row views
+define hv_views
+$(call view_files,hv,uxret_hv__$(1)) &: build/hv/mag/uxret_hv__$(1).mag build/hv/spice/uxret_hv__$(1).spice views/write.tcl
+	@$$(call write_views,uxret_hv__$(1),$$<,build/hv/spice/uxret_hv__$(1).spice,build/hv)
+
+build/hv/verilog/uxret_hv__$(1).v: cells/$(1)/uxret_hd__$(1).v views/verilog.tcl
+	tclsh views/verilog.tcl $$< $$@
+endef
+$(foreach cell,$(HV_CELLS),$(eval $(call hv_views,$(cell))))
+
+build/hv/lef/site.lef: views/site.tcl rules/target.tcl rules/load.tcl rules/checks.tcl
+	tclsh views/site.tcl $@
+
+build/hv/lef/uxret_hv.lef: views/library.tcl build/hv/lef/site.lef $(foreach cell,$(HV_CELLS),build/hv/lef/uxret_hv__$(cell).lef)
+	tclsh views/library.tcl $@ $(filter-out $<,$^)
+
+# the committed views, after a change that moves them
+update-views: $(HV_LIBRARY)
+	cp build/hv/lef/site.lef views/site.lef
+	cp build/hv/lef/uxret_hv.lef lef/uxret_hv.lef
 
 # Each cell is written even when Magic's DRC finds errors, so that a fault
 # build still reaches its check; the count goes beside the cell and the
@@ -76,12 +106,15 @@ $(foreach cell,$(HV_CELLS),$(eval $(call hv_cell,$(cell))))
 # make retarget SRC=path/to/cell.mag takes a user's own cell, and its schematic beside it
 ifneq ($(SRC),)
 SRC_NAME := uxret_hv__$(patsubst uxret_hd__%,%,$(notdir $(basename $(SRC))))
+SRC_SCHEMATIC := $(wildcard $(basename $(SRC)).spice)
 retarget:
 	@mkdir -p build/hv/log
 	@$(call retarget_cell,$(SRC),$(SRC_NAME))
-	@if [ -f $(basename $(SRC)).spice ]; then \
-	    tclsh retarget/schematic.tcl $(basename $(SRC)).spice build/hv/spice/$(SRC_NAME).spice; \
+	@if [ -n "$(SRC_SCHEMATIC)" ]; then \
+	    tclsh retarget/schematic.tcl $(SRC_SCHEMATIC) build/hv/spice/$(SRC_NAME).spice; \
 	fi
+	@$(call write_views,$(SRC_NAME),build/hv/mag/$(SRC_NAME).mag,$(if $(SRC_SCHEMATIC),build/hv/spice/$(SRC_NAME).spice),build/hv)
+	@echo "$(SRC_NAME): $(call view_files,hv,$(SRC_NAME))"
 	@$(call drc_clean,$(SRC_NAME))
 else
 retarget: $(HV_MAGS) $(HV_SCHEMATICS)
@@ -104,6 +137,7 @@ test: all $(VENV)/bin/pytest
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests)
 	$(MAKE) --no-print-directory check-separation
 	$(MAKE) --no-print-directory check-rows
+	$(MAKE) --no-print-directory check-pins
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
@@ -123,6 +157,10 @@ check-separation: $(foreach cell,$(HARDENED),build/hd/gds/uxret_hd__$(cell).gds)
 	        cells/$$cell/uxret_hd__$$cell.hardening.tcl || status=1; \
 	done; \
 	exit $$status
+
+# every signal pin of the target library on a track crossing
+check-pins: build/hv/lef/uxret_hv.lef
+	tclsh checks/pins.tcl $<
 
 # only SIGNOFF PASS signs off; OPEN passes here while every failure is on signoff/pending
 signoff: all

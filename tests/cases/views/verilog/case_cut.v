@@ -1,0 +1,6 @@
+`timescale 1ns / 1ps
+module case_cut (Y, A);
+    output Y;
+    input A;
+
+    not (Y, A);
