@@ -19,7 +19,7 @@ First review
      - The vertical mapping moved rectangles without resizing them. The nfet gate of inv_1 widened from 0.65 to 0.75 um while its source and drain stayed 0.65 um wide, a size mismatch in LVS, and the gate poly and the Y strap came apart across the grown middle band.
      - serious
      - Both edges of every rectangle go through the band map. Source overlaps and abutments are constraints of the vertical pass, and a device's source, drain and contacts take its new W.
-     - tcltest place-strap (inv_1's Y strap still reaches its top n contact and bottom p contact, and the gate poly both gates) and place-inv_1, place-conb_1, place-tap_1 and place-fill_1 (every connected shape of the source is one shape after placement). lvs of each retargeted cell comes with the target views (item 3).
+     - tcltest place-strap (inv_1's Y strap still reaches its top n contact and bottom p contact, and the gate poly both gates) and place-inv_1, place-conb_1, place-tap_1 and place-fill_1 (every connected shape of the source is one shape after placement). lvs of every retargeted cell in signoff/uxret_hv.toml, which passes on inv_1, conb_1, tap_1, fill_1 and maj3_1.
    * - R2
      - The x compaction constrained only pairs that overlap in y. Two li1 pads of maj3_1 offset 0.10 um in y and 0.30 um in x could close to 0.10 um against the 0.17 um of li.3.
      - serious
@@ -29,7 +29,7 @@ First review
      - A one-site tap_1 or fill_1 with its n-well inside the outline is narrower than nwell.1 (0.84 um). At a row end, MV p diffusion 0.15 um from the edge has only 0.15 um of n-well against the 0.33 um of diff/tap.17 and diff/tap.19.
      - serious
      - The n-well runs 0.18 um past each side edge, MV p diffusion and MV n tap stay 0.15 um inside, and the HVI hint covers the overhang.
-     - tcltest magic-one-site (the retargeted fill_1 alone, whose only error in Magic's full style is nwell.4) and make check-rows (every target cell between two uxret_hv__tap_1 in Magic's full style). drc at the row ends of the routed block is not built yet (item 5).
+     - tcltest magic-one-site (the retargeted fill_1 alone, whose only error in Magic's full style is nwell.4) and make check-rows (every target cell between two uxret_hv__tap_1 in Magic's full style), and signoff's drc in signoff/uxret_hv.toml, which places each row cell between taps. drc at the row ends of the routed block is not built yet (item 5).
    * - R4
      - The thin_device fault could not fail LVS. An nfet with only its type left unconverted reads back from the GDS as nfet_g5v0d10v5 under the HVI hint, and the retargeter's own DRC stop turned the fault build into a crash instead of a catch.
      - serious
@@ -94,12 +94,12 @@ First review
      - Two one-site taps abutted at 0.48 um leave gaps under nsdm.1 and psdm.1 (0.38 um) between their implants. A fill between taps fails hvi.2a where the HVI that Magic grows from the tap's MV p tap ends 0.005 um below the fill's hinted HVI.
      - serious
      - Implant hints (NSDM, PSDM, and HVNTM where Magic generates it) are full-width bands at fixed heights, and the HVI hint runs past the top and bottom edges as well as the sides.
-     - The rule table checks its implant and HVNTM bands against their widths and against their mirrors across a rail edge whenever it loads, and the tcltest case rules-load loads it. tcltest magic-taps-abut puts two retargeted tap_1 side by side, and a fill_1 between two, in Magic's full style with no error. Abutment of every target cell pair in every flip comes with signoff/uxret_hv.toml (item 3).
+     - The rule table checks its implant and HVNTM bands against their widths and against their mirrors across a rail edge whenever it loads, and the tcltest case rules-load loads it. tcltest magic-taps-abut puts two retargeted tap_1 side by side, and a fill_1 between two, in Magic's full style with no error. signoff's abutment in signoff/uxret_hv.toml puts every pair of the five target cells side by side in every flip, 55 junctions in 10 rows, with no violation.
    * - R17
      - Half-rule keep-outs do not fit a one-site tap. MV n diffusion to MV p tap needs 0.37 um (diff/tap.15b), or 0.185 um a side, and the tap contact alone takes 0.17 um of the 0.48 um site.
      - serious
      - Each layer has its own keep-out in the rule table, chosen so that any two add up to their spacing rule (tap 0.155 um). The 0.215 um first given to MV n diffusion for this pair is gone since T2, because the taps now lie in their own bands and the band gap holds diff/tap.15b in y.
-     - The rule-table tcltest cases on keep-out sums, in which a pair 0.005 um short fails, and rules-tap-band-gap for the band gap. make check-rows puts every target cell between two uxret_hv__tap_1. Abutment in every flip comes with signoff/uxret_hv.toml (item 3).
+     - The rule-table tcltest cases on keep-out sums, in which a pair 0.005 um short fails, and rules-tap-band-gap for the band gap. make check-rows puts every target cell between two uxret_hv__tap_1, and signoff's abutment in signoff/uxret_hv.toml puts tap_1 beside every target cell in every flip.
    * - not taken
      - A source fill_1 with rails and n-well only equals the kit's fill_1 in first metal, so the original check would fail.
      - none
@@ -129,7 +129,7 @@ These cases came up when the rule table was checked against the kit's Magic and 
      - A one-site MV p tap between two logic cells cuts their HVNTM, because Magic keeps HVNTM 0.185 um from MV p taps, and leaves a gap under hvntm.2 (0.7 um). Taps beside the device bands therefore do not abut logic cells.
      - serious
      - The taps of tap_1 lie in their own bands along the rail edges, 0.135 um inside them, below and above full-width HVNTM and implant bands that every cell carries.
-     - The gap rows of the rule table. Abutment of the target cells is not built yet (item 3, retargeter).
+     - The gap rows of the rule table, and signoff's abutment in signoff/uxret_hv.toml, where tap_1 meets every other target cell in every flip.
    * - B3
      - With those bands the device room is 0.63 um for N and 0.96 um for P, so a width factor of 1.5 on the hd inv_1 (0.65 and 1.0 um) cannot fit the 4.07 um row, and the vertical pass would fail on every cell.
      - serious
@@ -172,7 +172,7 @@ A second review of the revised plan raised three more cases. None of the parts t
      - The retargeter has no step that puts signal pins on the routing tracks. A 0.17 um pin from x = 0.35 to 0.52 um covers no vertical track (tracks at 0.24, 0.72 um and on), and no signoff check sees it.
      - serious
      - The retargeter rounds each pin onto a track crossing inside its relaxation. In x the bound on a pin's right edge only grows as its left edge moves right, so the relaxation still ends at the least solution and the pins add no site beyond what the source order forces. The project checks that every LEF pin covers a crossing. The source cells already place their li1 pins on crossings of the hd row's li1 tracks (vertical pitch 0.46 um, offset 0.23 um, horizontal pitch 0.34 um, offset 0.17 um), so the source side adds nothing to the problem.
-     - The retargeter anchors each pin on the met1 track nearest its mapped place, and in x moves a pin's left edge up to the next position that covers a vertical track inside the relaxation (tcltest graph-snap-track, graph-snap-wide). The project's check that every LEF pin covers a crossing is not built yet. Pending row uxret:review:pins_on_tracks.
+     - The retargeter anchors each pin on the met1 track nearest its mapped place, and in x moves a pin's left edge up to the next position that covers a vertical track inside the relaxation (tcltest graph-snap-track, graph-snap-wide). checks/pins.tcl lists the crossings of every signal pin of lef/uxret_hv.lef and fails on a pin that covers none (make check-pins, run by make test). Its tcltest cases put a pin exactly on the contact square, 0.005 um short of it on the left and below, split over two rectangles that meet and two 0.005 um apart, and on another layer.
      - inv_1's A and Y pins and conb_1's HI and LO pins each cover one crossing in the placed cells.
 
 Third review
@@ -193,7 +193,7 @@ A third review worked the rule table through inv_1 and conb_1 on the 4.07 um row
      - The target row had no NPC band. Magic grows NPC 0.10 um round each poly contact and bridges it only inside one cell. An inv_1 input contact at its keep-out (x = 0.155 um) puts NPC 0.055 um from the edge, so inv_1 beside its mirror image leaves 0.11 um between NPC shapes against the 0.27 um of npc.2. conb_1 fails the same way at both edges.
      - serious
      - A full-width NPC band from 1.64 to 2.22 um, 0.09 um clear of both device bands (licon.4). Every poly contact lies between 1.74 and 2.075 um (licon.14 from the N devices, licon.9 with psdm.5a from the P devices), so its grown NPC lies inside the band. The table does not load if the band, the window or the clearances are 0.005 um short.
-     - tcltest rules-npc-window, rules-npc-low, rules-npc-high, rules-npc-edge, rules-npc-diffusion and rules-polycont-window. The retargeter fails on a poly contact outside the window. Abutment of the target inv_1 and conb_1 with their mirror images comes with signoff/uxret_hv.toml (item 3).
+     - tcltest rules-npc-window, rules-npc-low, rules-npc-high, rules-npc-edge, rules-npc-diffusion and rules-polycont-window. The retargeter fails on a poly contact outside the window. signoff's abutment in signoff/uxret_hv.toml, where inv_1 and conb_1 meet their mirror images.
    * - T2
      - MV n diffusion kept 0.215 um from the side edges, a value left from the time when taps sat beside the device bands. inv_1's N row then takes 4 sites instead of 3.
      - serious
@@ -218,7 +218,7 @@ A third review worked the rule table through inv_1 and conb_1 on the 4.07 um row
      - Rail contacts copied from the hd cells at x = 0.145 + 0.48 k um lie 0.02 um off those of a neighbour flipped in x, which shares the rail. The two merge into one 0.19 um mcon against ct.1_b, 58 times in the trial.
      - serious
      - The rule table holds the rail contact offset and pitch, 0.155 um and 0.48 um, which centre each contact on a vertical track. It also holds the MV diffusion contact enclosure as its pair of values, 0.04 um (licon.5a) and 0.06 um on one axis (licon.5c).
-     - tcltest rules-rail-contact, rules-rail-contact-off (0.005 um either side of the track and the hd offset) and rules-rail-contact-pitch. The retargeter draws its rail contacts from these entries. Abutment of every target cell in every flip comes with signoff/uxret_hv.toml (item 3).
+     - tcltest rules-rail-contact, rules-rail-contact-off (0.005 um either side of the track and the hd offset) and rules-rail-contact-pitch. The retargeter draws its rail contacts from these entries. signoff's abutment in signoff/uxret_hv.toml passes on every pair of target cells in every flip.
    * - T7
      - The source drawing procs loaded the old .mag and erased its paint, but its properties survived. A mask hint dropped from a drawing script stayed in the redrawn .mag, and the test that holds each .mag equal to its script could not see it.
      - minor
@@ -264,3 +264,34 @@ These cases came up when the retargeter was first run on the source cells and it
      - serious
      - Each pin is anchored on the met1 track nearest its mapped place among those that the anchors above leave room for.
      - tcltest place-conb_1 and magic-same-twice on conb_1.
+
+Found while building the views
+------------------------------
+
+These cases came up when the views of the target cells were first written and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - With the GDS written first, Magic's extraction of the same cell found the pfets of every target cell and none of its nfets. The extracted conb_1 held two devices against the schematic's four.
+     - serious
+     - views/write.tcl extracts before it writes the GDS and the LEF.
+     - tcltest views-pex-hd-* and views-pex-hv-*, which hold the devices of every extracted netlist, by model, W and L, equal to its schematic's.
+   * - V2
+     - Magic wrote each .ext file beside the .mag it read, so the source views left extraction files under cells/, next to the committed layouts. ``extract path`` had no effect.
+     - minor
+     - The layout is read from a copy in build/LIBRARY/ext/CELL, and the extraction runs there.
+     - tcltest views-no-ext-in-source.
+   * - V3
+     - A user's cell copied from uxret_hd__inv_1 as myinv.mag retargeted, but its views stopped, because the converted schematic kept the name uxret_hv__inv_1, and a .subckt renamed to myinv was refused by the converter.
+     - moderate
+     - The README tells a user to name the cell uxret_hd__NAME in its file and its .subckt, which works. Renaming a .subckt to the name that ``make retarget SRC=`` gives the cell is part of the converter's work on Magic's and the kit's netlist forms, which is not built yet.
+     - The trial recorded in the README. The converter's renaming is not built yet.
+
