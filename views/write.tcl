@@ -67,6 +67,7 @@ if {$schematic eq ""} {
 # under one catch that exits with the error
 proc main {} {
     global cell mag out views
+
     # Magic writes a cell's .ext file beside the .mag it was read from, so
     # the layout is read from a copy in the extraction folder, to keep
     # extraction files out of the source tree.
