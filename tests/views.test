@@ -54,15 +54,17 @@ test views-wrong-cell {a layout that holds another cell is refused} -setup {
     removeDirectory wrong
 } -match glob -result {1 {{views/write.tcl: no schematic for uxret_hd__conb_1*} {views/write.tcl: */uxret_hd__inv_1.mag holds uxret_hd__inv_1, not uxret_hd__conb_1}}}
 
-test views-no-ext-in-source {extraction leaves nothing beside the source layout} -setup {
+# A snapshot of the folder before the run would hide an .ext left there by
+# an earlier build, so the case asks for none at all.
+test views-no-ext-in-source {extraction leaves no .ext file beside the source layout} -setup {
     set out [makeDirectory clean]
-    set before [glob -nocomplain -directory [file join $root cells inv_1] *]
 } -body {
-    write_views [file join $root cells inv_1 uxret_hd__inv_1.mag] $out
-    expr {[lsort [glob -nocomplain -directory [file join $root cells inv_1] *]] eq [lsort $before]}
+    lassign [write_views [file join $root cells inv_1 uxret_hd__inv_1.mag] $out] status
+    list $status [glob -nocomplain -directory [file join $root cells inv_1] *.ext] \
+        [lmap path [glob -nocomplain -directory [file join $out ext uxret_hd__inv_1] *.ext] {file tail $path}]
 } -cleanup {
     removeDirectory clean
-} -result 1
+} -result {0 {} uxret_hd__inv_1.ext}
 
 test views-missing {a missing layout stops with its name} -setup {
     set out [makeDirectory missing]
@@ -101,23 +103,14 @@ test views-schematic {a schematic without the cell is refused} -setup {
     removeFile other.spice
 } -match glob -result {1 {{views/write.tcl: */other.spice: no .subckt uxret_hd__inv_1}}}
 
-# classes from the layout properties
-foreach {cell class} {inv_1 CORE conb_1 CORE tap_1 {CORE WELLTAP} fill_1 {CORE SPACER}} {
-    test views-class-$cell "uxret_hd__$cell has LEF class $class" -body {
-        set handle [open [file join $root build hd lef uxret_hd__$cell.lef]]
-        set text [read $handle]
-        close $handle
-        list [regexp -line -inline {^\s*CLASS .*;} $text] [regexp -line -inline {^\s*SITE .*;} $text]
-    } -result [list [list "  CLASS $class ;"] [list "  SITE unithd ;"]]
-}
-
-# the thick-oxide library
-
-foreach {cell class} {inv_1 CORE conb_1 CORE tap_1 {CORE WELLTAP} fill_1 {CORE SPACER} maj3_1 CORE} {
-    test views-class-hv-$cell "uxret_hv__$cell has LEF class $class and SITE uxret_hv" -body {
-        set text [read_file [file join $root build hv lef uxret_hv__$cell.lef]]
-        list [regexp -line -inline {^\s*CLASS .*;} $text] [regexp -line -inline {^\s*SITE .*;} $text]
-    } -result [list [list "  CLASS $class ;"] [list "  SITE uxret_hv ;"]]
+# classes and sites from the layout properties, on both rows
+foreach {library site} {hd unithd hv uxret_hv} {
+    foreach {cell class} {inv_1 CORE conb_1 CORE tap_1 {CORE WELLTAP} fill_1 {CORE SPACER} maj3_1 CORE} {
+        test views-class-$library-$cell "uxret_${library}__$cell has LEF class $class and SITE $site" -body {
+            set text [read_file [file join $root build $library lef uxret_${library}__$cell.lef]]
+            list [regexp -line -inline {^\s*CLASS .*;} $text] [regexp -line -inline {^\s*SITE .*;} $text]
+        } -result [list [list "  CLASS $class ;"] [list "  SITE $site ;"]]
+    }
 }
 
 # Devices of a SPICE netlist as a sorted list of {model w l}, with w and l
