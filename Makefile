@@ -9,8 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 
 HD_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1
-# dicelatch_1 waits for the retargeter to keep its hardening table
-HV_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1
+HV_CELLS := inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1
 
 # make views CELL=NAME rebuilds one cell's views on both rows, as a fault build does
 ifneq ($(filter-out $(HD_CELLS),$(CELL)),)
@@ -94,7 +93,7 @@ drc_clean = status=0; \
 	exit $$status
 
 define hv_cell
-build/hv/mag/uxret_hv__$(1).mag: cells/$(1)/uxret_hd__$(1).mag $(RETARGETER)
+build/hv/mag/uxret_hv__$(1).mag: cells/$(1)/uxret_hd__$(1).mag $(wildcard cells/$(1)/uxret_hd__$(1).hardening.tcl) $(RETARGETER)
 	@mkdir -p build/hv/log
 	@$$(call retarget_cell,$$<,uxret_hv__$(1))
 
@@ -147,14 +146,17 @@ $(VENV)/bin/pytest: tests/requirements.txt
 	$(VENV)/bin/python -m pip install -q -r tests/requirements.txt
 	touch $@
 
-# every cell with a hardening table, on the source row
-check-separation: $(foreach cell,$(HARDENED),build/hd/gds/uxret_hd__$(cell).gds)
+# every cell with a hardening table, on the source row and on the target row
+HARDENED_VIEWS := $(foreach cell,$(HARDENED),build/hd/gds/uxret_hd__$(cell).gds) \
+	$(foreach cell,$(filter $(HV_CELLS),$(HARDENED)),build/hv/gds/uxret_hv__$(cell).gds)
+check-separation: $(HARDENED_VIEWS)
 	@[ -n "$(HARDENED)" ] || { echo "check-separation: no hardening table found" >&2; exit 1; }
 	@status=0; \
-	for cell in $(HARDENED); do \
-	    echo "uxret_hd__$$cell:"; \
-	    $(PYTHON_EXE) checks/separation.py build/hd/gds/uxret_hd__$$cell.gds \
-	        cells/$$cell/uxret_hd__$$cell.hardening.tcl || status=1; \
+	for gds in $^; do \
+	    cell=$$(basename $$gds .gds); \
+	    echo "$$cell:"; \
+	    $(PYTHON_EXE) checks/separation.py $$gds \
+	        cells/$${cell#uxret_h?__}/uxret_hd__$${cell#uxret_h?__}.hardening.tcl || status=1; \
 	done; \
 	exit $$status
 

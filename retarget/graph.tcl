@@ -83,6 +83,17 @@ proc graph::at_least {from to weight {why ""}} {
     lappend arcs [list $from $to $weight $why]
 }
 
+# the arcs so far, so that a caller can solve again with others in place of some
+proc graph::arcs {} {
+    variable arcs
+    return $arcs
+}
+
+proc graph::set_arcs {list} {
+    variable arcs
+    set arcs $list
+}
+
 proc graph::bound {name value} {
     variable bounds
     lassign [find $name] root shift

@@ -18,6 +18,15 @@ namespace eval retarget {
     }
     variable body_rules {diff {mvndiff mvndiff} poly {poly poly} li {locali locali} met {metal1 metal1}}
 
+    # the layers that carry a node through each type; a gate carries only
+    # its poly
+    variable conductors {
+        mvndiff diff mvpdiff diff mvnsubdiff diff mvpsubdiff diff
+        mvndiffc {diff li} mvpdiffc {diff li} mvnsubdiffcont {diff li} mvpsubdiffcont {diff li}
+        mvnmos poly mvpmos poly poly poly polycont {poly li}
+        locali li viali {li met} metal1 met
+    }
+
     variable gates {mvnmos mvpmos}
     variable contacts {mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont polycont viali}
     variable kept {poly polycont locali viali metal1}
@@ -895,10 +904,12 @@ proc retarget::relations {axis} {
 
 # A label may slide along the run of shapes it lies on but not leave it.
 # The run is every shape of the label's layer, contacts included, that
-# overlaps the label across the axis and joins up along it.
+# overlaps the label across the axis and joins up along it. In x the
+# overlap is taken at the placed y, because a pin moved onto a track in y
+# may have left some of the shapes it lay on in the source.
 proc retarget::labels_inside {axis} {
     variable cell
-    lassign [expr {$axis eq "x" ? {l r 0 2 1 3} : {b t 1 3 0 2}}] low high first second across_first across_second
+    lassign [expr {$axis eq "x" ? {l r 0 2} : {b t 1 3}}] low high first second
     foreach i [tiles label] {
         set box $cell($i,box)
         set region [regions_of $cell($i,type)]
@@ -906,8 +917,12 @@ proc retarget::labels_inside {axis} {
         foreach j [tiles shape contact] {
             if {$region ni [regions_of $cell($j,type)]} continue
             set other $cell($j,box)
-            if {min([lindex $box $across_second], [lindex $other $across_second])
-                - max([lindex $box $across_first], [lindex $other $across_first]) <= 0} continue
+            if {$axis eq "x"} {
+                set overlap [expr {min($cell($i,y2), $cell($j,y2)) - max($cell($i,y1), $cell($j,y1))}]
+            } else {
+                set overlap [expr {min([lindex $box 2], [lindex $other 2]) - max([lindex $box 0], [lindex $other 0])}]
+            }
+            if {$overlap <= 0} continue
             lappend run [list [lindex $other $first] [lindex $other $second] $j]
         }
         foreach span [runs $run] {
@@ -1007,25 +1022,53 @@ proc retarget::place_x {} {
             graph::bound $i.l [units [target::get keepout.$cell($i,type)]]
         }
     }
+
+    # Each hardening row is left out in turn and kept alone in turn, and
+    # the whole table is left out, so that the log can say which rows set
+    # the width. The cell as kept is solved last.
+    set common [graph::arcs]
+    set all $cell(hardening_arcs)
+    set cell(sites_without) {}
+    set cell(sites_alone) {}
+    set cell(sites_without_table) ""
+    dict for {row arcs} $all {
+        graph::set_arcs [concat $common {*}[dict values [dict remove $all $row]]]
+        dict set cell(sites_without) $row [sites $shapes [graph::solve]]
+        graph::set_arcs [concat $common $arcs]
+        dict set cell(sites_alone) $row [sites $shapes [graph::solve]]
+    }
+    if {[dict size $all]} {
+        graph::set_arcs $common
+        set cell(sites_without_table) [sites $shapes [graph::solve]]
+    }
+    graph::set_arcs [concat $common {*}[dict values $all]]
     set values [graph::solve]
 
-    set right 0
     foreach i $shapes {
         set cell($i,x1) [graph::value $values $i.l]
         set cell($i,x2) [graph::value $values $i.r]
         if {$cell($i,x1) < 0} {
             error "[describe $i] has no place in x: nothing holds it inside the cell"
         }
-        set keepout [expr {$cell($i,kind) eq "label" ? 0 : [units [target::get keepout.$cell($i,type)]]}]
-        set right [expr {max($right, $cell($i,x2) + $keepout)}]
     }
-    set site [units [target::get site.width]]
-    set cell(sites) [expr {max(1, ($right + $site - 1) / $site)}]
-    set cell(width) [expr {$cell(sites) * $site}]
+    set cell(sites) [sites $shapes $values]
+    set cell(width) [expr {$cell(sites) * [units [target::get site.width]]}]
     foreach i [tiles frame] {
         set cell($i,x1) 0
         set cell($i,x2) $cell(width)
     }
+}
+
+# whole sites up to the right edge of the placed shapes and their keep-outs
+proc retarget::sites {shapes values} {
+    variable cell
+    set right 0
+    foreach i $shapes {
+        set keepout [expr {$cell($i,kind) eq "label" ? 0 : [units [target::get keepout.$cell($i,type)]]}]
+        set right [expr {max($right, [graph::value $values $i.r] + $keepout)}]
+    }
+    set site [units [target::get site.width]]
+    expr {max(1, ($right + $site - 1) / $site)}
 }
 
 # whether a tile is a whole shape of its own, with nothing else of its region
@@ -1088,6 +1131,170 @@ proc retarget::neighbour {t side} {
     return 0
 }
 
+# hardening
+
+# The rows of a hardening table, each a dict of its line, its two nodes,
+# its separation in units and its words as written.
+proc retarget::read_hardening {path} {
+    variable hardening {}
+    target::evaluate $path {pair retarget::hardening_row} ::retarget::hardening_line
+    if {![llength $hardening]} {
+        error "$path: the hardening table has no rows"
+    }
+    return $hardening
+}
+
+proc retarget::hardening_row {args} {
+    variable hardening
+    variable hardening_line
+    if {[llength $args] ni {3 5}} {
+        error "pair: expects NODE NODE SEPARATION and, optionally, a diffusion type (p or n) for each node, got [llength $args] words"
+    }
+    lassign $args first second separation
+    if {[catch {units $separation} distance] || $distance <= 0} {
+        error "pair $first $second: the separation $separation is not a positive length on the grid"
+    }
+    set types [lrange $args 3 end]
+    foreach type $types {
+        if {$type ni {p n}} {
+            error "pair $first $second: diffusion type $type is neither p nor n"
+        }
+    }
+    if {$first eq $second} {
+        error "pair $first $second: a node is paired with itself"
+    }
+    lappend hardening [dict create line $hardening_line first $first second $second \
+        separation $distance types $types words [join $args]]
+}
+
+# Electrical nodes of the source, traced through diffusion, contacts, li1
+# and met1 but not across a gate, so that a device does not join its source
+# to its drain. Each tile gets cell(I,node).
+proc retarget::nodes {} {
+    variable cell
+    variable conductors
+    set members [tiles gate contact shape frame]
+    foreach i $members {
+        set parent($i) $i
+    }
+    foreach i $members {
+        foreach j $members {
+            if {$j <= $i || ![joined $cell($i,box) $cell($j,box)]} continue
+            set shared 0
+            foreach layer [dict get $conductors $cell($i,type)] {
+                if {$layer in [dict get $conductors $cell($j,type)]} { set shared 1 }
+            }
+            if {!$shared} continue
+            set root_i [root parent $i]
+            set root_j [root parent $j]
+            if {$root_i ne $root_j} {
+                set parent($root_j) $root_i
+            }
+        }
+    }
+    foreach i $members {
+        set cell($i,node) [root parent $i]
+    }
+}
+
+# source and drain diffusion of a labelled node, of one type or both
+proc retarget::node_diffusion {name type} {
+    variable cell
+    variable conductors
+    set found {}
+    foreach i [tiles label] {
+        if {$cell($i,name) ne $name} continue
+        set layer [dict get $conductors $cell($i,type)]
+        foreach j [tiles shape contact frame] {
+            if {$layer in [dict get $conductors $cell($j,type)] && [touching $cell($i,box) $cell($j,box)]} {
+                lappend found $cell($j,node)
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "no label $name on li1 or met1 shapes"
+    }
+    set types [dict get {p {mvpdiff mvpdiffc} n {mvndiff mvndiffc} "" {mvpdiff mvpdiffc mvndiff mvndiffc}} $type]
+    set diffusion {}
+    foreach i [tiles shape contact] {
+        if {$cell($i,type) in $types && $cell($i,node) in $found} {
+            lappend diffusion $i
+        }
+    }
+    if {![llength $diffusion]} {
+        error "node $name has no [expr {$type eq "" ? "" : "$type "}]source or drain diffusion"
+    }
+    list [lsort -unique $found] $diffusion
+}
+
+# For each row of the table, the x arcs that keep every diffusion box of
+# one node its separation from every box of the other, given the y already
+# placed, as a dict from row number to arcs.
+proc retarget::hardening_arcs {} {
+    variable cell
+    set cell(hardening_arcs) {}
+    set number 0
+    foreach row $cell(hardening) {
+        dict with row {}
+        incr number
+        set place "hardening row $words (line $line)"
+        if {[catch {
+            lassign [node_diffusion $first [lindex $types 0]] first_nodes first_boxes
+            lassign [node_diffusion $second [lindex $types 1]] second_nodes second_boxes
+        } message]} {
+            error "$place: $message"
+        }
+        foreach node $first_nodes {
+            if {$node in $second_nodes} {
+                error "$place: $first and $second are one node"
+            }
+        }
+        set arcs {}
+        foreach i $first_boxes {
+            lassign $cell($i,box) ix1 iy1 ix2 iy2
+            foreach j $second_boxes {
+                lassign $cell($j,box) jx1 jy1 jx2 jy2
+                set gap [expr {max($cell($i,y1), $cell($j,y1)) - min($cell($i,y2), $cell($j,y2))}]
+                set distance [euclid $separation $gap]
+                if {$distance == 0} continue
+                if {$ix2 <= $jx1} {
+                    lappend arcs [list $i.r $j.l $distance "($place)"]
+                } elseif {$jx2 <= $ix1} {
+                    lappend arcs [list $j.r $i.l $distance "($place)"]
+                } else {
+                    error "$place: [describe $i] and [describe $j] overlap in x and lie [um [expr {max($gap, 0)}]] um apart in y on the target row, so the row does not fit the row height"
+                }
+            }
+        }
+        dict set cell(hardening_arcs) $number $arcs
+    }
+}
+
+# Least distance between the two nodes of each row once placed, as a list
+# of {distance slack} in um, where slack is the distance less the
+# separation.
+proc retarget::hardening_slack {} {
+    variable cell
+    set result {}
+    foreach row $cell(hardening) {
+        dict with row {}
+        set least ""
+        foreach i [lindex [node_diffusion $first [lindex $types 0]] 1] {
+            foreach j [lindex [node_diffusion $second [lindex $types 1]] 1] {
+                set dx [expr {max(0, max($cell($i,x1), $cell($j,x1)) - min($cell($i,x2), $cell($j,x2)))}]
+                set dy [expr {max(0, max($cell($i,y1), $cell($j,y1)) - min($cell($i,y2), $cell($j,y2)))}]
+                set distance [expr {hypot($dx, $dy)}]
+                if {$least eq "" || $distance < $least} {
+                    set least $distance
+                }
+            }
+        }
+        set grid [expr {[target::to_nm [target::get grid]] / 1000.0}]
+        lappend result [list [expr {$least * $grid}] [expr {($least - $separation) * $grid}]]
+    }
+    return $result
+}
+
 # checks after placement
 
 # Every pair that a rule holds apart, measured again on the placed cell.
@@ -1112,19 +1319,66 @@ proc retarget::check_spacing {} {
     return $problems
 }
 
+# Every label lies on shapes of the node that it lay on in the source, and
+# of no other, so that a pin moved onto a track names the right net.
+proc retarget::check_labels {} {
+    variable cell
+    variable conductors
+    set problems {}
+    foreach i [tiles label] {
+        set layer [dict get $conductors $cell($i,type)]
+        set placed [list $cell($i,x1) $cell($i,y1) $cell($i,x2) $cell($i,y2)]
+        set before {}
+        set after {}
+        foreach j [tiles shape contact frame] {
+            if {$layer ni [dict get $conductors $cell($j,type)]} continue
+            if {[overlapping $cell($i,box) $cell($j,box)]} {
+                lappend before $cell($j,node)
+            }
+            if {[overlapping $placed [list $cell($j,x1) $cell($j,y1) $cell($j,x2) $cell($j,y2)]]} {
+                lappend after $cell($j,node)
+            }
+        }
+        set before [lsort -unique $before]
+        set after [lsort -unique $after]
+        if {![llength $after]} {
+            lappend problems "[describe $i] lies on no shape of its layer"
+        } elseif {$after ne $before} {
+            lappend problems "[describe $i] lies on shapes of another node than in the source"
+        }
+    }
+    return $problems
+}
+
+# two boxes that share some area
+proc retarget::overlapping {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {min($ax2, $bx2) > max($ax1, $bx1) && min($ay2, $by2) > max($ay1, $by1)}
+}
+
 # the whole retarget of one read layout, leaving the placed cell in the arrays
-proc retarget::run {layout} {
+proc retarget::run {layout {table ""}} {
     variable cell
     model $layout
+    set cell(hardening) [expr {$table eq "" ? {} : [read_hardening $table]}]
     rule_table
     components
+    nodes
     if {[catch {
         place_y
+        hardening_arcs
         place_x
     } message]} {
         error [explain $message]
     }
-    set cell(problems) [check_spacing]
+    set cell(problems) [concat [check_spacing] [check_labels]]
+    set cell(slack) [hardening_slack]
+    foreach row $cell(hardening) slack $cell(slack) {
+        if {[lindex $slack 1] < 0} {
+            lappend cell(problems) "hardening row [dict get $row words] is [format %.3f [lindex $slack 0]] um apart"
+        }
+    }
 }
 
 # edge names in a message, such as 16.t, spelt out as the source shape's side

@@ -33,10 +33,10 @@ if {[catch {
     fail $message
 }
 set hardening [file join [file dirname $source] [file rootname [file tail $source]].hardening.tcl]
-if {[file exists $hardening]} {
-    fail "$hardening: the retargeter does not keep hardening tables yet, so $source is not retargeted"
+if {![file exists $hardening]} {
+    set hardening ""
 }
-if {[catch {retarget::run [retarget::read_mag $source]} message]} {
+if {[catch {retarget::run [retarget::read_mag $source] $hardening} message]} {
     fail "$source: $message"
 }
 
@@ -164,8 +164,21 @@ proc main {} {
 
     set source_sites [expr {$cell(source_width) * [target::to_nm [target::get grid]] / [target::to_nm [target::source_row site_width]]}]
     puts "$name: $cell(sites) [expr {$cell(sites) == 1 ? "site" : "sites"}] (source $source_sites)"
+    # a row binds if the cell is narrower without it, or wider with it alone
+    # than with no table
+    foreach row $cell(hardening) number [dict keys $cell(hardening_arcs)] slack $cell(slack) {
+        set without [dict get $cell(sites_without) $number]
+        set alone [dict get $cell(sites_alone) $number]
+        set binds [expr {$without < $cell(sites) || $alone > $cell(sites_without_table)}]
+        lassign $slack least margin
+        puts [format "%s: hardening %s: least %.3f um, slack %.3f um, %s (%d sites without this row, %d with it alone)" \
+            $name [dict get $row words] $least $margin [expr {$binds ? "binds the width" : "does not bind"}] $without $alone]
+    }
+    if {[llength $cell(hardening)]} {
+        puts "$name: $cell(sites_without_table) sites without the hardening table"
+    }
     foreach problem $cell(problems) {
-        puts "$name: spacing check: $problem"
+        puts "$name: placement check: $problem"
     }
 
     # drc list count can miss errors that drc listall gives, so the count
@@ -178,7 +191,7 @@ proc main {} {
         }
     }
     set errors [expr {$count + [llength $cell(problems)]}]
-    puts "$name: $count Magic DRC errors in drc(fast), [llength $cell(problems)] spacing check errors"
+    puts "$name: $count Magic DRC errors in drc(fast), [llength $cell(problems)] placement check errors"
     set handle [open $report w]
     puts $handle "$name $errors"
     close $handle

@@ -47,6 +47,7 @@ namespace eval target {
     variable pairs {}
     variable gaps {}
     variable kit {}
+    variable line 0
 }
 
 source [file join $target::here checks.tcl]
@@ -59,52 +60,15 @@ proc target::load {path} {
     variable kit
     variable staged
 
-    if {[catch {open $path} handle]} {
-        error "$path: cannot read it ($handle)"
-    }
-    set text [read $handle]
-    close $handle
+    set staged [dict create entries {} maps {} pairs {} gaps {}]
+    evaluate $path {
+        entry target::declare_entry
+        map target::declare_map
+        pair target::declare_pair
+        gap target::declare_gap
+    } ::target::line
 
-    set staged [dict create line 0 entries {} maps {} pairs {} gaps {}]
-    set child [interp create -safe]
-    foreach command [$child eval {info commands}] {
-        interp hide $child $command
-    }
-    foreach space [interp invokehidden $child namespace children ::] {
-        interp invokehidden $child namespace delete $space
-    }
-    foreach command {entry map pair gap} {
-        interp alias $child $command {} target::declare_$command
-    }
-
-    # evaluate one command at a time to know its line
-    set chunk ""
-    set start 1
-    set number 0
-    set status ok
-    foreach line [split $text \n] {
-        incr number
-        append chunk $line \n
-        if {![info complete $chunk]} {
-            continue
-        }
-        dict set staged line $start
-        if {[catch {interp eval $child $chunk} message]} {
-            set status "$path:$start: $message"
-            break
-        }
-        set chunk ""
-        set start [expr {$number + 1}]
-    }
-    interp delete $child
-    if {$status eq "ok" && [string trim $chunk] ne ""} {
-        set status "$path:$start: unfinished command"
-    }
-    if {$status ne "ok"} {
-        error $status
-    }
-
-    set table [dict remove $staged line]
+    set table $staged
     check_entries $path $table
     check_template $path $table
     set source_row [read_source_row]
@@ -166,8 +130,57 @@ proc target::declare_row {kind words fields values} {
 }
 
 proc target::where {} {
-    variable staged
-    dict get $staged line
+    variable line
+    return $line
+}
+
+# Evaluates a file of declarations in an interpreter that knows only the
+# given commands, one command at a time so that line_variable holds the line
+# of the one running.
+proc target::evaluate {path commands line_variable} {
+    upvar #0 $line_variable line
+    if {[catch {open $path} handle]} {
+        error "$path: cannot read it ($handle)"
+    }
+    set text [read $handle]
+    close $handle
+
+    set child [interp create -safe]
+    foreach command [$child eval {info commands}] {
+        interp hide $child $command
+    }
+    foreach space [interp invokehidden $child namespace children ::] {
+        interp invokehidden $child namespace delete $space
+    }
+    dict for {command target} $commands {
+        interp alias $child $command {} $target
+    }
+
+    set chunk ""
+    set start 1
+    set number 0
+    set status ok
+    foreach text_line [split $text \n] {
+        incr number
+        append chunk $text_line \n
+        if {![info complete $chunk]} {
+            continue
+        }
+        set line $start
+        if {[catch {interp eval $child $chunk} message]} {
+            set status "$path:$start: $message"
+            break
+        }
+        set chunk ""
+        set start [expr {$number + 1}]
+    }
+    interp delete $child
+    if {$status eq "ok" && [string trim $chunk] ne ""} {
+        set status "$path:$start: unfinished command"
+    }
+    if {$status ne "ok"} {
+        error $status
+    }
 }
 
 # entry checks

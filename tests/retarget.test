@@ -227,6 +227,147 @@ test read-unknown-layer {a layer the map does not know fails} -body {
     retarget::model [retarget::read_mag [file join $cases uxret_hd__unknown_layer.mag]]
 } -returnCodes error -match glob -result {*uxret_hd__unknown_layer.mag: unknown layer metal2}
 
+# hardening
+
+set tables [file join $root tests cases hardening]
+set latch [source_cell dicelatch_1]
+
+proc table {name} {
+    global tables
+    file join $tables $name.tcl
+}
+
+# the least distance and slack of each row in um, to 0.001 um
+proc slack_of {} {
+    upvar #0 retarget::cell cell
+    lmap row $cell(slack) {lmap value $row {format %.3f $value}}
+}
+
+test hardening-read {rows keep their words, a reason after ;# is a comment, and separations are in units} -body {
+    lmap row [retarget::read_hardening [table reason]] {
+        dict with row {}
+        list $line $words $separation $types
+    }
+} -result {{1 {X1 X3 2.0 p p} 400 {p p}} {2 {X2 X4 2.5} 500 {}}}
+
+foreach {name message} {
+    one_type {one_type.tcl:1: pair: expects NODE NODE SEPARATION and, optionally, a diffusion type (p or n) for each node, got 4 words}
+    words {words.tcl:1: pair: expects NODE NODE SEPARATION and, optionally, a diffusion type (p or n) for each node, got 6 words}
+    bad_type {bad_type.tcl:1: pair X1 X3: diffusion type q is neither p nor n}
+    zero {zero.tcl:1: pair X1 X3: the separation 0 is not a positive length on the grid}
+    negative {negative.tcl:1: pair X1 X3: the separation -2.0 is not a positive length on the grid}
+    off_grid {off_grid.tcl:1: pair X1 X3: the separation 2.0013 is not a positive length on the grid}
+    letters {letters.tcl:1: pair X1 X3: the separation two is not a positive length on the grid}
+    self {self.tcl:1: pair X1 X1: a node is paired with itself}
+    command {command.tcl:2: invalid command name "pairs"}
+    unfinished {unfinished.tcl:2: unfinished command}
+    empty {empty.tcl: the hardening table has no rows}
+    missing {missing.tcl: cannot read it*}
+} {
+    test hardening-garbled-$name "a garbled table ($name) fails at its line" -body {
+        retarget::read_hardening [table $name]
+    } -returnCodes error -match glob -result *$message
+}
+
+foreach {name message} {
+    missing_label {hardening row X1 X9 2.0 (line 1): no label X9 on li1 or met1 shapes}
+    one_node {hardening row X3 Q 2.0 (line 1): X3 and Q are one node}
+    no_diffusion {hardening row D X1 2.0 p p (line 1): node D has no p source or drain diffusion}
+} {
+    test hardening-nodes-$name "a row whose nodes cannot be kept apart ($name) fails" -body {
+        retarget::run [retarget::read_mag $latch] [table $name]
+    } -returnCodes error -result $message
+}
+
+# The stacked case has an n diffusion of A under a p diffusion of B in one
+# column, 2.05 um apart on the target row, so no x distance can help a
+# larger separation.
+test hardening-stacked-at {a stacked pair exactly at its separation needs nothing} -body {
+    retarget::run [retarget::read_mag [file join $cases uxret_hd__stacked.mag]] [table stacked_at]
+    list [slack_of] $retarget::cell(sites)
+} -result {{{2.050 0.000}} 2}
+
+test hardening-stacked-past {a stacked pair 0.005 um short of its separation does not fit the row} -body {
+    retarget::run [retarget::read_mag [file join $cases uxret_hd__stacked.mag]] [table stacked_past]
+} -returnCodes error -result {hardening row A B 2.055 (line 1): mvndiff at (0.65, 0.5) in the source and mvpdiff at (0.65, 1.6) in the source overlap in x and lie 2.05 um apart in y on the target row, so the row does not fit the row height}
+
+# By hand: the y gap is 410 units (2.05 um) and the separation 500 units,
+# so the x gap is the square root of 500^2 - 410^2 = 81900, 286.2, up to
+# 287 units (1.435 um), and the corners are 2.502 um apart.
+test hardening-diagonal {a diagonal pair gets the x gap that makes its corners legal, with the nodes in either order} -body {
+    set result {}
+    foreach row {{pair A B 2.5} {pair B A 2.5}} {
+        set path [makeFile $row diagonal.tcl]
+        retarget::run [retarget::read_mag [file join $cases uxret_hd__diagonal_pair.mag]] $path
+        set a [placed {130 100 230 180}]
+        set b [placed {250 320 350 420}]
+        lappend result [expr {[lindex $b 0] - [lindex $a 2]}] [slack_of]
+    }
+    return $result
+} -cleanup {
+    removeFile diagonal.tcl
+} -result {287 {{2.502 0.002}} 287 {{2.502 0.002}}}
+
+test hardening-latch {dicelatch_1 keeps every row, and only the same-state X1 X3 rows are tight} -body {
+    retarget::run [retarget::read_mag $latch] [file join $root cells dicelatch_1 uxret_hd__dicelatch_1.hardening.tcl]
+    upvar #0 retarget::cell cell
+    list $cell(sites) $cell(sites_without_table) [slack_of] $cell(problems)
+} -result {20 19 {{2.000 0.000} {2.000 0.000} {6.250 4.250} {6.290 4.290} {4.535 2.535} {3.969 1.969} {4.163 2.163} {4.693 2.693}} {}}
+
+test hardening-past {a separation 0.005 um larger moves the pair 0.005 um apart} -body {
+    retarget::run [retarget::read_mag $latch] [table past]
+    slack_of
+} -result {{2.005 0.000}}
+
+test hardening-rows-order {each row reports its own least distance, whichever row comes first} -body {
+    retarget::run [retarget::read_mag $latch] [table two_rows]
+    set first [slack_of]
+    set sites $retarget::cell(sites)
+    retarget::run [retarget::read_mag $latch] [table two_rows_swapped]
+    list $first [slack_of] $sites $retarget::cell(sites)
+} -result {{{2.000 0.000} {7.000 0.000}} {{7.000 0.000} {2.000 0.000}} 21 21}
+
+test hardening-binding {a row binds when the cell is narrower without it or wider with it alone} -body {
+    retarget::run [retarget::read_mag $latch] [table two_rows]
+    upvar #0 retarget::cell cell
+    list $cell(sites) $cell(sites_without) $cell(sites_alone) $cell(sites_without_table)
+} -result {21 {1 21 2 20} {1 20 2 21} 19}
+
+# labels
+
+test labels-on-their-node {the Q pin of dicelatch_1 stays on the node of X3 after it moves onto a track} -body {
+    retarget::run [retarget::read_mag $latch]
+    upvar #0 retarget::cell cell
+    foreach i [retarget::tiles label] {
+        set placed [list $cell($i,x1) $cell($i,y1) $cell($i,x2) $cell($i,y2)]
+        set nodes($cell($i,name)) {}
+        foreach j [retarget::tiles shape contact] {
+            if {$cell($j,type) eq "locali" && [retarget::overlapping $placed [list $cell($j,x1) $cell($j,y1) $cell($j,x2) $cell($j,y2)]]} {
+                lappend nodes($cell($i,name)) $cell($j,node)
+            }
+        }
+    }
+    list [llength [lsort -unique $nodes(Q)]] [expr {[lsort -unique $nodes(Q)] eq [lsort -unique $nodes(X3)]}] \
+        [expr {[lsort -unique $nodes(Q)] eq [lsort -unique $nodes(X4)]}] [retarget::check_labels]
+} -result {1 1 0 {}}
+
+test labels-moved-off {a label moved onto another node or onto nothing is reported} -body {
+    retarget::run [retarget::read_mag [source_cell inv_1]]
+    upvar #0 retarget::cell cell
+    foreach i [retarget::tiles label] {
+        set index($cell($i,name)) $i
+    }
+    set a $index(A)
+    set y $index(Y)
+    set saved [list $cell($a,x1) $cell($a,y1) $cell($a,x2) $cell($a,y2)]
+    lassign [list $cell($y,x1) $cell($y,y1) $cell($y,x2) $cell($y,y2)] cell($a,x1) cell($a,y1) cell($a,x2) cell($a,y2)
+    set onto_y [retarget::check_labels]
+    set cell($a,y1) -400
+    set cell($a,y2) -366
+    set onto_nothing [retarget::check_labels]
+    list $onto_y $onto_nothing
+} -result {{{label A lies on shapes of another node than in the source}} {{label A lies on no shape of its layer}}}
+
 # devices and the band map
 
 test device-width {W scales by 0.95 down to the grid, and never below 0.42 um} -body {
@@ -296,7 +437,7 @@ test magic-inv_1 {inv_1 retargets with no DRC error} -setup {
     list $status [lsearch -inline $messages *errors*] $written
 } -cleanup {
     removeDirectory magic_inv_1
-} -result {0 {uxret_hv__inv_1: 0 Magic DRC errors in drc(fast), 0 spacing check errors} 1}
+} -result {0 {uxret_hv__inv_1: 0 Magic DRC errors in drc(fast), 0 placement check errors} 1}
 
 test magic-same-twice {the same source twice gives the same cell} -setup {
     set first [makeDirectory twice_1]
@@ -354,7 +495,23 @@ test magic-diagonal {both diagonal pairs pass Magic's DRC as placed} -setup {
     }
 } -cleanup {
     removeDirectory diagonal
-} -result {{uxret_hv__diagonal_inside: 0 Magic DRC errors in drc(fast), 0 spacing check errors} {uxret_hv__diagonal_outside: 0 Magic DRC errors in drc(fast), 0 spacing check errors}}
+} -result {{uxret_hv__diagonal_inside: 0 Magic DRC errors in drc(fast), 0 placement check errors} {uxret_hv__diagonal_outside: 0 Magic DRC errors in drc(fast), 0 placement check errors}}
+
+test magic-dicelatch_1 {dicelatch_1 retargets clean, prints every row, and its table costs the site that a run without it saves} -setup {
+    set out [makeDirectory latch]
+    set bare [makeDirectory bare]
+    file copy $latch $bare
+} -body {
+    lassign [retarget_run $latch $out] status messages
+    lassign [retarget_run [file join $bare [file tail $latch]] $bare] bare_status bare_messages
+    list $status [llength [lsearch -all $messages "*: hardening *binds the width*"]] \
+        [llength [lsearch -all $messages "*: hardening *does not bind*"]] \
+        [lsearch -inline $messages "*without the hardening table"] [lsearch -inline $messages "*errors*"] \
+        $bare_status [lsearch -inline $bare_messages "*sites (source*"] [lsearch -all -inline $bare_messages "*hardening*"]
+} -cleanup {
+    removeDirectory latch
+    removeDirectory bare
+} -result {0 2 6 {uxret_hv__dicelatch_1: 19 sites without the hardening table} {uxret_hv__dicelatch_1: 0 Magic DRC errors in drc(fast), 0 placement check errors} 0 {uxret_hv__dicelatch_1: 19 sites (source 15)} {}}
 
 # a row of target cells in Magic's full DRC: exit status and the error lines
 proc row_run {folder cells} {
@@ -375,7 +532,7 @@ test magic-one-site {a one-site cell alone meets nwell.1, its only errors being 
     list [lsearch -inline $messages *errors*] $row_status [lsort -unique [lmap line $errors {regexp -inline {\([a-z0-9./]+\)} $line}]]
 } -cleanup {
     removeDirectory one_site
-} -result {{uxret_hv__fill_1: 0 Magic DRC errors in drc(fast), 0 spacing check errors} 1 {{} (nwell.4)}}
+} -result {{uxret_hv__fill_1: 0 Magic DRC errors in drc(fast), 0 placement check errors} 1 {{} (nwell.4)}}
 
 test magic-taps-abut {two tap_1 side by side leave no implant or HVI gap (R16)} -setup {
     set out [makeDirectory taps]

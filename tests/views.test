@@ -129,8 +129,8 @@ proc devices {path} {
 
 # Magic extracted no nfet from a cell once it had written the cell's GDS,
 # which these cases catch on every built cell.
-foreach {library cells} {hd {inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1} hv {inv_1 conb_1 tap_1 fill_1 maj3_1}} {
-    foreach cell $cells {
+foreach library {hd hv} {
+    foreach cell {inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1} {
         set name uxret_${library}__$cell
         set schematic [expr {$library eq "hd" ? [file join $root cells $cell $name.spice] : [file join $root build hv spice $name.spice]}]
         test views-pex-$library-$cell "the extracted $name holds the devices of its schematic" -body {

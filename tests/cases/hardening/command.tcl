@@ -1,0 +1,2 @@
+# same-state pair
+pairs X1 X3 2.0

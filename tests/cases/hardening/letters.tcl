@@ -1,0 +1,1 @@
+pair X1 X3 two

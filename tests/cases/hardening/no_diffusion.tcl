@@ -1,0 +1,1 @@
+pair D X1 2.0 p p
