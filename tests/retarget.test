@@ -513,6 +513,15 @@ test magic-dicelatch_1 {dicelatch_1 retargets clean, prints every row, and its t
     removeDirectory bare
 } -result {0 2 6 {uxret_hv__dicelatch_1: 19 sites without the hardening table} {uxret_hv__dicelatch_1: 0 Magic DRC errors in drc(fast), 0 placement check errors} 0 {uxret_hv__dicelatch_1: 19 sites (source 15)} {}}
 
+test magic-table-beside {a cell of a user's own takes the hardening table beside it} -setup {
+    set out [makeDirectory beside]
+} -body {
+    lassign [retarget_run [file join $cases uxret_hd__diagonal_pair.mag] $out] status messages
+    list $status [lsearch -all -inline $messages "*hardening*"]
+} -cleanup {
+    removeDirectory beside
+} -result {0 {{uxret_hv__diagonal_pair: hardening A B 2.5: least 2.502 um, slack 0.002 um, binds the width (2 sites without this row, 5 with it alone)} {uxret_hv__diagonal_pair: 2 sites without the hardening table}}}
+
 # a row of target cells in Magic's full DRC: exit status and the error lines
 proc row_run {folder cells} {
     global root magicrc
