@@ -19,7 +19,7 @@ First review
      - The vertical mapping moved rectangles without resizing them. The nfet gate of inv_1 widened from 0.65 to 0.75 um while its source and drain stayed 0.65 um wide, a size mismatch in LVS, and the gate poly and the Y strap came apart across the grown middle band.
      - serious
      - Both edges of every rectangle go through the band map. Source overlaps and abutments are constraints of the vertical pass, and a device's source, drain and contacts take its new W.
-     - tcltest place-strap (inv_1's Y strap still reaches its top n contact and bottom p contact, and the gate poly both gates) and place-inv_1, place-conb_1, place-tap_1 and place-fill_1 (every connected shape of the source is one shape after placement). lvs of every retargeted cell in signoff/uxret_hv.toml, which passes on inv_1, conb_1, tap_1, fill_1 and maj3_1.
+     - tcltest place-strap (inv_1's Y strap still reaches its top n contact and bottom p contact, and the gate poly both gates) and place-inv_1, place-conb_1, place-tap_1 and place-fill_1 (every connected shape of the source is one shape after placement). lvs of every retargeted cell in signoff/uxret_hv.toml, which passes on inv_1, conb_1, tap_1, fill_1, maj3_1 and dicelatch_1.
    * - R2
      - The x compaction constrained only pairs that overlap in y. Two li1 pads of maj3_1 offset 0.10 um in y and 0.30 um in x could close to 0.10 um against the 0.17 um of li.3.
      - serious
@@ -34,12 +34,12 @@ First review
      - The thin_device fault could not fail LVS. An nfet with only its type left unconverted reads back from the GDS as nfet_g5v0d10v5 under the HVI hint, and the retargeter's own DRC stop turned the fault build into a crash instead of a catch.
      - serious
      - The patch leaves the inv_1 nfet in its full 1.8 V form (type, L 0.15 um, source W), so LVS fails on size. The retargeter writes its cell even with DRC errors, and fault builds rebuild one cell's views only. A type-only leftover is not a fault on this row, because the device is thick oxide in the GDS.
-     - Not built yet. Item 4, hardening constraints and faults (the thin_device fault entry in signoff/uxret_hv.toml).
+     - The [[fault]] thin_device in signoff/uxret_hv.toml, caught by lvs on inv_1 (W 0.65 um and L 0.15 um in the layout against W 0.615 um and L 0.5 um in the schematic). The patch also skips the n device band check, as H3 explains.
    * - R5
      - If the storage node pairs of dicelatch_1 are already far apart, the ignore_separation patch gives the same layout and is not caught.
      - serious
      - The retargeter prints each hardening row's slack and whether it bound. If no row of dicelatch_1 binds, the fault is planted on a cell under tests/cases/ whose row binds.
-     - Not built yet. Item 4, hardening constraints and faults (the ignore_separation fault entry and the printed slack).
+     - The retarget log of dicelatch_1, where both X1 X3 rows have no slack and bind the width, so the fault is planted on dicelatch_1 itself. The [[fault]] ignore_separation in signoff/uxret_hv.toml, caught by make check-separation on the target cell (X1 X3 0.300 um apart in p diffusion and 1.895 um in n diffusion).
    * - R6
      - The DICE latch is written through access NMOS that pass a weak 1, by whatever drives D and D_N. A slave written straight from a master storage node needs one 0.75 um pull-down and the access device in series to overcome two 1.5 um PMOS, and no check exercised that write. The load on D includes the storage nodes while GATE is high.
      - serious
@@ -160,7 +160,7 @@ A second review of the revised plan raised three more cases. None of the parts t
      - The hardening table lists only the same-state pairs. A strike on an adjacent pair that raises Xi and lowers X(i+1) leaves both nodes floating at wrong values, and the two remaining nodes follow them, so the latch flips.
      - serious
      - Every pair that flips in the study goes into the hardening table and is struck in both states by the strike bench. Where a pair is defined by diffusion type, the separation check and the retargeter tell p diffusion from n diffusion.
-     - The source uxret_hd__dicelatch_1 has the four typed adjacent rows in its hardening table, and make check-separation measures them on its GDS. The target cell waits for item 4 and the strike bench for item 7. Pending row uxret:review:adjacent_pairs.
+     - uxret_hd__dicelatch_1 has the four typed adjacent rows in its hardening table, the retargeter keeps them, and make check-separation measures them on the GDS of both rows. The strike bench waits for item 7. Pending row uxret:review:adjacent_pairs.
      - Not built yet. The case holds in the schematic study benches/strike/pairs_schematic.spice at tt, 25 C and 3.3 V with 150 fC. Each adjacent pair flipped the latch in the state where the strike raised Xi and lowered X(i+1), and kept it in the other state. No single-node strike flipped it, and both same-state pairs flipped it in both states.
    * - S2
      - Setup and minimum pulse width were to be found with an ideal ramp and no output load, although Q and Q_N are storage nodes written through access NMOS. With the largest permitted loads on both, GATE closing at the Liberty limit can leave X1 and X2 unswitched, so the write is lost while timing analysis passes. The write bench loaded Q only and stated no GATE width or setup.
@@ -295,3 +295,32 @@ These cases came up when the views of the target cells were first written and si
      - The README tells a user to name the cell uxret_hd__NAME in its file and its .subckt, which works. Renaming a .subckt to the name that ``make retarget SRC=`` gives the cell is part of the converter's work on Magic's and the kit's netlist forms, which is not built yet.
      - The trial recorded in the README. The converter's renaming is not built yet.
 
+Found while retargeting the hardened cells
+------------------------------------------
+
+These cases came up when the hardening table was added to the retargeter and dicelatch_1 was first retargeted and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The retargeted dicelatch_1 shorted Q to Q_N. Its Q pin lay in the source across a short li1 stub and a long li1 strap. The vertical pass moved the pin onto a track level with the stub, and the horizontal pass let it slide along the strap, so it came to rest off both and over a contact of X4. Magic merged the two ports, and the cell's LEF had no Q_N pin. The retargeter's DRC and spacing checks passed, because no two shapes had moved too close.
+     - serious
+     - In x a label slides only along the shapes that it overlaps at its placed y. Every label is checked once placed to lie on shapes of the node it lay on in the source and of no other, and a label that does not counts as an error of the cell.
+     - tcltest labels-on-their-node (Q of dicelatch_1 lies on the node of X3 and not on that of X4) and labels-moved-off (a label moved onto another node, and one moved onto nothing, are both reported). lvs and lef of dicelatch_1 in signoff/uxret_hv.toml.
+   * - H2
+     - In dicelatch_1 the two X1 X3 rows hold the same shapes apart. Leaving either row out changes nothing, so a test by leaving one row out at a time reports that no row binds, although the table costs the cell a site.
+     - moderate
+     - A row binds if the cell is narrower without it, or wider with it alone than with no table. The log prints both site counts for each row and the width without the table.
+     - tcltest hardening-binding and magic-dicelatch_1 (2 rows bind, 6 do not, 19 sites without the table, which a second run on a copy of the source with no table beside it repeats).
+   * - H3
+     - The thin_device fault as the plan states it, the nfet of inv_1 at its source W of 0.65 um, overfills the n device band of the target row (0.92 to 1.55 um, 0.63 um). The retargeter refuses the cell, which signoff counts as a crash and not as a catch.
+     - moderate
+     - The patch also skips the band check for the nfet, since a retargeter that leaves the device unconverted would not fit it to the thick-oxide band either. Magic then reports DRC errors, and the cell is still written for signoff to judge.
+     - The [[fault]] thin_device, caught by lvs.

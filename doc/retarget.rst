@@ -8,7 +8,7 @@ Placement
 
 Every rectangle of the source keeps its identity. Each has a bottom and a top edge variable in y and a left and a right one in x. Both axes are solved on one kind of constraint graph: edges that must coincide share a variable, and every other rule is an arc that holds one edge at least a distance above another. Positions are the longest path from the bounds, found by relaxing the variables in source order. The pass limit is one more than the number of arcs that point against source order, and a change in the pass after it is a positive cycle, which the retargeter reports with the arcs of the cycle as an infeasible cell. A cell is never written from an unfinished solve.
 
-Rectangles that touch in the source and belong to one region (diffusion, poly, li1 or metal1, with each contact in the regions it joins) keep their order, and edges that meet stay together. Different shapes of a region and the rule table's pairs keep their spacing. Contacts keep their size, a gate takes the L of the table and W from the source W times the polarity's factor (down to the grid, at least 0.42 um), and other shapes keep the smaller of their source width and the layer's least width. A li1 or metal1 shape of one rectangle also keeps the width that its least area needs. Labels may slide within the shapes they lie on.
+Rectangles that touch in the source and belong to one region (diffusion, poly, li1 or metal1, with each contact in the regions it joins) keep their order, and edges that meet stay together. Different shapes of a region and the rule table's pairs keep their spacing. Contacts keep their size, a gate takes the L of the table and W from the source W times the polarity's factor (down to the grid, at least 0.42 um), and other shapes keep the smaller of their source width and the layer's least width. A li1 or metal1 shape of one rectangle also keeps the width that its least area needs. Labels may slide within the shapes they lie on. In x that means the shapes a label overlaps at its placed y, because a pin moved onto a track in y may have left some of the shapes it lay on in the source.
 
 The vertical pass comes first. The source row is cut at the features of the cell, each of which has a fixed place on the target row.
 
@@ -32,19 +32,28 @@ Inside a feature a y scales with it. In a gap that grows, the lower half moves w
 
 The horizontal pass compacts to the left. Each layer keeps its keep-out from both side edges. A pair whose y gap is below its rule gets the x distance that makes the corners legal, the square root of the rule squared less the y gap squared, rounded up to the grid. A pin's left edge moves up to the next position where the pin covers a vertical track, a bound that only grows with the edge, so the relaxation still ends at the least solution. The width is rounded up to whole 0.48 um sites. Every pair is then measured again in both axes, and a pair too close counts as an error of the cell.
 
+Hardening
+---------
+
+A hardened cell's table lies beside its source as uxret_hd__CELL.hardening.tcl and is read with it, for a cell of the library and for a user's cell given to ``make retarget SRC=``. The table is evaluated as Tcl in an interpreter that knows only ``pair``, so a reason after ``;#`` is a comment and any other command is an error at its line. A row names two nodes, a separation on the grid and, optionally, a diffusion type for each node.
+
+The retargeter traces the nodes of the source through diffusion, contacts, li1 and met1, and not across a gate, so that a device does not join its source to its drain. A node is found from its label. For each row, every source or drain rectangle of the first node and every one of the second, of the row's types, are held apart in x once the vertical pass has placed them. Where their y gap on the target row is below the separation, the arc is the square root of the separation squared less the y gap squared, rounded up to the grid, in their source order. A pair that overlaps in x with too small a y gap cannot be parted in x, so the cell is refused because the row does not fit the row height.
+
+The horizontal pass is solved with each row left out in turn, with each row kept alone, and with no row, before the cell is placed with the whole table. A row binds the width if the cell is narrower without it, or wider with it alone than with no table. The second test is needed where two rows hold the same shapes apart, because then leaving out either one changes nothing. The log gives, for each row, the least distance between its nodes on the placed cell, the slack against the separation, whether it binds and both site counts, and then the width without the table. A row below its separation counts as an error of the cell.
+
 Output and checks
 -----------------
 
 The cell gets the template from the rule table: the n-well band with its 0.18 um side overhang, the pwell, the met1 rails with li1 and contacts on the vertical tracks, the MASKHINTS_HVI property past every edge, full-width PSDM, NSDM, HVNTM and NPC hint bands, the port labels of the source, its LEF class, SITE uxret_hv and LEF symmetry X Y.
 
-Magic's default style, drc(fast), then checks the cell alone, and the retargeter prints each error with its place. The full style adds the well-tap and latch-up rules, which a cell without taps meets only in a row, so ``make check-rows`` places every target cell between two uxret_hv__tap_1 and checks that row in drc(full). The cell is saved whatever the check finds, because signoff judges it and a fault build must reach its check. The error count goes into build/hv/mag/uxret_hv__CELL.drc, and ``make retarget`` fails once every cell is done if any count is not zero.
+Magic's default style, drc(fast), then checks the cell alone, and the retargeter prints each error with its place. The full style adds the well-tap and latch-up rules, which a cell without taps meets only in a row, so ``make check-rows`` places every target cell between two uxret_hv__tap_1 and checks that row in drc(full). Every label must lie on shapes of the node it lay on in the source and on no other, or the cell has an error. The cell is saved whatever the checks find, because signoff judges it and a fault build must reach its check. The error count goes into build/hv/mag/uxret_hv__CELL.drc, and ``make retarget`` fails once every cell is done if any count is not zero.
 
-A source is refused with a message naming the file, and no cell is written, for a missing or cut-off file, an unreadable line, a subcell, a layer outside the layer map, contacts that do not fit their device, a device outside its band, a pin with no track and an infeasible graph. A cell with a hardening table beside it is refused too, until the retargeter keeps hardening tables.
+A source is refused with a message naming the file, and no cell is written, for a missing or cut-off file, an unreadable line, a subcell, a layer outside the layer map, contacts that do not fit their device, a device outside its band, a pin with no track and an infeasible graph. A hardening table is refused at its line for a garbled row, and the cell for a node with no label, for a row whose two nodes are one node, for a node with no diffusion of the stated type and for a row that does not fit the row height.
 
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit 63a00fd, where ``make retarget`` and ``make check-rows`` wrote them into build/hv/log. The time is the wall time of one Magic run, against a budget of 60 s and a goal of 10 s. The kit's site counts are the SIZE of the nearest cell in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef.
+The figures below come from .ci/run on a clean clone of commit 40f6f22, where ``make retarget`` and ``make check-rows`` wrote them into build/hv/log. The time is the wall time of one Magic run, against a budget of 60 s and a goal of 10 s. The kit's site counts are the SIZE of the nearest cell in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +71,7 @@ The figures below come from .ci/run on a clean clone of commit 63a00fd, where ``
      - 3
      - inv_1
      - 3
-     - 1.27
+     - 1.21
      - 0
      - 0
    * - conb_1
@@ -70,7 +79,7 @@ The figures below come from .ci/run on a clean clone of commit 63a00fd, where ``
      - 5
      - conb_1
      - 3
-     - 2.19
+     - 1.62
      - 0
      - 0
    * - tap_1
@@ -78,7 +87,7 @@ The figures below come from .ci/run on a clean clone of commit 63a00fd, where ``
      - 1
      - tapvpwrvgnd_1
      - 1
-     - 1.22
+     - 1.00
      - 0
      - 0
    * - fill_1
@@ -86,7 +95,7 @@ The figures below come from .ci/run on a clean clone of commit 63a00fd, where ``
      - 1
      - fill_1
      - 1
-     - 1.10
+     - 1.02
      - 0
      - 0
    * - maj3_1
@@ -94,8 +103,94 @@ The figures below come from .ci/run on a clean clone of commit 63a00fd, where ``
      - 13
      - maj3_1
      - 8
-     - 4.57
+     - 3.33
+     - 0
+     - 0
+   * - dicelatch_1
+     - 15
+     - 20
+     - dlxtp_1
+     - 12
+     - 3.82
      - 0
      - 0
 
-conb_1 keeps both gates and all three contact columns in one diffusion. With 0.5 um gates that row is 2.15 um from keep-out to keep-out (0.15 + 0.06 + 0.17 + 0.055 + 0.5 + 0.055 + 0.17 + 0.055 + 0.5 + 0.055 + 0.17 + 0.06 + 0.15 um), which takes 5 sites. maj3_1 grows from 9 to 13 sites mostly with its gates, since six gates of 0.5 um take 2.1 um more than the source's 0.15 um ones. uxret_hd__dicelatch_1 is not in the table, because it carries a hardening table, which the retargeter does not keep yet.
+conb_1 keeps both gates and all three contact columns in one diffusion. With 0.5 um gates that row is 2.15 um from keep-out to keep-out (0.15 + 0.06 + 0.17 + 0.055 + 0.5 + 0.055 + 0.17 + 0.055 + 0.5 + 0.055 + 0.17 + 0.06 + 0.15 um), which takes 5 sites. maj3_1 grows from 9 to 13 sites mostly with its gates, since six gates of 0.5 um take 2.1 um more than the source's 0.15 um ones. dicelatch_1 is a 12-transistor DICE latch, so it has no kit counterpart of its own. The kit's plain latch dlxtp_1 is given for scale.
+
+Cost of hardening
+-----------------
+
+The same run retargeted dicelatch_1 with its hardening table, and each row's figures below are from its log. The retargeter also solved the cell without the table, and the tcltest magic-dicelatch_1 of that run retargeted a copy of the source with no table beside it, which came to the same width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dicelatch_1
+     - sites (0.48 um)
+   * - with its hardening table
+     - 20
+   * - without it
+     - 19
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - least distance (um)
+     - slack (um)
+     - binds the width
+   * - X1 X3 2.0 p p
+     - 2.000
+     - 0.000
+     - yes
+   * - X1 X3 2.0 n n
+     - 2.000
+     - 0.000
+     - yes
+   * - X2 X4 2.0 p p
+     - 6.250
+     - 4.250
+     - no
+   * - X2 X4 2.0 n n
+     - 6.290
+     - 4.290
+     - no
+   * - X1 X2 2.0 p n
+     - 4.535
+     - 2.535
+     - no
+   * - X2 X3 2.0 p n
+     - 3.969
+     - 1.969
+     - no
+   * - X3 X4 2.0 p n
+     - 4.163
+     - 2.163
+     - no
+   * - X4 X1 2.0 p n
+     - 4.693
+     - 2.693
+     - no
+
+The same-state pair X1 X3 costs the site. Either of its rows alone widens the cell to 20 sites, and each holds the pair apart where the other is left out. Without the table the compaction puts the p diffusions of X1 and X3 0.300 um apart and their n diffusions 1.895 um apart, as the separation check measured them in the ignore_separation fault build of signoff's run. The other six rows are met by the devices that lie between their nodes. The separation check measured the target cell of the run at the same distances, to within 0.001 um of rounding.
+
+Planted faults
+--------------
+
+Two faults of the retargeter are planted by signoff's faults check in every whole run of signoff/uxret_hv.toml. Each is a patch under tests/faults/ whose build rebuilds one cell's views, and each was caught in the run of commit 40f6f22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - what the patch does
+     - build
+     - caught by
+   * - ignore_separation
+     - drops the arcs of every hardening row
+     - make views CELL=dicelatch_1
+     - make check-separation, which fails on the X1 X3 rows of the target cell
+   * - thin_device
+     - keeps each nfet at its source L and W as the 1.8 V nmos type, and skips the n device band check that the source W would fail
+     - make views CELL=inv_1
+     - lvs, on the size of the inv_1 nfet

@@ -58,7 +58,7 @@ Three things in Magic 8.3.629 shaped ``views/write.tcl``:
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit f98c550, in ``signoff run signoff/uxret_hv.toml`` and ``make check-pins``. The width is the SIZE of the cell's LEF, and the area is signoff's figure, which is that width times 4.07 um. The wiring capacitance is the sum of every capacitor in the project's extracted netlist, beside the same figure from signoff's own extraction of the cell's GDS.
+The figures below come from .ci/run on a clean clone of commit f98c550, in ``signoff run signoff/uxret_hv.toml`` and ``make check-pins``, and those of dicelatch_1 from the same run on commit 40f6f22, which left the other cells' LEF unchanged. The width is the SIZE of the cell's LEF, and the area is signoff's figure, which is that width times 4.07 um. The wiring capacitance is the sum of every capacitor in the project's extracted netlist, beside the same figure from signoff's own extraction of the cell's GDS.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +91,13 @@ The figures below come from .ci/run on a clean clone of commit f98c550, in ``sig
      - A 2, B 2, C 1, Y 4
      - 9.0373
      - 9.0373
+   * - uxret_hv__dicelatch_1
+     - 9.60
+     - 20
+     - 39.0720
+     - D 1, D_N 19, GATE 22, Q 1, Q_N 20
+     - 15.3899
+     - 15.3899
    * - uxret_hv__tap_1
      - 0.48
      - 1
@@ -106,4 +113,4 @@ The figures below come from .ci/run on a clean clone of commit f98c550, in ``sig
      - 0.4926
      - 0.4926
 
-In that run drc, abutment, lvs, pex, lef, original, logic, rebuilt and lock pass on all five cells. The uxret_hv run ends SIGNOFF OPEN, with routed, liberty, arcs and five spec rows open on signoff/pending, because the routed block, the Liberty and the strike and write benches are not built yet. The inv_1 input covers one crossing, (0.24, 2.035), which is the one a hand calculation from its LEF rectangle (0.085 to 0.490 um by 1.800 to 2.120 um) gives, and tcltest pins-inv_1 holds it.
+In those runs drc, abutment, lvs, pex, lef, original, logic, rebuilt and lock pass on every cell, dicelatch_1 with D and D_N driven as a complementary pair. The uxret_hv run ends SIGNOFF OPEN, with routed, liberty, arcs and five spec rows open on signoff/pending, because the routed block, the Liberty and the strike and write benches are not built yet. The inv_1 input covers one crossing, (0.24, 2.035), which is the one a hand calculation from its LEF rectangle (0.085 to 0.490 um by 1.800 to 2.120 um) gives, and tcltest pins-inv_1 holds it.

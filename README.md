@@ -7,7 +7,7 @@ uxret is a standard-cell library for SkyWater SKY130 control logic that must tol
 | uxret_hd | 2.72 um, abuts sky130_fd_sc_hd | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt | 1.8 V |
 | uxret_hv | 4.07 um, 11 met1 pitches of 0.37 um | uxret_hv, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5 | 3.3 V |
 
-The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1. The DICE latch carries a hardening table, and the project's separation check measures it on the cell's GDS. The retargeter takes inv_1, conb_1, tap_1, fill_1 and maj3_1 to the 4.07 um row (doc/retarget.rst), and Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). The hardening constraints, the DICE latch on the 4.07 um row, Liberty and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
+The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). Liberty, the routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
 
 ## Layout of the repository
 
@@ -32,11 +32,11 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1. T
     make retarget          # the source cells on the 4.07 um row, into build/hv/mag and build/hv/spice
     make retarget SRC=path/to/uxret_hd__NAME.mag   # a cell of your own, with its views
     make check-rows        # every target cell between two taps, in Magic's full DRC
-    make check-separation  # measures every cell that has a hardening table
+    make check-separation  # measures every cell that has a hardening table, on both rows
     make check-pins        # lists the track crossings of every signal pin of the target LEF
     make test              # every test and check, signoff run on each configuration, then signoff/pending
 
-A cell with a hardening table beside it is refused until the retargeter keeps hardening tables. `make test` is what CI runs (.ci/run). `make` first loads the rule table with `tclsh rules/load.tcl rules/target.tcl`, which checks it against its own rules and stops the build with the file, line and entry of any fault. A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
+`make test` is what CI runs (.ci/run). `make` first loads the rule table with `tclsh rules/load.tcl rules/target.tcl`, which checks it against its own rules and stops the build with the file, line and entry of any fault. A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
 
 The committed views/site.lef and lef/uxret_hv.lef are generated. After a change that moves them, `make update-views` copies the rebuilt files over them, and signoff's rebuilt check fails until that is done.
 
@@ -46,7 +46,7 @@ A flat cell drawn on the unithd row with the sky130_fd_sc_hd template goes to th
 
     make retarget SRC=path/to/uxret_hd__NAME.mag
 
-The command writes build/hv/mag/uxret_hv__NAME.mag, the converted schematic build/hv/spice/uxret_hv__NAME.spice, and the GDS, LEF and extracted netlist under build/hv/gds, build/hv/lef and build/hv/pex. It prints the site counts and Magic's DRC count, and fails if that count is not zero. Without a schematic the views are written from the layout's port labels, and the log says so.
+The command writes build/hv/mag/uxret_hv__NAME.mag, the converted schematic build/hv/spice/uxret_hv__NAME.spice, and the GDS, LEF and extracted netlist under build/hv/gds, build/hv/lef and build/hv/pex. It prints the site counts and Magic's DRC count, and fails if that count is not zero. Without a schematic the views are written from the layout's port labels, and the log says so. A hardening table beside the layout, uxret_hd__NAME.hardening.tcl, is kept like a library cell's, and the log gives each row's slack.
 
 The steps were tried from this README alone on a copy of uxret_hd__inv_1. Copied as myinv.mag with its schematic as myinv.spice, the layout retargeted to uxret_hv__myinv at 3 sites with 0 DRC errors, but the view writer stopped with "no .subckt uxret_hv__myinv", because the schematic still named uxret_hd__inv_1. With the .subckt renamed to myinv, the converter refused it as not named uxret_hd__*. Renamed to uxret_hd__myinv in both the file names and the .subckt, the command wrote the cell, its converted schematic and its three views, at 3 sites with 0 DRC errors like the library's own inv_1. A copy of uxret_hd__conb_1 with no schematic beside it gave its views from its labels.
 
