@@ -1233,6 +1233,7 @@ proc retarget::node_diffusion {name type} {
 proc retarget::hardening_arcs {} {
     variable cell
     set cell(hardening_arcs) {}
+    set cell(hardening_boxes) {}
     set number 0
     foreach row $cell(hardening) {
         dict with row {}
@@ -1267,6 +1268,7 @@ proc retarget::hardening_arcs {} {
             }
         }
         dict set cell(hardening_arcs) $number $arcs
+        dict set cell(hardening_boxes) $number [list $first_boxes $second_boxes]
     }
 }
 
@@ -1275,12 +1277,13 @@ proc retarget::hardening_arcs {} {
 # separation.
 proc retarget::hardening_slack {} {
     variable cell
+    set grid [expr {[target::to_nm [target::get grid]] / 1000.0}]
     set result {}
-    foreach row $cell(hardening) {
-        dict with row {}
+    foreach row $cell(hardening) boxes [dict values $cell(hardening_boxes)] {
+        lassign $boxes first_boxes second_boxes
         set least ""
-        foreach i [lindex [node_diffusion $first [lindex $types 0]] 1] {
-            foreach j [lindex [node_diffusion $second [lindex $types 1]] 1] {
+        foreach i $first_boxes {
+            foreach j $second_boxes {
                 set dx [expr {max(0, max($cell($i,x1), $cell($j,x1)) - min($cell($i,x2), $cell($j,x2)))}]
                 set dy [expr {max(0, max($cell($i,y1), $cell($j,y1)) - min($cell($i,y2), $cell($j,y2)))}]
                 set distance [expr {hypot($dx, $dy)}]
@@ -1289,8 +1292,7 @@ proc retarget::hardening_slack {} {
                 }
             }
         }
-        set grid [expr {[target::to_nm [target::get grid]] / 1000.0}]
-        lappend result [list [expr {$least * $grid}] [expr {($least - $separation) * $grid}]]
+        lappend result [list [expr {$least * $grid}] [expr {($least - [dict get $row separation]) * $grid}]]
     }
     return $result
 }
