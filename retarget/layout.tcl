@@ -1206,7 +1206,7 @@ proc retarget::node_diffusion {name type} {
         if {$cell($i,name) ne $name} continue
         set layer [dict get $conductors $cell($i,type)]
         foreach j [tiles shape contact frame] {
-            if {$layer in [dict get $conductors $cell($j,type)] && [touching $cell($i,box) $cell($j,box)]} {
+            if {$layer in [dict get $conductors $cell($j,type)] && [overlapping $cell($i,box) $cell($j,box)]} {
                 lappend found $cell($j,node)
             }
         }
