@@ -287,23 +287,9 @@ proc retarget::components {} {
     set shapes [lmap i [tiles] {expr {$cell($i,kind) eq "label" ? [continue] : $i}}]
     dict for {region types} $classes {
         set members [lmap i $shapes {expr {$cell($i,type) in $types ? $i : [continue]}}]
-        foreach i $members {
-            set parent($i) $i
+        dict for {i root} [connected $members {apply {{i j} {return 1}}}] {
+            set cell($i,$region) $root
         }
-        foreach i $members {
-            foreach j $members {
-                if {$j <= $i || ![joined $cell($i,box) $cell($j,box)]} continue
-                set root_i [root parent $i]
-                set root_j [root parent $j]
-                if {$root_i ne $root_j} {
-                    set parent($root_j) $root_i
-                }
-            }
-        }
-        foreach i $members {
-            set cell($i,$region) [root parent $i]
-        }
-        array unset parent
     }
 
     # the gates that each poly or diffusion shape meets
@@ -317,6 +303,31 @@ proc retarget::components {} {
             }
         }
     }
+}
+
+# A root for each of the given tiles, shared by the tiles that a chain of
+# joined source boxes links, where the command (given two tiles) allows
+# each join.
+proc retarget::connected {members allowed} {
+    variable cell
+    foreach i $members {
+        set parent($i) $i
+    }
+    foreach i $members {
+        foreach j $members {
+            if {$j <= $i || ![joined $cell($i,box) $cell($j,box)] || ![{*}$allowed $i $j]} continue
+            set root_i [root parent $i]
+            set root_j [root parent $j]
+            if {$root_i ne $root_j} {
+                set parent($root_j) $root_i
+            }
+        }
+    }
+    set roots {}
+    foreach i $members {
+        dict set roots $i [root parent $i]
+    }
+    return $roots
 }
 
 proc retarget::root {name node} {
@@ -1172,43 +1183,52 @@ proc retarget::hardening_row {args} {
 # to its drain. Each tile gets cell(I,node).
 proc retarget::nodes {} {
     variable cell
-    variable conductors
-    set members [tiles gate contact shape frame]
-    foreach i $members {
-        set parent($i) $i
+    dict for {i root} [connected [tiles gate contact shape frame] retarget::conduct] {
+        set cell($i,node) $root
     }
-    foreach i $members {
-        foreach j $members {
-            if {$j <= $i || ![joined $cell($i,box) $cell($j,box)]} continue
-            set shared 0
-            foreach layer [dict get $conductors $cell($i,type)] {
-                if {$layer in [dict get $conductors $cell($j,type)]} { set shared 1 }
-            }
-            if {!$shared} continue
-            set root_i [root parent $i]
-            set root_j [root parent $j]
-            if {$root_i ne $root_j} {
-                set parent($root_j) $root_i
-            }
+}
+
+# whether two tiles share a layer that carries a node
+proc retarget::conduct {i j} {
+    variable cell
+    variable conductors
+    foreach layer [dict get $conductors $cell($i,type)] {
+        if {$layer in [dict get $conductors $cell($j,type)]} {
+            return 1
         }
     }
-    foreach i $members {
-        set cell($i,node) [root parent $i]
+    return 0
+}
+
+# The nodes whose shapes a label overlaps on its own layer, at its source
+# place or at its placed one.
+proc retarget::label_nodes {i where} {
+    variable cell
+    variable conductors
+    set layer [dict get $conductors $cell($i,type)]
+    set found {}
+    foreach j [tiles shape contact frame] {
+        if {$layer ni [dict get $conductors $cell($j,type)]} continue
+        if {$where eq "source"} {
+            set touch [overlapping $cell($i,box) $cell($j,box)]
+        } else {
+            set touch [overlapping [list $cell($i,x1) $cell($i,y1) $cell($i,x2) $cell($i,y2)] \
+                [list $cell($j,x1) $cell($j,y1) $cell($j,x2) $cell($j,y2)]]
+        }
+        if {$touch} {
+            lappend found $cell($j,node)
+        }
     }
+    lsort -unique $found
 }
 
 # source and drain diffusion of a labelled node, of one type or both
 proc retarget::node_diffusion {name type} {
     variable cell
-    variable conductors
     set found {}
     foreach i [tiles label] {
-        if {$cell($i,name) ne $name} continue
-        set layer [dict get $conductors $cell($i,type)]
-        foreach j [tiles shape contact frame] {
-            if {$layer in [dict get $conductors $cell($j,type)] && [overlapping $cell($i,box) $cell($j,box)]} {
-                lappend found $cell($j,node)
-            }
+        if {$cell($i,name) eq $name} {
+            lappend found {*}[label_nodes $i source]
         }
     }
     if {![llength $found]} {
@@ -1325,27 +1345,12 @@ proc retarget::check_spacing {} {
 # of no other, so that a pin moved onto a track names the right net.
 proc retarget::check_labels {} {
     variable cell
-    variable conductors
     set problems {}
     foreach i [tiles label] {
-        set layer [dict get $conductors $cell($i,type)]
-        set placed [list $cell($i,x1) $cell($i,y1) $cell($i,x2) $cell($i,y2)]
-        set before {}
-        set after {}
-        foreach j [tiles shape contact frame] {
-            if {$layer ni [dict get $conductors $cell($j,type)]} continue
-            if {[overlapping $cell($i,box) $cell($j,box)]} {
-                lappend before $cell($j,node)
-            }
-            if {[overlapping $placed [list $cell($j,x1) $cell($j,y1) $cell($j,x2) $cell($j,y2)]]} {
-                lappend after $cell($j,node)
-            }
-        }
-        set before [lsort -unique $before]
-        set after [lsort -unique $after]
+        set after [label_nodes $i placed]
         if {![llength $after]} {
             lappend problems "[describe $i] lies on no shape of its layer"
-        } elseif {$after ne $before} {
+        } elseif {$after ne [label_nodes $i source]} {
             lappend problems "[describe $i] lies on shapes of another node than in the source"
         }
     }
@@ -1376,10 +1381,19 @@ proc retarget::run {layout {table ""}} {
     }
     set cell(problems) [concat [check_spacing] [check_labels]]
     set cell(slack) [hardening_slack]
-    foreach row $cell(hardening) slack $cell(slack) {
-        if {[lindex $slack 1] < 0} {
-            lappend cell(problems) "hardening row [dict get $row words] is [format %.3f [lindex $slack 0]] um apart"
+    set cell(report) {}
+    foreach row $cell(hardening) number [dict keys $cell(hardening_arcs)] slack $cell(slack) {
+        lassign $slack least margin
+        if {$margin < 0} {
+            lappend cell(problems) "hardening row [dict get $row words] is [format %.3f $least] um apart"
         }
+        set without [dict get $cell(sites_without) $number]
+        set alone [dict get $cell(sites_alone) $number]
+        # a row binds if the cell is narrower without it, or wider with it
+        # alone than with no table
+        set binds [expr {$without < $cell(sites) || $alone > $cell(sites_without_table)}]
+        lappend cell(report) [dict create words [dict get $row words] least $least slack $margin \
+            binds $binds without $without alone $alone]
     }
 }
 

@@ -164,15 +164,10 @@ proc main {} {
 
     set source_sites [expr {$cell(source_width) * [target::to_nm [target::get grid]] / [target::to_nm [target::source_row site_width]]}]
     puts "$name: $cell(sites) [expr {$cell(sites) == 1 ? "site" : "sites"}] (source $source_sites)"
-    # a row binds if the cell is narrower without it, or wider with it alone
-    # than with no table
-    foreach row $cell(hardening) number [dict keys $cell(hardening_arcs)] slack $cell(slack) {
-        set without [dict get $cell(sites_without) $number]
-        set alone [dict get $cell(sites_alone) $number]
-        set binds [expr {$without < $cell(sites) || $alone > $cell(sites_without_table)}]
-        lassign $slack least margin
+    foreach row $cell(report) {
+        dict with row {}
         puts [format "%s: hardening %s: least %.3f um, slack %.3f um, %s (%d sites without this row, %d with it alone)" \
-            $name [dict get $row words] $least $margin [expr {$binds ? "binds the width" : "does not bind"}] $without $alone]
+            $name $words $least $slack [expr {$binds ? "binds the width" : "does not bind"}] $without $alone]
     }
     if {[llength $cell(hardening)]} {
         puts "$name: $cell(sites_without_table) sites without the hardening table"

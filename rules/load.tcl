@@ -68,15 +68,14 @@ proc target::load {path} {
         gap target::declare_gap
     } ::target::line
 
-    set table $staged
-    check_entries $path $table
-    check_template $path $table
+    check_entries $path $staged
+    check_template $path $staged
     set source_row [read_source_row]
 
-    set entries [dict get $table entries]
-    set maps [dict get $table maps]
-    set pairs [dict get $table pairs]
-    set gaps [dict get $table gaps]
+    set entries [dict get $staged entries]
+    set maps [dict get $staged maps]
+    set pairs [dict get $staged pairs]
+    set gaps [dict get $staged gaps]
     set kit $source_row
     return $path
 }

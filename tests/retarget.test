@@ -330,8 +330,15 @@ test hardening-rows-order {each row reports its own least distance, whichever ro
 test hardening-binding {a row binds when the cell is narrower without it or wider with it alone} -body {
     retarget::run [retarget::read_mag $latch] [table two_rows]
     upvar #0 retarget::cell cell
-    list $cell(sites) $cell(sites_without) $cell(sites_alone) $cell(sites_without_table)
-} -result {21 {1 21 2 20} {1 20 2 21} 19}
+    list $cell(sites) $cell(sites_without) $cell(sites_alone) $cell(sites_without_table) \
+        [lmap row $cell(report) {dict get $row binds}]
+} -result {21 {1 21 2 20} {1 20 2 21} 19 {1 1}}
+
+test hardening-binding-latch {in dicelatch_1 only the two X1 X3 rows bind, though neither left out alone narrows the cell} -body {
+    retarget::run [retarget::read_mag $latch] [file join $root cells dicelatch_1 uxret_hd__dicelatch_1.hardening.tcl]
+    upvar #0 retarget::cell cell
+    lmap row $cell(report) {list [dict get $row binds] [dict get $row without]}
+} -result {{1 20} {1 20} {0 20} {0 20} {0 20} {0 20} {0 20} {0 20}}
 
 # labels
 
