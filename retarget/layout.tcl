@@ -1364,6 +1364,157 @@ proc retarget::overlapping {a b} {
     expr {min($ax2, $bx2) > max($ax1, $bx1) && min($ay2, $by2) > max($ay1, $by1)}
 }
 
+# pin access
+
+# The met1 pad that the router puts on an mcon at a crossing, in both turns.
+proc retarget::landing_pads {x y} {
+    set half [expr {[units [target::get mcon.size]] / 2}]
+    set long [expr {$half + [units [target::get mcon.enclosure_one_axis]]}]
+    set short [expr {$half + [units [target::get mcon.enclosure]]}]
+    list [list [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]] \
+        [list [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]]
+}
+
+# whether a placed box keeps the rule from every tile of the types that is
+# not on the node, by Euclidean distance as check_spacing measures it
+proc retarget::clear_of {box types node rule} {
+    variable cell
+    lassign $box x1 y1 x2 y2
+    foreach j [tiles gate contact shape frame reach] {
+        if {$cell($j,type) ni $types || $cell($j,node) eq $node} continue
+        set dx [expr {max(0, max($x1, $cell($j,x1)) - min($x2, $cell($j,x2)))}]
+        set dy [expr {max(0, max($y1, $cell($j,y1)) - min($y2, $cell($j,y2)))}]
+        if {$dx * $dx + $dy * $dy < $rule * $rule} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# whether the router can land an mcon at a crossing of the node
+proc retarget::landing {x y node} {
+    variable classes
+    set half [expr {[units [target::get mcon.size]] / 2}]
+    set cut [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    if {![clear_of $cut viali "" [units [target::pair_rule viali viali]]]} {
+        return 0
+    }
+    foreach pad [landing_pads $x $y] {
+        if {[clear_of $pad [dict get $classes met] $node [units [target::pair_rule metal1 metal1]]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# length of a li1 column from low to high that the node's li1 leaves
+# uncovered, the tiles taken together
+proc retarget::uncovered {x1 x2 low high node} {
+    variable cell
+    variable classes
+    set near {}
+    set ys [list $low $high]
+    foreach j [tiles gate contact shape frame reach] {
+        if {$cell($j,node) ne $node || $cell($j,type) ni [dict get $classes li]} continue
+        if {$cell($j,x2) <= $x1 || $cell($j,x1) >= $x2 || $cell($j,y2) <= $low || $cell($j,y1) >= $high} continue
+        lappend near $j
+        lappend ys [expr {max($low, $cell($j,y1))}] [expr {min($high, $cell($j,y2))}]
+    }
+    set ys [lsort -integer -unique $ys]
+    set length 0
+    foreach from [lrange $ys 0 end-1] to [lrange $ys 1 end] {
+        set spans {}
+        foreach j $near {
+            if {$cell($j,y1) <= $from && $cell($j,y2) >= $to} {
+                lappend spans [list $cell($j,x1) $cell($j,x2)]
+            }
+        }
+        set reached $x1
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span a b
+            if {$a > $reached} break
+            set reached [expr {max($reached, $b)}]
+        }
+        if {$reached < $x2} {
+            incr length [expr {$to - $from}]
+        }
+    }
+    return $length
+}
+
+# A li1 pin whose crossings all lie under met1 of other nodes gets li1 added
+# to reach the nearest crossing where an mcon and its pad fit: a strip that
+# runs on from one of its shapes in y, and a pad over the crossing that
+# takes a jog of up to one pitch in x. The added li1 is painted with the
+# cell and so becomes part of the pin in the LEF.
+proc retarget::reach {} {
+    variable cell
+    variable classes
+    set problems {}
+    set half [expr {[units [target::get mcon.size]] / 2}]
+    set x_offset [units [target::get vertical.offset]]
+    set x_pitch [units [target::get vertical.pitch]]
+    set y_offset [units [target::get met1.offset]]
+    set y_pitch [units [target::get met1.pitch]]
+    set li_rule [units [target::pair_rule locali locali]]
+    set cell(reaches) {}
+
+    foreach i [tiles label] {
+        if {![is_pin $i] || $cell($i,type) ne "locali"} continue
+        set node [lindex [label_nodes $i placed] 0]
+        set shapes {}
+        set on_met1 0
+        foreach j [tiles shape contact frame] {
+            if {$cell($j,node) ne $node} continue
+            if {$cell($j,type) in {metal1 viali}} {
+                set on_met1 1
+            }
+            if {$cell($j,type) eq "locali"} {
+                lappend shapes $j
+            }
+        }
+        if {$on_met1} continue
+
+        # crossings on the pin's own li1 cost nothing, others the li1 they add
+        set best ""
+        foreach j $shapes {
+            if {$cell($j,x2) - $cell($j,x1) < 2 * $half} continue
+            set first [expr {$x_offset + max(0, ($cell($j,x1) - $half - $x_pitch - $x_offset + $x_pitch - 1) / $x_pitch) * $x_pitch}]
+            for {set x $first} {$x - $half < $cell($j,x2) + $x_pitch} {incr x $x_pitch} {
+                set a [expr {min(max($x - $half, $cell($j,x1)), $cell($j,x2) - 2 * $half)}]
+                set b [expr {$a + 2 * $half}]
+                set jog [expr {abs($a - ($x - $half))}]
+                for {set y $y_offset} {$y < $cell(height)} {incr y $y_pitch} {
+                    set low [expr {min($cell($j,y1), $y - $half)}]
+                    set high [expr {max($cell($j,y2), $y + $half)}]
+                    set strip [list $a $low $b $high]
+                    set pad [list [expr {min($a, $x - $half)}] [expr {$y - $half}] [expr {max($b, $x + $half)}] [expr {$y + $half}]]
+                    set cost [expr {[uncovered $a $b $low $high $node] + $jog}]
+                    if {$cost == 0 && [uncovered [expr {$x - $half}] [expr {$x + $half}] [expr {$y - $half}] [expr {$y + $half}] $node] > 0} continue
+                    if {$best ne "" && $cost >= [lindex $best 0]} continue
+                    if {![landing $x $y $node]} continue
+                    if {$cost > 0 && !([clear_of $strip [dict get $classes li] $node $li_rule]
+                            && [clear_of $pad [dict get $classes li] $node $li_rule])} continue
+                    set best [list $cost $x $y [list $strip $pad]]
+                }
+            }
+        }
+        if {$best eq ""} {
+            lappend problems "pin $cell($i,name) has no crossing that an mcon can reach past met1 of other nodes"
+            continue
+        }
+        lassign $best cost x y boxes
+        if {$cost == 0} continue
+        foreach box $boxes {
+            set k [add_tile locali reach {*}$box]
+            lassign $box cell($k,x1) cell($k,y1) cell($k,x2) cell($k,y2)
+            set cell($k,node) $node
+        }
+        lappend cell(reaches) [list $cell($i,name) $x $y $cost]
+    }
+    return $problems
+}
+
 # the whole retarget of one read layout, leaving the placed cell in the arrays
 proc retarget::run {layout {table ""}} {
     variable cell
@@ -1380,6 +1531,7 @@ proc retarget::run {layout {table ""}} {
         error [explain $message]
     }
     set cell(problems) [concat [check_spacing] [check_labels]]
+    lappend cell(problems) {*}[reach]
     set cell(slack) [hardening_slack]
     set cell(report) {}
     foreach row $cell(hardening) number [dict keys $cell(hardening_arcs)] slack $cell(slack) {

@@ -90,7 +90,7 @@ proc main {} {
         {mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont polycont}
         {viali}
     } {
-        foreach i [retarget::tiles gate contact shape] {
+        foreach i [retarget::tiles gate contact shape reach] {
             if {$cell($i,type) in $group} {
                 paint_box $cell($i,type) $cell($i,x1) $cell($i,y1) $cell($i,x2) $cell($i,y2)
             }
@@ -171,6 +171,11 @@ proc main {} {
     }
     if {[llength $cell(hardening)]} {
         puts "$name: $cell(sites_without_table) sites without the hardening table"
+    }
+    foreach reach $cell(reaches) {
+        lassign $reach pin x y length
+        puts [format "%s: pin %s reaches the crossing at (%s, %s) um, adding %s um of li1" \
+            $name $pin [retarget::um $x] [retarget::um $y] [retarget::um $length]]
     }
     foreach problem $cell(problems) {
         puts "$name: placement check: $problem"

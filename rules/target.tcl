@@ -60,6 +60,9 @@ entry area.metal1           0.083  um2   met1.6
 # contacts
 entry licon.size            0.17   um    licon.1
 entry mcon.size             0.17   um    "ct.1_a, ct.1_b"
+# the met1 pad that the router puts on an mcon, 0.29 by 0.23 um
+entry mcon.enclosure        0.03   um    met1.4
+entry mcon.enclosure_one_axis 0.06 um    met1.5
 # MV diffusion encloses a contact by licon.5a on every side and by licon.5c
 # on both sides of one axis. Which axis gets 0.06 um decides how many
 # contacts fit across a device band.
