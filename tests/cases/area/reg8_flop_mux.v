@@ -1,0 +1,23 @@
+module reg8 (clk, en, d, q);
+  input clk;
+  input en;
+  input [7:0] d;
+  output [7:0] q;
+  wire [7:0] m;
+  sky130_fd_sc_hd__mux2_1 mux0 (.A0(q[0]), .A1(d[0]), .S(en), .X(m[0]));
+  sky130_fd_sc_hd__mux2_1 mux1 (.A0(q[1]), .A1(d[1]), .S(en), .X(m[1]));
+  sky130_fd_sc_hd__mux2_1 mux2 (.A0(q[2]), .A1(d[2]), .S(en), .X(m[2]));
+  sky130_fd_sc_hd__mux2_1 mux3 (.A0(q[3]), .A1(d[3]), .S(en), .X(m[3]));
+  sky130_fd_sc_hd__mux2_1 mux4 (.A0(q[4]), .A1(d[4]), .S(en), .X(m[4]));
+  sky130_fd_sc_hd__mux2_1 mux5 (.A0(q[5]), .A1(d[5]), .S(en), .X(m[5]));
+  sky130_fd_sc_hd__mux2_1 mux6 (.A0(q[6]), .A1(d[6]), .S(en), .X(m[6]));
+  sky130_fd_sc_hd__mux2_1 mux7 (.A0(q[7]), .A1(d[7]), .S(en), .X(m[7]));
+  sky130_fd_sc_hd__dfxtp_1 r0 (.CLK(clk), .D(m[0]), .Q(q[0]));
+  sky130_fd_sc_hd__dfxtp_1 r1 (.CLK(clk), .D(m[1]), .Q(q[1]));
+  sky130_fd_sc_hd__dfxtp_1 r2 (.CLK(clk), .D(m[2]), .Q(q[2]));
+  sky130_fd_sc_hd__dfxtp_1 r3 (.CLK(clk), .D(m[3]), .Q(q[3]));
+  sky130_fd_sc_hd__dfxtp_1 r4 (.CLK(clk), .D(m[4]), .Q(q[4]));
+  sky130_fd_sc_hd__dfxtp_1 r5 (.CLK(clk), .D(m[5]), .Q(q[5]));
+  sky130_fd_sc_hd__dfxtp_1 r6 (.CLK(clk), .D(m[6]), .Q(q[6]));
+  sky130_fd_sc_hd__dfxtp_1 r7 (.CLK(clk), .D(m[7]), .Q(q[7]));
+endmodule

@@ -1,0 +1,4 @@
+module unknown ();
+  case_flop flop ();
+  case_nosuch ghost ();
+endmodule
