@@ -27,11 +27,21 @@ RETARGETER := retarget/retarget.tcl retarget/layout.tcl retarget/graph.tcl rules
 
 CONFIGURATIONS := uxret_hd uxret_hv
 
+OPENROAD := openroad -exit -no_init -no_splash
+FLOW_HOME ?= /opt/orfs/flow
+KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LEF := $(KIT)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT)/lef/sky130_fd_sc_hd.lef
+KIT_LIBERTY := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+REGISTERS := enable_flop flop_mux
+netlist_enable_flop := tests/fixtures/reg8_enable_flop.v
+netlist_flop_mux := tests/cases/area/reg8_flop_mux.v
+kit_floorplan = build/kit/results/sky130hd/reg8_$(1)/base/2_floorplan.odb
+
 timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, peak %M kB" $(2)
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views update-views retarget check-rows check-pins test unit check-separation signoff pending clean
+.PHONY: all rules views update-views retarget check-rows check-pins area test unit check-separation signoff pending clean
 
 all: rules views retarget
 
@@ -130,6 +140,45 @@ check-rows: retarget
 	done; \
 	exit $$status
 
+# The kit figures print both values wherever the kit differs from the
+# lesson, and pass. The two floorplans must agree with the lesson.
+area: $(foreach register,$(REGISTERS),$(call kit_floorplan,$(register)))
+	@mkdir -p build/area
+	@$(foreach register,$(REGISTERS), \
+	    lesson=$$(tclsh report/lesson.tcl $(register)) && \
+	    AREA_LEF="$(KIT_LEF)" AREA_LIBERTY=$(KIT_LIBERTY) AREA_VERILOG=$(netlist_$(register)) AREA_TOP=reg8 \
+	        AREA_LESSON="$$lesson" $(OPENROAD) report/area.tcl | tee build/area/$(register).txt && \
+	    [ $${PIPESTATUS[0]} -eq 0 ] && echo &&) true
+	@status=0; \
+	for register in $(REGISTERS); do \
+	    floorplan=$(call kit_floorplan,$$register); \
+	    flow=$$(FLOORPLAN=$$floorplan $(OPENROAD) flow/kit/design_area.tcl | tail -n 1); \
+	    [[ $$flow =~ ^[0-9]+\.[0-9]+$$ ]] || { echo "area: no design area from $$floorplan" >&2; exit 1; }; \
+	    lesson=$$(tclsh report/lesson.tcl $${register}_floorplan) || exit 1; \
+	    AREA_ODB=$$floorplan AREA_FLOW=$$flow AREA_LESSON="$$lesson" \
+	        $(OPENROAD) report/area.tcl | tee build/area/$$register.floorplan.txt; \
+	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	    grep -q '^lesson: all [0-9]* figures agree$$' build/area/$$register.floorplan.txt \
+	        || { echo "area: the $$register floorplan differs from the lesson" >&2; status=1; }; \
+	    echo; \
+	done; \
+	exit $$status
+
+# Each floorplan starts from nothing, because the flow's own dependencies
+# do not cover its configuration. MAKEFLAGS is cleared so that this
+# project's variables do not reach the flow's make.
+define kit_floorplan_rule
+$(call kit_floorplan,$(1)): flow/kit/$(1).mk flow/kit/reg8.mk flow/kit/reg8.sdc $(netlist_$(1))
+	@[ -f $(FLOW_HOME)/Makefile ] || { echo "area: no OpenROAD-flow-scripts in FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
+	@rm -rf build/kit/*/sky130hd/reg8_$(1)
+	@mkdir -p build/kit
+	@MAKEFLAGS= $$(call timed,floorplan-$(1),$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/kit/$(1).mk \
+	    WORK_HOME=$(CURDIR)/build/kit floorplan) > build/kit/$(1).floorplan.log 2>&1 \
+	    || { tail -n 20 build/kit/$(1).floorplan.log >&2; exit 1; }
+	@grep -h '^stage floorplan' build/kit/$(1).floorplan.log
+endef
+$(foreach register,$(REGISTERS),$(eval $(call kit_floorplan_rule,$(register))))
+
 test: all $(VENV)/bin/pytest
 	@mkdir -p build/tests
 	$(call timed,unit,tclsh tests/all.tcl -tmpdir build/tests)
@@ -137,6 +186,7 @@ test: all $(VENV)/bin/pytest
 	$(MAKE) --no-print-directory check-separation
 	$(MAKE) --no-print-directory check-rows
 	$(MAKE) --no-print-directory check-pins
+	$(MAKE) --no-print-directory area
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
