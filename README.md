@@ -19,10 +19,12 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 | views/ | Magic batch script that writes GDS, LEF and the extracted netlist, and the writers of the SITE, the library LEF and the target Verilog models |
 | lef/ | uxret_hv.lef, the committed LEF of the 4.07 um library with its SITE |
 | checks/ | the separation check (KLayout Python) and the pin check (Tcl) |
+| report/ | the area report (OpenROAD Tcl) and the figures of the lesson "Standard cells: the library's building blocks" |
+| flow/kit/ | OpenROAD-flow-scripts configurations that floorplan the lesson's two registers on sky130hd |
 | signoff/ | sign-off configurations, locked limits, the pending list |
-| doc/ | design review, source cells, retargeter, views |
+| doc/ | design review, source cells, retargeter, views, area report |
 | benches/ | simulation studies and benches |
-| tests/ | tcltest and pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tcltest and pytest cases, their inputs in tests/cases/, files taken from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 
 ## Commands
 
@@ -34,6 +36,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
     make check-rows        # every target cell between two taps, in Magic's full DRC
     make check-separation  # measures every cell that has a hardening table, on both rows
     make check-pins        # lists the track crossings of every signal pin of the target LEF
+    make area              # the lesson's area figures from the kit, and its two registers floorplanned (doc/area.rst)
     make test              # every test and check, signoff run on each configuration, then signoff/pending
 
 `make test` is what CI runs (.ci/run). `make` first loads the rule table with `tclsh rules/load.tcl rules/target.tcl`, which checks it against its own rules and stops the build with the file, line and entry of any fault. A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
@@ -64,7 +67,8 @@ The project is signed off by `signoff`, the sign-off command installed on the ma
 | KLayout | DRC, called by signoff, and the separation check through the klayout module of $PYTHON_EXE |
 | pytest | tests of the separation check, installed by make test into build/venv from tests/requirements.txt |
 | ngspice | simulation |
-| OpenROAD | placement and routing of the test block |
+| OpenROAD | placement and routing of the test block, the area report |
+| OpenROAD-flow-scripts | floorplans of the lesson's registers on sky130hd, from $FLOW_HOME (default /opt/orfs/flow) |
 | tclsh with tcllib | scripts and tcltest |
 
 PDK_ROOT must point at the kit (default /opt/pdk, holding sky130A). Every package that the specification names is served on this machine, so none is replaced by another.
