@@ -205,6 +205,16 @@ test area-missing-input {no design to read fails} -body {
     list $status [failure $output]
 } -result {1 {report/area.tcl: set exactly one of AREA_DEF, AREA_ODB and AREA_VERILOG (given: none)}}
 
+test area-database-and-lef {a database with AREA_LEF beside it fails} -body {
+    lassign [report LEF $lef ODB [file join $cases hand.odb]] status output
+    list $status [failure $output]
+} -result {1 {report/area.tcl: AREA_LEF is not read with AREA_ODB, which holds its own LEF}}
+
+test area-two-inputs {a DEF and a netlist together fail} -body {
+    lassign [report LEF $lef DEF [file join $cases hand.def] VERILOG [file join $cases hand.v]] status output
+    list $status [failure $output]
+} -result {1 {report/area.tcl: set exactly one of AREA_DEF, AREA_ODB and AREA_VERILOG (given: AREA_DEF, AREA_VERILOG)}}
+
 test area-missing-top {a netlist without AREA_TOP fails} -body {
     lassign [report LEF $lef LIBERTY [file join $cases cells.lib] VERILOG [file join $cases hand.v]] status output
     list $status [failure $output]
