@@ -1,8 +1,9 @@
 # run as: tclsh checks/pins.tcl LEF [TABLE]
 # Every signal pin must cover a crossing of a vertical track and a met1
-# track with a contact-sized square centred on it, so that the router can
-# drop an mcon there. signoff's lef check compares LEF with layout, not with
-# the tracks, so this check is the project's.
+# track with a contact-sized square centred on it, where the router can
+# drop an mcon and its met1 pad clear of the met1 of other nets. signoff's
+# lef check compares LEF with layout, not with the tracks, so this check is
+# the project's.
 
 namespace eval pins {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -27,6 +28,7 @@ proc pins::read_lef {path} {
     set pin ""
     set layer ""
     set ended 0
+    set obstructing 0
     set number 0
     foreach line $lines {
         incr number
@@ -39,7 +41,8 @@ proc pins::read_lef {path} {
             MACRO {
                 if {$macro ne ""} { error "$where: MACRO [lindex $words 1] inside MACRO $macro" }
                 set macro [lindex $words 1]
-                dict set macros $macro [dict create origin {0 0} pins {}]
+                set obstructing 0
+                dict set macros $macro [dict create origin {0 0} pins {} obstructions {}]
             }
             ORIGIN {
                 if {$macro eq ""} { error "$where: ORIGIN outside a MACRO" }
@@ -47,6 +50,7 @@ proc pins::read_lef {path} {
             }
             PIN {
                 if {$macro eq ""} { error "$where: PIN outside a MACRO" }
+                set obstructing 0
                 set pin [lindex $words 1]
                 dict set macros $macro pins $pin [dict create use SIGNAL layers {}]
             }
@@ -55,16 +59,23 @@ proc pins::read_lef {path} {
             }
             OBS {
                 set pin ""
+                set obstructing 1
             }
             LAYER {
                 set layer [lindex $words 1]
             }
             RECT {
-                if {$pin eq ""} {
+                if {$pin eq "" && !($macro ne "" && $obstructing)} {
                     continue
                 }
                 if {[llength $words] != 5} { error "$where: garbled RECT: [string trim $line]" }
                 set rect [lmap value [lrange $words 1 4] {nm $value $where}]
+                if {$pin eq ""} {
+                    set layers [dict get $macros $macro obstructions]
+                    dict lappend layers $layer $rect
+                    dict set macros $macro obstructions $layers
+                    continue
+                }
                 set layers [dict get $macros $macro pins $pin layers]
                 dict lappend layers $layer $rect
                 dict set macros $macro pins $pin layers $layers
@@ -79,6 +90,7 @@ proc pins::read_lef {path} {
                 } elseif {$name eq $macro} {
                     set macro ""
                     set pin ""
+                    set obstructing 0
                 }
             }
         }
@@ -186,6 +198,80 @@ proc pins::crossings {origin layers} {
     return $found
 }
 
+# The met1 of a macro that is not on the named pin: other pins of any use
+# and the obstructions, moved by the origin, in nm.
+proc pins::foreign_met1 {body name} {
+    lassign [dict get $body origin] dx dy
+    set rects {}
+    dict for {pin fields} [dict get $body pins] {
+        if {$pin ne $name && [dict exists $fields layers met1]} {
+            lappend rects {*}[dict get $fields layers met1]
+        }
+    }
+    if {[dict exists $body obstructions met1]} {
+        lappend rects {*}[dict get $body obstructions met1]
+    }
+    lmap rect $rects {
+        lassign $rect x1 y1 x2 y2
+        list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }
+}
+
+# Whether the met1 pad of a router's contact centred at x y, in either
+# turn, keeps met1.2 from every foreign rectangle, by Euclidean distance.
+# The contact is mcon from li1 or via from met2.
+proc pins::landing {x y foreign contact} {
+    set half [expr {[target::to_nm [target::get $contact.size]] / 2}]
+    set long [expr {$half + [target::to_nm [target::get $contact.enclosure_one_axis]]}]
+    set short [expr {$half + [target::to_nm [target::get $contact.enclosure]]}]
+    set rule [target::to_nm [target::pair_rule metal1 metal1]]
+    foreach {across up} [list $long $short $short $long] {
+        set clear 1
+        foreach rect $foreign {
+            lassign $rect x1 y1 x2 y2
+            set dx [expr {max(0, max($x1 - $x - $across, $x - $across - $x2))}]
+            set dy [expr {max(0, max($y1 - $y - $up, $y - $up - $y2))}]
+            if {$dx * $dx + $dy * $dy < $rule * $rule} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The vertical tracks where a via from met2 lands on one of the pin's met1
+# rectangles, at its middle, with its pad clear of foreign met1.
+proc pins::via_columns {origin layers foreign} {
+    if {![dict exists $layers met1]} {
+        return {}
+    }
+    set half [expr {[target::to_nm [target::get via.size]] / 2}]
+    set x_offset [target::to_nm [target::get vertical.offset]]
+    set x_pitch [target::to_nm [target::get vertical.pitch]]
+    set grid [target::to_nm [target::get grid]]
+    lassign $origin dx dy
+    set columns {}
+    foreach rect [dict get $layers met1] {
+        lassign $rect x1 y1 x2 y2
+        set x1 [expr {$x1 + $dx}]
+        set x2 [expr {$x2 + $dx}]
+        set y1 [expr {$y1 + $dy}]
+        set y2 [expr {$y2 + $dy}]
+        if {$y2 - $y1 < 2 * $half} continue
+        set y [expr {($y1 + $y2) / 2 / $grid * $grid}]
+        foreach x [tracks $x_offset $x_pitch [expr {$x1 + $half}] [expr {$x2 - $half}]] {
+            if {[landing $x $y $foreign via]} {
+                lappend columns $x
+            }
+        }
+    }
+    lsort -integer -unique $columns
+}
+
 # Lines of the report and the names of the pins that fail, as {lines failed}.
 proc pins::check {path} {
     set least [target::get pin.crossings]
@@ -204,13 +290,27 @@ proc pins::check {path} {
                 continue
             }
             set found [crossings [dict get $body origin] [dict get $fields layers]]
+            set foreign [foreign_met1 $body $pin]
+            set reached {}
             set places [lmap crossing $found {
                 lassign $crossing x y layer
-                format "(%.3f %.3f %s)" [expr {$x / 1000.0}] [expr {$y / 1000.0}] $layer
+                set place [format "(%.3f %.3f %s)" [expr {$x / 1000.0}] [expr {$y / 1000.0}] $layer]
+                if {$layer eq "met1" || [landing $x $y $foreign mcon]} {
+                    lappend reached [list $x $y]
+                } else {
+                    append place " under met1"
+                }
+                set place
             }]
             set count [llength [lsort -unique [lmap crossing $found {lrange $crossing 0 1}]]]
-            lappend lines [string trimright "$macro $pin: $count [expr {$count == 1 ? "crossing" : "crossings"}] [join $places { }]"]
-            if {$count < $least} {
+            set usable [llength [lsort -unique $reached]]
+            set columns [llength [via_columns [dict get $body origin] [dict get $fields layers] $foreign]]
+            set line "$macro $pin: $count [expr {$count == 1 ? "crossing" : "crossings"}], $usable clear"
+            if {$columns} {
+                append line ", $columns met1 [expr {$columns == 1 ? "column" : "columns"}] for a via from met2"
+            }
+            lappend lines [string trimright "$line [join $places { }]"]
+            if {$usable + $columns < $least} {
                 lappend failed "$macro $pin"
             }
         }
@@ -240,8 +340,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     lassign $result lines failed
     puts [join $lines \n]
     if {$failed ne ""} {
-        puts stderr "checks/pins.tcl: [llength $failed] signal pins cover no track crossing: [join $failed {, }]"
+        puts stderr "checks/pins.tcl: [llength $failed] signal pins cover no track crossing clear of other met1: [join $failed {, }]"
         exit 1
     }
-    puts "checks/pins.tcl: every signal pin covers at least [target::get pin.crossings] track crossing"
+    puts "checks/pins.tcl: every signal pin covers at least [target::get pin.crossings] track crossing clear of other met1"
 }

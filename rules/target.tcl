@@ -63,6 +63,10 @@ entry mcon.size             0.17   um    "ct.1_a, ct.1_b"
 # the met1 pad that the router puts on an mcon, 0.29 by 0.23 um
 entry mcon.enclosure        0.03   um    met1.4
 entry mcon.enclosure_one_axis 0.06 um    met1.5
+# the met1 pad of the router's via1 from met2, 0.32 by 0.26 um
+entry via.size              0.15   um    via.1a
+entry via.enclosure         0.055  um    via.4a
+entry via.enclosure_one_axis 0.085 um    via.5a
 # MV diffusion encloses a contact by licon.5a on every side and by licon.5c
 # on both sides of one axis. Which axis gets 0.06 um decides how many
 # contacts fit across a device band.
