@@ -1495,7 +1495,7 @@ proc retarget::reach {} {
                     if {![landing $x $y $node]} continue
                     if {$cost > 0 && !([clear_of $strip [dict get $classes li] $node $li_rule]
                             && [clear_of $pad [dict get $classes li] $node $li_rule])} continue
-                    set best [list $cost $x $y [list $strip $pad]]
+                    set best [list $cost $x $y [expr {$jog ? [list $strip $pad] : [list $strip]}]]
                 }
             }
         }

@@ -375,6 +375,124 @@ test labels-moved-off {a label moved onto another node or onto nothing is report
     list $onto_y $onto_nothing
 } -result {{{label A lies on shapes of another node than in the source}} {{label A lies on no shape of its layer}}}
 
+# pin access
+
+# A cell of placed tiles alone, in um, for the pin access procs. Each tile
+# is {type kind node x1 y1 x2 y2}; a label is {name x1 y1 x2 y2} on li1.
+proc access_cell {tiles {label ""}} {
+    upvar #0 retarget::cell cell
+    array unset cell
+    set cell(count) 0
+    set cell(height) [retarget::units 4.07]
+    foreach tile $tiles {
+        lassign $tile type kind node x1 y1 x2 y2
+        set box [lmap value [list $x1 $y1 $x2 $y2] {retarget::units $value}]
+        set i [retarget::add_tile $type $kind {*}$box]
+        lassign $box cell($i,x1) cell($i,y1) cell($i,x2) cell($i,y2)
+        set cell($i,node) $node
+    }
+    if {$label ne ""} {
+        lassign $label name x1 y1 x2 y2
+        set box [lmap value [list $x1 $y1 $x2 $y2] {retarget::units $value}]
+        set i [retarget::add_tile locali label {*}$box]
+        lassign $box cell($i,x1) cell($i,y1) cell($i,x2) cell($i,y2)
+        set cell($i,name) $name
+        set cell($i,port) {1 signal input}
+    }
+}
+
+proc reached {} {
+    upvar #0 retarget::cell cell
+    set problems [retarget::reach]
+    set added [lmap i [retarget::tiles reach] {
+        lmap value [list $cell($i,x1) $cell($i,y1) $cell($i,x2) $cell($i,y2)] {retarget::um $value}
+    }]
+    list [lmap reach $cell(reaches) {
+        lassign $reach name x y length
+        list $name [retarget::um $x] [retarget::um $y] [retarget::um $length]
+    }] $added $problems
+}
+
+# the crossing at (0.24, 2.035) on a pin pad of 0.155 to 0.325 um
+set pad {locali shape pin 0.155 1.95 0.325 2.12}
+set label {A 0.155 1.95 0.325 2.12}
+
+test uncovered-split {li1 in two tiles side by side covers the column between them} -body {
+    access_cell {{locali shape pin 0.155 1.8 0.24 2.2} {locali shape pin 0.24 1.8 0.325 2.2}}
+    list [retarget::uncovered 31 65 360 440 pin] [retarget::uncovered 31 65 340 440 pin] [retarget::uncovered 31 65 360 440 other]
+} -result {0 20 80}
+
+test reach-clear {a pin whose own crossing is clear gets nothing} -body {
+    access_cell [list $pad] $label
+    reached
+} -result {{} {} {}}
+
+test reach-own-met1 {a pin with met1 of its own gets nothing} -body {
+    access_cell [list $pad {metal1 shape pin 0.1 1.9 0.9 2.2} {metal1 shape other 0.1 1.3 0.9 1.5}] $label
+    reached
+} -result {{} {} {}}
+
+# Foreign met1 over the pad leaves the crossings at 1.295 um (below) and
+# 2.775 um (above). A longer pad on one side makes that side the nearer.
+test reach-down {the pin reaches down when its li1 runs further down} -body {
+    access_cell [list {locali shape pin 0.155 1.6 0.325 2.12} {metal1 shape other 0 1.55 0.96 2.2}] {A 0.155 1.95 0.325 2.12}
+    reached
+} -result {{{A 0.24 1.295 0.39}} {{0.155 1.21 0.325 2.12}} {}}
+
+test reach-up {the pin reaches up when its li1 runs further up} -body {
+    access_cell [list {locali shape pin 0.155 1.95 0.325 2.47} {metal1 shape other 0 1.9 0.96 2.52}] $label
+    reached
+} -result {{{A 0.24 2.775 0.39}} {{0.155 1.95 0.325 2.86}} {}}
+
+test reach-pad-at-rule {met1 0.14 um from the wide pad leaves the crossing} -body {
+    access_cell [list {locali shape pin 0.155 1.6 0.325 2.12} {metal1 shape other 0 1.55 0.96 2.2}] $label
+    lindex [reached] 0
+} -result {{A 0.24 1.295 0.39}}
+
+test reach-pad-past-rule {met1 0.005 um nearer blocks that crossing, and the crossing above is nearer than the next below} -body {
+    access_cell [list {locali shape pin 0.155 1.6 0.325 2.12} {metal1 shape other 0 1.545 0.96 2.2}] $label
+    lindex [reached] 0
+} -result {{A 0.24 2.775 0.74}}
+
+test reach-li1-blocked {foreign li1 below turns the reach upwards, in either order of tiles} -body {
+    set below {locali shape other 0.1 1.3 0.4 1.53}
+    set over {metal1 shape other 0 1.9 0.96 2.2}
+    access_cell [list $pad $below $over] $label
+    set first [lindex [reached] 0]
+    access_cell [list $over $below $pad] $label
+    list $first [lindex [reached] 0]
+} -result {{{A 0.24 2.775 0.74}} {{A 0.24 2.775 0.74}}}
+
+test reach-li1-at-rule {foreign li1 0.17 um beside the way down leaves it open, 0.165 um closes it} -body {
+    set over {metal1 shape other 0 1.9 0.96 2.2}
+    access_cell [list $pad $over {locali shape other 0.495 1.0 0.8 1.9} {metal1 shape other 0 2.3 0.96 3.5}] $label
+    set at [lindex [reached] 0]
+    access_cell [list $pad $over {locali shape other 0.49 1.0 0.8 1.9} {metal1 shape other 0 2.3 0.96 3.5}] $label
+    list $at [lindex [reached] 0]
+} -result {{{A 0.24 1.295 0.74}} {{A 0.24 3.885 1.85}}}
+
+test reach-jog {a pad off the tracks reaches a crossing with a jog in x, which counts in its length} -body {
+    access_cell [list {locali shape pin 0.25 1.95 0.42 2.12} {metal1 shape other 0 1.9 1.44 2.2}] {A 0.25 1.95 0.42 2.12}
+    reached
+} -result {{{A 0.24 1.295 0.835}} {{0.25 1.21 0.42 2.12} {0.155 1.21 0.42 1.38}} {}}
+
+test reach-none {a pin boxed in by foreign li1 and met1 is reported} -body {
+    access_cell [list $pad {metal1 shape other 0 1.9 0.96 2.2} {locali shape other 0 1.6 0.96 1.78} {locali shape other 0 2.29 0.96 2.5}] $label
+    reached
+} -result {{} {} {{pin A has no crossing that an mcon can reach past met1 of other nodes}}}
+
+test reach-latch {dicelatch_1's D, under D_N's met1, reaches a crossing below it} -body {
+    retarget::run [retarget::read_mag $latch] [file join $root cells dicelatch_1 uxret_hd__dicelatch_1.hardening.tcl]
+    upvar #0 retarget::cell cell
+    list [lmap reach $cell(reaches) {lrange [lmap value $reach {expr {[string is integer $value] ? [retarget::um $value] : $value}}] 0 2}] $cell(problems)
+} -result {{{D 4.56 0.555} {Q 4.56 3.145}} {}}
+
+test reach-voter {maj3_1's C, under B's met1, reaches a crossing below along its strip} -body {
+    retarget::run [retarget::read_mag [source_cell maj3_1]]
+    upvar #0 retarget::cell cell
+    list [lmap reach $cell(reaches) {lrange [lmap value $reach {expr {[string is integer $value] ? [retarget::um $value] : $value}}] 0 2}] $cell(problems)
+} -result {{{C 2.16 0.555}} {}}
+
 # devices and the band map
 
 test device-width {W scales by 0.95 down to the grid, and never below 0.42 um} -body {
