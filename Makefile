@@ -41,7 +41,7 @@ timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, pe
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views update-views retarget check-rows check-pins area test unit check-separation signoff pending clean
+.PHONY: all rules views update-views retarget check-rows check-pins area block test unit check-separation signoff pending clean
 
 all: rules views retarget
 
@@ -179,6 +179,47 @@ $(call kit_floorplan,$(1)): flow/kit/$(1).mk flow/kit/reg8.mk flow/kit/reg8.sdc 
 endef
 $(foreach register,$(REGISTERS),$(eval $(call kit_floorplan_rule,$(register))))
 
+# tmr_reg8 on the 4.07 um row
+BLOCK := build/block/tmr_reg8
+BLOCK_CELLS := $(foreach cell,$(HV_CELLS),uxret_hv__$(cell))
+BLOCK_LEF := $(KIT)/techlef/sky130_fd_sc_hd__nom.tlef views/site.lef $(foreach cell,$(BLOCK_CELLS),build/hv/lef/$(cell).lef)
+
+$(BLOCK).odb $(BLOCK).def $(BLOCK).report &: flow/block.tcl flow/tmr_reg8.v views/site.lef rules/target.tcl rules/load.tcl \
+		$(foreach cell,$(BLOCK_CELLS),build/hv/lef/$(cell).lef)
+	@mkdir -p build/block
+	@BLOCK_OUT=build/block $(call timed,place-and-route,$(OPENROAD) flow/block.tcl) > build/block/flow.log 2>&1 \
+	    || { grep -h 'ERROR\|^flow/' build/block/flow.log >&2; exit 1; }
+	@grep -h '^stage' build/block/flow.log
+
+$(BLOCK).gds: $(BLOCK).def flow/gds.tcl $(foreach cell,$(BLOCK_CELLS),build/hv/gds/$(cell).gds)
+	@BLOCK_OUT=build/block $(call timed,block-gds,$(MAGIC) flow/gds.tcl) < /dev/null > build/block/gds.log 2>&1 \
+	    || { grep -h '^flow/' build/block/gds.log >&2; exit 1; }
+	@grep -h '^stage' build/block/gds.log
+
+$(BLOCK).v: flow/netlist.tcl
+	tclsh flow/netlist.tcl $@
+
+# The report's cell area is OpenROAD's design area, which carries single
+# precision. A miss of the 0.0001 um2 bound passes here only while
+# signoff/pending lists it as uxret:area:flow_precision.
+block: $(BLOCK).gds $(BLOCK).report $(BLOCK).v
+	@cat $(BLOCK).report
+	@echo
+	@flow=$$(sed -n 's/^cell area *\([0-9.]*\) um2$$/\1/p' $(BLOCK).report); \
+	[ -n "$$flow" ] || { echo "block: no cell area in $(BLOCK).report" >&2; exit 1; }; \
+	AREA_LEF="$(BLOCK_LEF)" AREA_DEF=$(BLOCK).def AREA_FLOW=$$flow $(OPENROAD) report/area.tcl \
+	    > build/block/area.txt 2>&1; \
+	status=$$?; \
+	cat build/block/area.txt; \
+	listed=$$(grep -c '^uxret:area:flow_precision ' signoff/pending); \
+	if [ $$status -eq 0 ] && [ $$listed -ne 0 ]; then \
+	    echo "block: the cell areas agree, so uxret:area:flow_precision must leave signoff/pending" >&2; exit 1; \
+	elif [ $$status -ne 0 ] && [ $$listed -eq 0 ]; then \
+	    exit 1; \
+	elif [ $$status -ne 0 ]; then \
+	    echo "block: listed miss uxret:area:flow_precision"; \
+	fi
+
 test: all $(VENV)/bin/pytest
 	@mkdir -p build/tests
 	$(call timed,unit,tclsh tests/all.tcl -tmpdir build/tests)
@@ -187,6 +228,7 @@ test: all $(VENV)/bin/pytest
 	$(MAKE) --no-print-directory check-rows
 	$(MAKE) --no-print-directory check-pins
 	$(MAKE) --no-print-directory area
+	$(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
@@ -215,7 +257,7 @@ check-pins: build/hv/lef/uxret_hv.lef
 	tclsh checks/pins.tcl $<
 
 # only SIGNOFF PASS signs off; OPEN passes here while every failure is on signoff/pending
-signoff: all
+signoff: all block
 	@for configuration in $(CONFIGURATIONS); do \
 	    $(call timed,signoff-$$configuration,signoff run signoff/$$configuration.toml) \
 	        2>&1 | tee build/signoff-$$configuration.txt; \
