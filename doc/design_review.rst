@@ -324,3 +324,33 @@ These cases came up when the hardening table was added to the retargeter and dic
      - moderate
      - The patch also skips the band check for the nfet, since a retargeter that leaves the device unconverted would not fit it to the thick-oxide band either. Magic then reports DRC errors, and the cell is still written for signoff to judge.
      - The [[fault]] thin_device, caught by lvs.
+
+Found while routing the test block
+----------------------------------
+
+These cases came up when tmr_reg8 was first placed and routed on SITE uxret_hv and its area summed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - OpenROAD's detailed router stopped with DRT-0073, no access point, for D of dicelatch_1 and C of maj3_1. Every crossing of those li1 pins lay under met1 of another net, the D_N strap over D and the B strap over C, so no mcon could land on them. The pin check of finding S3 counted the crossings that a pin covers and not what lay above them, so it passed both. Routing on li1 did not help, because the router took no planar access to a cell's li1 pin.
+     - serious
+     - The retargeter adds li1 from such a pin to the nearest crossing where the router's mcon and pad clear the met1 of other nodes. maj3_1's C was boxed in by the li1 of its neighbouring regions, so its source now carries a li1 strip over the C gate between narrowed regions, which the retargeter runs on below the n-row met1. The pin check counts only crossings whose pad clears foreign met1, and the columns where a via from met2 lands on a met1 pin.
+     - tcltest reach-* (each rule at and just past its limit, the nearer side in both orders, a jog, a boxed pin, and the pins of dicelatch_1 and maj3_1) and pins-landing-*. signoff's routed check on tmr_reg8.
+   * - P2
+     - OpenROAD's design area, rsz::design_area, carries single precision. For tmr_reg8 it gives 2856.163306 um2, and the sum of width times height over the DEF is 2856.1632 um2, so the two differ by 0.000106 um2 against a bound of 0.0001 um2.
+     - minor
+     - None in the project. The bound is kept and the miss is listed in signoff/pending.
+     - ``make block``, which fails unless the miss is listed, and fails too once the areas agree while it is still listed.
+   * - P3
+     - The source row has the same fault as P1. dicelatch_1's D lies under four metal1 straps that span the cell, and maj3_1's C strip ends under the n-row metal1, so a block on unithd could not reach either pin.
+     - moderate
+     - Open. The source library's routed block comes later, and signoff/pending lists the pins with it.
+     - none yet

@@ -41,6 +41,35 @@ The retargeter traces the nodes of the source through diffusion, contacts, li1 a
 
 The horizontal pass is solved with each row left out in turn, with each row kept alone, and with no row, before the cell is placed with the whole table. A row binds the width if the cell is narrower without it, or wider with it alone than with no table. The second test is needed where two rows hold the same shapes apart, because then leaving out either one changes nothing. The log gives, for each row, the least distance between its nodes on the placed cell, the slack against the separation, whether it binds and both site counts, and then the width without the table. A row below its separation counts as an error of the cell.
 
+Pin access
+----------
+
+The router lands on a li1 pin with an mcon and a met1 pad of 0.29 by 0.23 um in either turn (met1.4, met1.5). Once the cell is placed, a li1 pin with no met1 of its own and no crossing where that pad keeps met1.2 from the met1 of other nodes gets li1 added to reach one. The retargeter tries every crossing of a vertical track and a met1 track that one of the pin's li1 shapes can reach by running on in y, with a jog of up to one pitch in x where the shape lies off the tracks. It keeps the crossing that adds the least li1, where the mcon keeps mcon.2 from every other mcon and the added li1 keeps li.3 from the li1 of other nodes. The log names each pin that was given li1, its crossing and the length added. A pin with no such crossing counts as an error of the cell.
+
+In the run of commit ecd9576 three pins needed it, and no other did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - crossing (um)
+     - li1 added (um)
+     - what covered its own crossings
+   * - dicelatch_1 D
+     - 4.56, 0.555
+     - 0.470
+     - the D_N strap
+   * - dicelatch_1 Q
+     - 4.56, 3.145
+     - 0.085
+     - the Q_N strap
+   * - maj3_1 C
+     - 2.16, 0.555
+     - 0.555
+     - the B strap, with the A strap above it
+
+``make check-pins`` reads the target LEF and counts, for each signal pin, the crossings it covers and those where the pad clears the met1 of the macro's other pins and obstructions. A met1 pin also counts the vertical tracks where a via from met2 lands on its metal1 with its pad clear. Each signal pin needs at least one of either.
+
 Output and checks
 -----------------
 

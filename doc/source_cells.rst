@@ -102,3 +102,10 @@ Separation on the source row
      - 2.0
 
 Two rows were also worked out from the drawing script. The X1 and X3 p drains end at 2.315 um and start at 4.365 um, 2.050 um apart. The X2 p drain ends at x = 1.285 um and y = 2.065 um, and the X3 n drain starts at x = 4.35 um and ends at y = 0.885 um, so their distance is the square root of 3.065 squared plus 1.18 squared, 3.284 um.
+
+Voter floorplan
+---------------
+
+maj3_1 is the mirror majority gate with an output inverter. Both rows hold the gates A, B, C, B and A of the mirror, then the inverter, which takes its source from the mirror's last rail region. B's two gates are joined on metal1 at the contact row and A's at the channel level above it, so both straps pass over the contact of C.
+
+So that the router can reach C on the target row, the n regions on either side of the C gate keep their li1 to the width of their contact, enclosed by 0.08 um in y instead of in x, and a li1 strip runs from C's contact down over its gate to 0.255 um, 0.17 um from each region and from the rail (li.3). The left half of the cell moved 0.075 um to make the room, and the cell stays 9 sites wide. On the source row the strip still ends under the n-row metal1, so C, like the D input of dicelatch_1, has no crossing there that an mcon can reach. The retargeter carries the strip on to a clear crossing on the target row (doc/retarget.rst), and the source row's own routed block, which is not built yet, is listed in signoff/pending.

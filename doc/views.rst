@@ -44,7 +44,7 @@ Before any view is written, every port of the schematic must have a port label i
 Pins on tracks
 --------------
 
-Every signal pin of the target library must cover a crossing of a vertical track (x = 0.24 + 0.48 k um) and a met1 track (y = 0.185 + 0.37 j um) with a 0.17 um square centred on the crossing, so that the router can drop an mcon there. signoff's lef check compares the LEF with the layout and not with the tracks, so ``checks/pins.tcl`` reads the library LEF and lists the crossings of each signal pin. It fails on a pin that covers none. A crossing counts on li1 or on met1, where the pin's rectangles on that one layer together cover the square, and the macro's ORIGIN is applied. Supply pins are not checked.
+Every signal pin of the target library must cover a crossing of a vertical track (x = 0.24 + 0.48 k um) and a met1 track (y = 0.185 + 0.37 j um) with a 0.17 um square centred on the crossing, so that the router can drop an mcon there. signoff's lef check compares the LEF with the layout and not with the tracks, so ``checks/pins.tcl`` reads the library LEF and lists the crossings of each signal pin. A crossing counts on li1 or on met1, where the pin's rectangles on that one layer together cover the square, and the macro's ORIGIN is applied. A li1 crossing is clear where the router's mcon pad, 0.29 by 0.23 um in either turn, keeps 0.14 um (met1.2) from the met1 of the macro's other pins, supply pins included, and of its obstructions. A met1 pin also counts the vertical tracks where a via from met2, with its pad of 0.32 by 0.26 um, lands in the middle of one of its rectangles clear of that met1. The check fails on a pin with neither a clear crossing nor such a column. Supply pins are not checked.
 
 Magic's behaviour
 -----------------
@@ -58,7 +58,7 @@ Three things in Magic 8.3.629 shaped ``views/write.tcl``:
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit f98c550, in ``signoff run signoff/uxret_hv.toml`` and ``make check-pins``, and those of dicelatch_1 from the same run on commit 40f6f22, which left the other cells' LEF unchanged. The width is the SIZE of the cell's LEF, and the area is signoff's figure, which is that width times 4.07 um. The wiring capacitance is the sum of every capacitor in the project's extracted netlist, beside the same figure from signoff's own extraction of the cell's GDS.
+The figures below come from .ci/run on a clean clone of commit f98c550, in ``signoff run signoff/uxret_hv.toml`` and ``make check-pins``, and those of maj3_1 and dicelatch_1 from the same run on commit ecd9576, which left the other cells' LEF unchanged. A pin's figure is the number of crossings it covers, and where fewer are clear of foreign met1, that number after a slash. The width is the SIZE of the cell's LEF, and the area is signoff's figure, which is that width times 4.07 um. The wiring capacitance is the sum of every capacitor in the project's extracted netlist, beside the same figure from signoff's own extraction of the cell's GDS.
 
 .. list-table::
    :header-rows: 1
@@ -88,16 +88,16 @@ The figures below come from .ci/run on a clean clone of commit f98c550, in ``sig
      - 6.24
      - 13
      - 25.3968
-     - A 2, B 2, C 1, Y 4
-     - 9.0373
-     - 9.0373
+     - A 2, B 1/0 and 6 columns for a via from met2, C 2/1, Y 4/3
+     - 8.9802
+     - 8.9802
    * - uxret_hv__dicelatch_1
      - 9.60
      - 20
      - 39.0720
-     - D 1, D_N 19, GATE 22, Q 1, Q_N 20
-     - 15.3899
-     - 15.3899
+     - D 3/1, D_N 19, GATE 22/18, Q 2/1, Q_N 20/17
+     - 15.4379
+     - 15.4379
    * - uxret_hv__tap_1
      - 0.48
      - 1
@@ -113,4 +113,4 @@ The figures below come from .ci/run on a clean clone of commit f98c550, in ``sig
      - 0.4926
      - 0.4926
 
-In those runs drc, abutment, lvs, pex, lef, original, logic, rebuilt and lock pass on every cell, dicelatch_1 with D and D_N driven as a complementary pair. The uxret_hv run ends SIGNOFF OPEN, with routed, liberty, arcs and five spec rows open on signoff/pending, because the routed block, the Liberty and the strike and write benches are not built yet. The inv_1 input covers one crossing, (0.24, 2.035), which is the one a hand calculation from its LEF rectangle (0.085 to 0.490 um by 1.800 to 2.120 um) gives, and tcltest pins-inv_1 holds it.
+In those runs drc, abutment, lvs, pex, lef, original, logic, rebuilt and lock pass on every cell, dicelatch_1 with D and D_N driven as a complementary pair. The uxret_hv run of f98c550 ends SIGNOFF OPEN, with routed, liberty, arcs and five spec rows open on signoff/pending, because the routed block, the Liberty and the strike and write benches were not built yet. In the run of ecd9576 the routed check passes on tmr_reg8 (doc/block.rst), and liberty, arcs and the spec rows stay open. The inv_1 input covers one crossing, (0.24, 2.035), which is the one a hand calculation from its LEF rectangle (0.085 to 0.490 um by 1.800 to 2.120 um) gives, and tcltest pins-inv_1 holds it.

@@ -7,7 +7,7 @@ uxret is a standard-cell library for SkyWater SKY130 control logic that must tol
 | uxret_hd | 2.72 um, abuts sky130_fd_sc_hd | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt | 1.8 V |
 | uxret_hv | 4.07 um, 11 met1 pitches of 0.37 um | uxret_hv, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5 | 3.3 V |
 
-The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). Liberty, the routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
+The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). Liberty, the source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
 
 ## Layout of the repository
 
@@ -20,9 +20,10 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 | lef/ | uxret_hv.lef, the committed LEF of the 4.07 um library with its SITE |
 | checks/ | the separation check (KLayout Python) and the pin check (Tcl) |
 | report/ | the area report (OpenROAD Tcl) and the figures of the lesson "Standard cells: the library's building blocks" |
+| flow/ | the netlist of tmr_reg8 and its generator, the OpenROAD script that places and routes it, and the Magic script that merges its GDS |
 | flow/kit/ | OpenROAD-flow-scripts configurations that floorplan the lesson's two registers on sky130hd |
 | signoff/ | sign-off configurations, locked limits, the pending list |
-| doc/ | design review, source cells, retargeter, views, area report |
+| doc/ | design review, source cells, retargeter, views, test block, area report |
 | benches/ | simulation studies and benches |
 | tests/ | tcltest and pytest cases, their inputs in tests/cases/, files taken from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 
@@ -35,8 +36,9 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
     make retarget SRC=path/to/uxret_hd__NAME.mag   # a cell of your own, with its views
     make check-rows        # every target cell between two taps, in Magic's full DRC
     make check-separation  # measures every cell that has a hardening table, on both rows
-    make check-pins        # lists the track crossings of every signal pin of the target LEF
+    make check-pins        # lists the track crossings of every signal pin of the target LEF, and those the router can land on
     make area              # the lesson's area figures from the kit, and its two registers floorplanned (doc/area.rst)
+    make block             # tmr_reg8 placed, routed and merged to GDS in build/block, with its report and area sum (doc/block.rst)
     make test              # every test and check, signoff run on each configuration, then signoff/pending
 
 `make test` is what CI runs (.ci/run). `make` first loads the rule table with `tclsh rules/load.tcl rules/target.tcl`, which checks it against its own rules and stops the build with the file, line and entry of any fault. A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
