@@ -19,13 +19,11 @@ set library uxret_hv
 set cells {inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1}
 set tech_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
 set utilization 20
-set threads [expr {[info exists ::env(BLOCK_THREADS)] ? $::env(BLOCK_THREADS) : 1}]
 
 if {[catch {target::load [file join $root rules target.tcl]} message]} {
     fail $message
 }
 set site [target::get site.name]
-set site_width [target::um [target::get site.width]]
 set row_height [target::um [target::get row.height]]
 set met1_pitch [target::um [target::get met1.pitch]]
 set met1_offset [target::um [target::get met1.offset]]
@@ -45,7 +43,7 @@ foreach lef $lefs {
     }
     read_lef $lef
 }
-set_thread_count $threads
+set_thread_count 1
 
 # netlist
 read_verilog [file join $root flow $design.v]

@@ -1479,18 +1479,18 @@ proc retarget::reach {} {
         set best ""
         foreach j $shapes {
             if {$cell($j,x2) - $cell($j,x1) < 2 * $half} continue
-            set first [expr {$x_offset + max(0, ($cell($j,x1) - $half - $x_pitch - $x_offset + $x_pitch - 1) / $x_pitch) * $x_pitch}]
+            set first [expr {$x_offset + max(0, ($cell($j,x1) - $half - $x_offset - 1) / $x_pitch) * $x_pitch}]
             for {set x $first} {$x - $half < $cell($j,x2) + $x_pitch} {incr x $x_pitch} {
                 set a [expr {min(max($x - $half, $cell($j,x1)), $cell($j,x2) - 2 * $half)}]
                 set b [expr {$a + 2 * $half}]
                 set jog [expr {abs($a - ($x - $half))}]
+                if {$jog > $x_pitch} continue
                 for {set y $y_offset} {$y < $cell(height)} {incr y $y_pitch} {
                     set low [expr {min($cell($j,y1), $y - $half)}]
                     set high [expr {max($cell($j,y2), $y + $half)}]
                     set strip [list $a $low $b $high]
                     set pad [list [expr {min($a, $x - $half)}] [expr {$y - $half}] [expr {max($b, $x + $half)}] [expr {$y + $half}]]
                     set cost [expr {[uncovered $a $b $low $high $node] + $jog}]
-                    if {$cost == 0 && [uncovered [expr {$x - $half}] [expr {$x + $half}] [expr {$y - $half}] [expr {$y + $half}] $node] > 0} continue
                     if {$best ne "" && $cost >= [lindex $best 0]} continue
                     if {![landing $x $y $node]} continue
                     if {$cost > 0 && !([clear_of $strip [dict get $classes li] $node $li_rule]
