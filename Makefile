@@ -257,7 +257,7 @@ check-pins: build/hv/lef/uxret_hv.lef
 	tclsh checks/pins.tcl $<
 
 # only SIGNOFF PASS signs off; OPEN passes here while every failure is on signoff/pending
-signoff: all block
+signoff: all $(BLOCK).odb $(BLOCK).gds $(BLOCK).v
 	@for configuration in $(CONFIGURATIONS); do \
 	    $(call timed,signoff-$$configuration,signoff run signoff/$$configuration.toml) \
 	        2>&1 | tee build/signoff-$$configuration.txt; \
