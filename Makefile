@@ -201,7 +201,8 @@ $(BLOCK).v: flow/netlist.tcl
 
 # The report's cell area is OpenROAD's design area, which carries single
 # precision. A miss of the 0.0001 um2 bound passes here only while
-# signoff/pending lists it as uxret:area:flow_precision.
+# signoff/pending lists it as uxret:area:flow_precision, and any other
+# failure of the sum fails.
 block: $(BLOCK).gds $(BLOCK).report $(BLOCK).v
 	@cat $(BLOCK).report
 	@echo
@@ -212,9 +213,10 @@ block: $(BLOCK).gds $(BLOCK).report $(BLOCK).v
 	status=$$?; \
 	cat build/block/area.txt; \
 	listed=$$(grep -c '^uxret:area:flow_precision ' signoff/pending); \
+	apart=$$(grep -c '^report/area.tcl: .* and AREA_FLOW .* um2 apart, more than 0.0001 um2$$' build/block/area.txt); \
 	if [ $$status -eq 0 ] && [ $$listed -ne 0 ]; then \
 	    echo "block: the cell areas agree, so uxret:area:flow_precision must leave signoff/pending" >&2; exit 1; \
-	elif [ $$status -ne 0 ] && [ $$listed -eq 0 ]; then \
+	elif [ $$status -ne 0 ] && { [ $$listed -eq 0 ] || [ $$apart -eq 0 ]; }; then \
 	    exit 1; \
 	elif [ $$status -ne 0 ]; then \
 	    echo "block: listed miss uxret:area:flow_precision"; \
