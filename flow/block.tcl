@@ -120,6 +120,7 @@ foreach inst [$block getInsts] {
     dict incr counts [[$inst getMaster] getName]
 }
 set taps [expr {[dict exists $counts ${library}__tap_1] ? [dict get $counts ${library}__tap_1] : 0}]
+set fills [expr {[dict exists $counts ${library}__fill_1] ? [dict get $counts ${library}__fill_1] : 0}]
 set lines [list \
     "$design on SITE $site, written by flow/block.tcl" \
     "The library has no Liberty yet, so no timing step ran." \
@@ -130,12 +131,8 @@ set lines [list \
     [format "utilization    %.2f %%" [expr {100 * $cell_area / ($core_width * $core_height)}]] \
     "tap distance   $tap_distance um" \
     "taps           $taps" \
-    "routing        0 violations after detailed routing" \
-    "" \
-    "instances by master"]
-foreach master [lsort [dict keys $counts]] {
-    lappend lines [format "  %-24s %d" $master [dict get $counts $master]]
-}
+    "fill cells     $fills" \
+    "routing        0 violations after detailed routing"]
 set handle [open [file join $out $design.report] w]
 puts $handle [join $lines \n]
 close $handle

@@ -7,7 +7,6 @@ set cells {inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1}
 
 proc fail {message} {
     puts stderr "flow/gds.tcl: $message"
-    quit -noprompt
     exit 1
 }
 
