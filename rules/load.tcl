@@ -70,6 +70,7 @@ proc target::load {path} {
     } ::target::line
 
     check_entries $path $staged
+    resolve_rules $path
     check_template $path $staged
     set source_row [read_source_row]
 
@@ -127,6 +128,27 @@ proc target::declare_row {kind words fields values} {
         dict set row $field $value
     }
     dict lappend staged ${kind}s $row
+}
+
+# A pair or gap row may name an entry as its rule, so that the table holds
+# each length once.
+proc target::resolve_rules {path} {
+    variable staged
+    foreach kind {pairs gaps} {
+        set rows {}
+        foreach row [dict get $staged $kind] {
+            set rule [dict get $row rule]
+            if {[dict exists $staged entries $rule]} {
+                set entry [dict get $staged entries $rule]
+                if {[dict get $entry unit] ne "um"} {
+                    error "$path:[dict get $row line]: [string trimright $kind s] rule $rule: entry is in [dict get $entry unit], not um"
+                }
+                dict set row rule [dict get $entry value]
+            }
+            lappend rows $row
+        }
+        dict set staged $kind $rows
+    }
 }
 
 proc target::where {} {

@@ -118,8 +118,12 @@ entry band.ntap.top         3.935  um    "half diff/tap.3"
 # from the bottom edge to implant.lower (p tap), NSDM up to implant.middle
 # (N devices), PSDM up to implant.upper (P devices) and NSDM to the top edge
 # (n tap). A band at an edge abuts the same band of the flipped row.
+# The NSDM to PSDM boundary lies psdm.5a below the P device band and not at
+# the n-well edge, because at the n-well edge PSDM would cover the top of
+# the poly contact window, and licon.9 forbids any overlap. Neither deck
+# that signoff runs codes licon.9, so checks/uncoded.py measures it.
 entry implant.lower         0.735  um    "hvntm.6a above the p tap"
-entry implant.middle        1.98   um    "n-well edge"
+entry implant.middle        2.185  um    "psdm.5a below the P devices"
 entry implant.upper         3.395  um    "n/psd.5b below the n tap"
 
 # MASKHINTS_HVNTM band over the N devices, full width in every cell so that a
@@ -132,8 +136,8 @@ entry hvntm.top             1.98   um    "hvntm.5 below the P devices"
 # one cell, so a contact near a side edge would break npc.2 against a mirrored
 # neighbour. Every poly contact lies in the window that licon.14 and licon.9
 # with psdm.5a leave between the device bands, so its grown NPC is inside.
-entry npc.bottom            1.64   um    "licon.4 above the N devices"
-entry npc.top               2.22   um    "licon.4 below the P devices"
+entry npc.bottom            1.64   um    "npc.4 above the N devices"
+entry npc.top               2.22   um    "npc.4 below the P devices"
 entry polycont.low          1.74   um    "licon.14 above the N devices"
 entry polycont.high         2.075  um    "licon.9 + psdm.5a below the P devices"
 
@@ -164,9 +168,9 @@ entry keepout.locali         0.085  um    "half li.3"
 entry keepout.viali          0.10   um    "metal1 + met1.4"
 entry keepout.metal1         0.07   um    "half met1.2"
 
-pair {mvndiff mvnmos mvpdiff mvpmos} {mvndiff mvnmos mvpdiff mvpmos} 0.30 diff/tap.15a
-pair {mvndiff mvnmos mvpdiff mvpmos mvnsubdiff} mvnsubdiff 0.27 diff/tap.3
-pair mvpsubdiff mvpsubdiff 0.27 diff/tap.3
+pair {mvndiff mvnmos mvpdiff mvpmos} {mvndiff mvnmos mvpdiff mvpmos} mvdiff.spacing diff/tap.15a
+pair {mvndiff mvnmos mvpdiff mvpmos mvnsubdiff} mvnsubdiff mvtap.spacing diff/tap.3
+pair mvpsubdiff mvpsubdiff mvtap.spacing diff/tap.3
 pair {mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont polycont} \
      {mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont polycont} 0.17 licon.2
 pair polycont {mvndiff mvnmos mvnsubdiff mvpsubdiff} 0.19 licon.14
@@ -186,40 +190,41 @@ pair metal1 metal1 0.14 met1.2
 # its 0.76 um from MV diffusion in the n-well are held by the bands here, not
 # by keep-outs. A height added to itself measures a band against its mirror
 # across a rail edge.
-gap 0                       band.ptap.bottom+band.ptap.bottom 0.27 diff/tap.3
+gap 0                       band.ptap.bottom+band.ptap.bottom mvtap.spacing diff/tap.3
 gap band.ptap.bottom        band.ptap.top        0.415 psd.10b
 gap band.ptap.top           implant.lower        0.125 n/psd.5b
 gap implant.lower           band.ndevice.bottom  0.125 n/psd.5a
 gap band.ptap.top           hvntm.bottom         0.185 hvntm.6a
 gap hvntm.bottom            band.ndevice.bottom  0.185 hvntm.3
-gap band.ptap.top           band.ndevice.bottom  0.37  diff/tap.15b
+gap band.ptap.top           band.ndevice.bottom  mvndiff.to_mvpsubdiff diff/tap.15b
 gap band.ndevice.bottom     band.ndevice.top     0.63  "gate.width x width_factor.n"
 gap band.ndevice.top        hvntm.top            0.185 hvntm.3
 gap band.ndevice.top        implant.middle       0.125 n/psd.5a
-gap band.ndevice.top        nwell.bottom         0.43  hvdifftap.18
-gap band.ptap.top           nwell.bottom         0.43  hvdifftap.20
-gap nwell.bottom            band.pdevice.bottom  0.33  diff/tap.17
+gap band.ndevice.top        nwell.bottom         mvndiff.to_nwell hvdifftap.18
+gap band.ptap.top           nwell.bottom         mvpsubdiff.to_nwell hvdifftap.20
+gap nwell.bottom            band.pdevice.bottom  nwell.over_mvpdiff diff/tap.17
 gap hvntm.top               band.pdevice.bottom  0.185 hvntm.5
-gap implant.middle          band.pdevice.bottom  0.125 n/psd.5a
+gap polycont.high           implant.middle       0.11  licon.9
+gap implant.middle          band.pdevice.bottom  0.125 psdm.5a
 gap band.pdevice.bottom     band.pdevice.top     0.63  "gate.width x width_factor.p"
 gap band.pdevice.top        implant.upper        0.125 n/psd.5a
 gap implant.upper           band.ntap.bottom     0.125 n/psd.5b
-gap nwell.bottom            band.ntap.bottom     0.33  diff/tap.19
+gap nwell.bottom            band.ntap.bottom     nwell.over_mvnsubdiff diff/tap.19
 gap band.ntap.bottom        band.ntap.top        0.415 nsd.10b
 gap band.ptap.top           band.pdevice.bottom  0.76  "diff/tap.20 + diff/tap.17"
 gap band.ptap.top           band.ntap.bottom     0.76  "diff/tap.20 + diff/tap.19"
-gap band.ntap.top+band.ntap.top row.height+row.height 0.27 diff/tap.3
-gap 0                       band.ndevice.bottom+band.ndevice.bottom 0.30 diff/tap.15a
-gap band.pdevice.top+band.pdevice.top row.height+row.height 0.30 diff/tap.15a
-gap band.ntap.top           row.height+nwell.top_extension 0.33 diff/tap.19
-gap nwell.bottom            row.height+nwell.top_extension 0.84 nwell.1
-gap 0                       nwell.side_overhang+site.width+nwell.side_overhang 0.84 nwell.1
+gap band.ntap.top+band.ntap.top row.height+row.height mvtap.spacing diff/tap.3
+gap 0                       band.ndevice.bottom+band.ndevice.bottom mvdiff.spacing diff/tap.15a
+gap band.pdevice.top+band.pdevice.top row.height+row.height mvdiff.spacing diff/tap.15a
+gap band.ntap.top           row.height+nwell.top_extension nwell.over_mvnsubdiff diff/tap.19
+gap nwell.bottom            row.height+nwell.top_extension nwell.width nwell.1
+gap 0                       nwell.side_overhang+site.width+nwell.side_overhang nwell.width nwell.1
 gap 0                       nwell.bottom+nwell.bottom 2.0 nwell.8
 gap nwell.side_overhang     hvi.side_extension   0     hvnwell.9
 gap nwell.top_extension     hvi.top_extension    0     hvnwell.9
 gap 0                       hvi.bottom_extension 0.08  "HVI that Magic grows"
-gap band.ndevice.top        npc.bottom           0.09  licon.4
-gap npc.top                 band.pdevice.bottom  0.09  licon.4
+gap band.ndevice.top        npc.bottom           0.09  npc.4
+gap npc.top                 band.pdevice.bottom  0.09  npc.4
 gap npc.bottom              npc.top              0.27  npc.1
 gap band.ndevice.top        polycont.low         0.19  licon.14
 gap polycont.high           band.pdevice.bottom  0.235 "licon.9 + psdm.5a"

@@ -94,7 +94,7 @@ test rules-tap-band-gap {the p tap band holds diff/tap.15b in y, exactly} -body 
         list [dict get $gap rule] [dict get $gap source]
     }]
     list [expr {[target::units band.ndevice.bottom] - [target::units band.ptap.top]}] $rows \
-         [load_error [derived tap_band {^(gap band.ptap.top +band.ndevice.bottom +)0.37 } {\10.375 }]]
+         [load_error [derived tap_band {^entry mvndiff.to_mvpsubdiff +0.37 } {entry mvndiff.to_mvpsubdiff 0.375 }]]
 } -match glob -result {74 {{0.37 diff/tap.15b}} {*derived/tap_band.tcl:*: gap band.ptap.top band.ndevice.bottom: 0.37 um is short of 0.375 (diff/tap.15b)}}
 
 test rules-pair-rule {a pair's rule is found in either order} -body {
@@ -208,12 +208,26 @@ test rules-npc-edge {a band that just holds the highest poly contact's NPC loads
 test rules-npc-diffusion {a band 0.005 um too close to the N device contacts does not load} -body {
     list [load_error [derived npc_n {^entry npc.bottom +1.64 } {entry npc.bottom 1.635 }]] \
          [load_error [derived npc_p {^entry npc.top +2.22 } {entry npc.top 2.225 }]]
-} -match glob -result {{*derived/npc_n.tcl:*: gap band.ndevice.top npc.bottom: 0.085 um is short of 0.09 (licon.4)} {*derived/npc_p.tcl:*: gap npc.top band.pdevice.bottom: 0.085 um is short of 0.09 (licon.4)}}
+} -match glob -result {{*derived/npc_n.tcl:*: gap band.ndevice.top npc.bottom: 0.085 um is short of 0.09 (npc.4)} {*derived/npc_p.tcl:*: gap npc.top band.pdevice.bottom: 0.085 um is short of 0.09 (npc.4)}}
 
 test rules-polycont-window {a poly contact window past licon.14 or licon.9 does not load} -body {
     list [load_error [derived polycont_low {^entry polycont.low +1.74 } {entry polycont.low 1.735 }]] \
          [load_error [derived polycont_high {^entry polycont.high +2.075 } {entry polycont.high 2.08 }]]
-} -match glob -result {{*derived/polycont_low.tcl:*: gap band.ndevice.top polycont.low: 0.185 um is short of 0.19 (licon.14)} {*derived/polycont_high.tcl:*: gap polycont.high band.pdevice.bottom: 0.23 um is short of 0.235 (licon.9 + psdm.5a)}}
+} -match glob -result {{*derived/polycont_low.tcl:*: gap band.ndevice.top polycont.low: 0.185 um is short of 0.19 (licon.14)} {*derived/polycont_high.tcl:*: gap polycont.high implant.middle: 0.105 um is short of 0.11 (licon.9)}}
+
+# NSDM to PSDM boundary
+
+test rules-implant-boundary {the NSDM to PSDM boundary lies licon.9 above the poly contact window and psdm.5a below the P devices} -body {
+    set boundary [target::to_nm [target::get implant.middle]]
+    list [target::get implant.middle] \
+        [expr {($boundary - [target::to_nm [target::get polycont.high]]) / 1000.0}] \
+        [expr {([target::to_nm [target::get band.pdevice.bottom]] - $boundary) / 1000.0}]
+} -result {2.185 0.11 0.125}
+
+test rules-implant-boundary-past {a boundary 0.005 um low or high does not load} -body {
+    list [load_error [derived implant_low {^entry implant.middle +2.185 } {entry implant.middle 2.18 }]] \
+         [load_error [derived implant_high {^entry implant.middle +2.185 } {entry implant.middle 2.19 }]]
+} -match glob -result {{*derived/implant_low.tcl:*: gap polycont.high implant.middle: 0.105 um is short of 0.11 (licon.9)} {*derived/implant_high.tcl:*: gap implant.middle band.pdevice.bottom: 0.12 um is short of 0.125 (psdm.5a)}}
 
 # rail contacts
 
@@ -391,6 +405,30 @@ test rules-garbled-rows {a pair or gap row with a word missing fails at its line
     list [load_error [derived short_pair {^pair metal1 metal1 0.14 met1.2$} {pair metal1 metal1 0.14}]] \
          [load_error [derived short_gap {^gap implant.upper +row.height +0.38 +n/psd.1$} {gap implant.upper row.height 0.38}]]
 } -match glob -result {{*derived/short_pair.tcl:*: pair metal1: expects LAYERS LAYERS RULE SOURCE, got 3 words} {*derived/short_gap.tcl:*: gap implant.upper: expects LOW HIGH RULE SOURCE, got 3 words}}
+
+# rules named by entry
+
+test rules-named-rule {a pair or gap row that names an entry takes its value} -body {
+    list [target::pair_rule mvpsubdiff mvpsubdiff] [target::pair_rule mvndiff mvpdiff] \
+        [lmap gap [target::gaps] {
+            if {[dict get $gap low] ne "band.ndevice.top" || [dict get $gap high] ne "nwell.bottom"} continue
+            dict get $gap rule
+        }]
+} -result {0.27 0.30 0.43}
+
+test rules-named-rule-past {an entry 0.005 um past what its gap row holds does not load} -body {
+    list [load_error [derived named_tap {^entry mvtap.spacing +0.27 } {entry mvtap.spacing 0.275 }]] \
+         [load_error [derived named_well {^entry mvndiff.to_nwell +0.43 } {entry mvndiff.to_nwell 0.435 }]]
+} -match glob -result {{*derived/named_tap.tcl:*: gap 0 band.ptap.bottom+band.ptap.bottom: 0.27 um is short of 0.275 (diff/tap.3)} {*derived/named_well.tcl:*: gap band.ndevice.top nwell.bottom: 0.43 um is short of 0.435 (hvdifftap.18)}}
+
+test rules-named-rule-unit {a row that names an entry of another unit fails at its line} -body {
+    load_error [derived named_count {^pair metal1 metal1 0.14 met1.2$} {pair metal1 metal1 row.met1_tracks met1.2}]
+} -match glob -result {*derived/named_count.tcl:*: pair rule row.met1_tracks: entry is in count, not um}
+
+test rules-named-rule-unknown {a row whose rule is neither a length nor an entry fails at its line} -body {
+    list [load_error [derived named_pair {^pair metal1 metal1 0.14 met1.2$} {pair metal1 metal1 metal1.spacing met1.2}]] \
+         [load_error [derived named_gap {^gap implant.upper +row.height +0.38 +n/psd.1$} {gap implant.upper row.height implant.width n/psd.1}]]
+} -match glob -result {{*derived/named_pair.tcl:*: pair: rule metal1.spacing is not a length in um} {*derived/named_gap.tcl:*: gap implant.upper row.height: *}}
 
 test rules-unfinished {an unbalanced brace fails at its line} -body {
     load_error [file join $cases unfinished.tcl]
