@@ -41,7 +41,7 @@ timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, pe
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views update-views retarget check-rows check-pins area block test unit check-separation signoff pending clean
+.PHONY: all rules views update-views retarget check-rows check-pins check-uncoded area block test unit check-separation signoff pending clean
 
 all: rules views retarget
 
@@ -222,6 +222,18 @@ block: $(BLOCK).gds $(BLOCK).report $(BLOCK).v
 	    echo "block: listed miss uxret:area:flow_precision"; \
 	fi
 
+# licon.9, which neither deck that signoff runs codes, on every cell of both
+# rows and on the routed block; with CELL=NAME on that cell's two views alone
+UNCODED := $(foreach cell,$(VIEW_CELLS),build/hd/gds/uxret_hd__$(cell).gds) \
+	$(foreach cell,$(filter $(HV_CELLS),$(VIEW_CELLS)),build/hv/gds/uxret_hv__$(cell).gds) \
+	$(if $(CELL),,$(BLOCK).gds)
+check-uncoded: $(UNCODED)
+	@status=0; \
+	for gds in $^; do \
+	    $(PYTHON_EXE) checks/uncoded.py $$gds || status=1; \
+	done; \
+	exit $$status
+
 test: all $(VENV)/bin/pytest
 	@mkdir -p build/tests
 	$(call timed,unit,tclsh tests/all.tcl -tmpdir build/tests)
@@ -231,6 +243,7 @@ test: all $(VENV)/bin/pytest
 	$(MAKE) --no-print-directory check-pins
 	$(MAKE) --no-print-directory area
 	$(MAKE) --no-print-directory block
+	$(MAKE) --no-print-directory check-uncoded
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 

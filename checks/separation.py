@@ -6,6 +6,8 @@ from fractions import Fraction
 
 import klayout.db as db
 
+from layout_file import CheckError, read_layout
+
 PROGRAM = "checks/separation.py"
 
 DIFF = (65, 20)
@@ -19,10 +21,6 @@ PSDM = (94, 20)
 LABELS = {"li1": (67, 5), "met1": (68, 5)}
 
 NUMBER = re.compile(r"(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-class CheckError(Exception):
-    pass
 
 
 def parse_table(path):
@@ -63,31 +61,6 @@ def parse_table(path):
     if not rows:
         raise CheckError(f"{path}: the hardening table has no rows")
     return rows
-
-
-def read_layout(path, cell_name):
-    layout = db.Layout()
-    try:
-        with open(path, "rb") as gds:
-            if not gds.read(1):
-                raise CheckError(f"{path}: the layout file is empty")
-        layout.read(path)
-    except (OSError, RuntimeError) as error:
-        raise CheckError(f"{path}: cannot read the layout: {error}")
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CheckError(f"{path}: the layout has no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = " ".join(top.name for top in tops) or "none"
-            raise CheckError(f"{path}: expected one top cell, found {names}; choose one with --cell")
-        cell = tops[0]
-
-    cell.flatten(-1, True)
-    return layout, cell
 
 
 class Traced:
@@ -173,6 +146,7 @@ def main():
     try:
         rows = parse_table(arguments.table)
         layout, cell = read_layout(arguments.layout, arguments.cell)
+        cell.flatten(-1, True)
     except CheckError as error:
         print(f"{PROGRAM}: {error}".replace("\n", f"\n{PROGRAM}: "), file=sys.stderr)
         return 2
