@@ -192,7 +192,7 @@ A third review worked the rule table through inv_1 and conb_1 on the 4.07 um row
    * - T1
      - The target row had no NPC band. Magic grows NPC 0.10 um round each poly contact and bridges it only inside one cell. An inv_1 input contact at its keep-out (x = 0.155 um) puts NPC 0.055 um from the edge, so inv_1 beside its mirror image leaves 0.11 um between NPC shapes against the 0.27 um of npc.2. conb_1 fails the same way at both edges.
      - serious
-     - A full-width NPC band from 1.64 to 2.22 um, 0.09 um clear of both device bands (licon.4). Every poly contact lies between 1.74 and 2.075 um (licon.14 from the N devices, licon.9 with psdm.5a from the P devices), so its grown NPC lies inside the band. The table does not load if the band, the window or the clearances are 0.005 um short.
+     - A full-width NPC band from 1.64 to 2.22 um, 0.09 um clear of both device bands (npc.4). Every poly contact lies between 1.74 and 2.075 um (licon.14 from the N devices, licon.9 with psdm.5a from the P devices), so its grown NPC lies inside the band. The table does not load if the band, the window or the clearances are 0.005 um short.
      - tcltest rules-npc-window, rules-npc-low, rules-npc-high, rules-npc-edge, rules-npc-diffusion and rules-polycont-window. The retargeter fails on a poly contact outside the window. signoff's abutment in signoff/uxret_hv.toml, where inv_1 and conb_1 meet their mirror images.
    * - T2
      - MV n diffusion kept 0.215 um from the side edges, a value left from the time when taps sat beside the device bands. inv_1's N row then takes 4 sites instead of 3.
@@ -354,3 +354,28 @@ These cases came up when tmr_reg8 was first placed and routed on SITE uxret_hv a
      - moderate
      - Open. The source library's routed block comes later, and signoff/pending lists the pins with it.
      - none yet
+
+Fourth review
+-------------
+
+A fourth review took the plan for a retargeter that takes cells drawn as the kit draws its hd cells, ran today's vertical pass on copies of the library's cells, and read the built GDS of the target cells with KLayout. K4 concerns cells already built and is mended. K1 to K3 and K5 to K8 concern the second form of the retargeter (item 8), so each stands as a pending row until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K4
+     - PSDM was painted from the n-well edge (1.98 um) upward, so every poly contact at the top of its window (1.82 to 1.99 um) overlapped PSDM by 0.01 um, against licon.9 (0.11 um, no overlap). The built GDS showed it on every poly contact of inv_1 (1), conb_1 (2), maj3_1 (6) and dicelatch_1 (8), and on every instance in the routed block. The kit's KLayout deck marks licon.9 as not coded, and Magic checks poly contact to P diffusion only (0.235 um, licon.9 plus psdm.5a), which equals licon.9 only where PSDM hugs the diffusion, so nothing caught it.
+     - serious
+     - The NSDM to PSDM boundary moves to 2.185 um, psdm.5a below the P device band and licon.9 above the poly contact window, with a gap row for each in the rule table. The project measures licon.9 itself on every cell of both rows and on the routed block. The PSDM hole round a poly contact beside a P device comes with the second form of the retargeter, which first places contacts there.
+     - tcltest rules-implant-boundary and rules-implant-boundary-past (the boundary 0.005 um low or high does not load). pytest test_uncoded (a contact 0.11 um from PSDM straight, diagonally and inside a hole, the same 0.105 um away, touching, overlapping by 0.005 um, two contacts in both orders, gates with no contact, a missing, empty and garbled file). ``make check-uncoded`` in CI. The [[fault]] psdm_at_nwell in signoff/uxret_hv.toml, which puts the boundary back at the n-well edge and is caught on inv_1.
+   * - draw
+     - A draw of six rule-table entries, each lowered by 0.02 um, was caught five times by the rule loader. The sixth, mvtap.spacing, changed no cell, because no script read it and the pair and gap rows for diff/tap.3 held the same 0.27 um as a number. mvdiff.spacing, mvndiff.to_mvpsubdiff, mvndiff.to_nwell, mvpsubdiff.to_nwell, nwell.over_mvpdiff, nwell.over_mvnsubdiff and nwell.width were held twice in the same way.
+     - minor
+     - A pair or gap row may name an entry as its rule, and every row that held one of those lengths as a number now names its entry, so the table holds each length once. The NPC band rows cite npc.4, as the kit's KLayout deck names the rule of NPC to gate, where they cited licon.4.
+     - tcltest rules-named-rule, rules-named-rule-past (mvtap.spacing and mvndiff.to_nwell 0.005 um above what their gap rows hold do not load), rules-named-rule-unit and rules-named-rule-unknown.

@@ -75,6 +75,34 @@ Output and checks
 
 The cell gets the template from the rule table: the n-well band with its 0.18 um side overhang, the pwell, the met1 rails with li1 and contacts on the vertical tracks, the MASKHINTS_HVI property past every edge, full-width PSDM, NSDM, HVNTM and NPC hint bands, the port labels of the source, its LEF class, SITE uxret_hv and LEF symmetry X Y.
 
+The implant bands run the full width of every cell, so the bands of abutted cells merge, and a band at a row edge meets the same band of the flipped row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - from (um)
+     - to (um)
+     - covers
+   * - PSDM
+     - 0
+     - 0.735
+     - the p tap
+   * - NSDM
+     - 0.735
+     - 2.185
+     - the N devices and the poly contact window (1.74 to 2.075 um)
+   * - PSDM
+     - 2.185
+     - 3.395
+     - the P devices
+   * - NSDM
+     - 3.395
+     - 4.07
+     - the n tap
+
+The NSDM to PSDM boundary lies 0.125 um (psdm.5a) below the P device band and not at the n-well edge (1.98 um). From the n-well edge, PSDM overlapped every poly contact at the top of the window by 0.01 um, against licon.9, which asks 0.11 um between a poly contact and PSDM with no overlap. At 2.185 um the boundary lies exactly 0.11 um above the window, and the rule table does not load if either gap is 0.005 um short. Neither deck that signoff runs codes licon.9, so ``make check-uncoded`` measures it with checks/uncoded.py on the GDS of every cell of both rows and of the routed block. The check prints each poly contact that overlaps, touches or lies closer than 0.11 um to PSDM, with its place, and the closest distance of the cell. It fails on any such contact, on a GDS that cannot be read, and on a GDS that has gates but no poly contact.
+
 Magic's default style, drc(fast), then checks the cell alone, and the retargeter prints each error with its place. The full style adds the well-tap and latch-up rules, which a cell without taps meets only in a row, so ``make check-rows`` places every target cell between two uxret_hv__tap_1 and checks that row in drc(full). Every label must lie on shapes of the node it lay on in the source and on no other, or the cell has an error. The cell is saved whatever the checks find, because signoff judges it and a fault build must reach its check. The error count goes into build/hv/mag/uxret_hv__CELL.drc, and ``make retarget`` fails once every cell is done if any count is not zero.
 
 A source is refused with a message naming the file, and no cell is written, for a missing or cut-off file, an unreadable line, a subcell, a layer outside the layer map, contacts that do not fit their device, a device outside its band, a pin with no track and an infeasible graph. A hardening table is refused at its line for a garbled row, and the cell for a node with no label, for a row whose two nodes are one node, for a node with no diffusion of the stated type and for a row that does not fit the row height.

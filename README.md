@@ -18,7 +18,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 | retarget/ | the retargeter (Magic Tcl), the schematic conversion and the row check |
 | views/ | Magic batch script that writes GDS, LEF and the extracted netlist, and the writers of the SITE, the library LEF and the target Verilog models |
 | lef/ | uxret_hv.lef, the committed LEF of the 4.07 um library with its SITE |
-| checks/ | the separation check (KLayout Python) and the pin check (Tcl) |
+| checks/ | the separation check and the licon.9 check (KLayout Python), and the pin check (Tcl) |
 | report/ | the area report (OpenROAD Tcl) and the figures of the lesson "Standard cells: the library's building blocks" |
 | flow/ | the netlist of tmr_reg8 and its generator, the OpenROAD script that places and routes it, and the Magic script that merges its GDS |
 | flow/kit/ | OpenROAD-flow-scripts configurations that floorplan the lesson's two registers on sky130hd |
@@ -37,6 +37,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
     make check-rows        # every target cell between two taps, in Magic's full DRC
     make check-separation  # measures every cell that has a hardening table, on both rows
     make check-pins        # lists the track crossings of every signal pin of the target LEF, and those the router can land on
+    make check-uncoded     # licon.9, poly contact to PSDM, on every cell of both rows and on the routed block
     make area              # the lesson's area figures from the kit, and its two registers floorplanned (doc/area.rst)
     make block             # tmr_reg8 placed, routed and merged to GDS in build/block, with its report and area sum (doc/block.rst)
     make test              # every test and check, signoff run on each configuration, then signoff/pending
@@ -66,8 +67,8 @@ The project is signed off by `signoff`, the sign-off command installed on the ma
 | signoff | sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs |
 | Magic | drawing, GDS and LEF, extraction |
 | Netgen | LVS, called by signoff |
-| KLayout | DRC, called by signoff, and the separation check through the klayout module of $PYTHON_EXE |
-| pytest | tests of the separation check, installed by make test into build/venv from tests/requirements.txt |
+| KLayout | DRC, called by signoff, and the separation and licon.9 checks through the klayout module of $PYTHON_EXE |
+| pytest | tests of the separation and licon.9 checks, installed by make test into build/venv from tests/requirements.txt |
 | ngspice | simulation |
 | OpenROAD | placement and routing of the test block, the area report |
 | OpenROAD-flow-scripts | floorplans of the lesson's registers on sky130hd, from $FLOW_HOME (default /opt/orfs/flow) |
