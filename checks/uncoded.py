@@ -85,7 +85,7 @@ def measure(layout, cell):
         results.append((where, min(distances) if distances else None, None))
 
     results.sort(key=lambda result: (result[0].x, result[0].y))
-    return units, limit, not gates.is_empty(), results
+    return units, limit, not gates.is_empty(), not psdm.is_empty(), results
 
 
 def main():
@@ -100,12 +100,15 @@ def main():
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return 2
 
-    units, limit, has_gate, results = measure(layout, cell)
+    units, limit, has_gate, has_psdm, results = measure(layout, cell)
     name = cell.name
+    if has_gate and not results:
+        print(f"{PROGRAM}: {arguments.layout}: {name} has gates but no poly contact", file=sys.stderr)
+        return 2
+    if has_gate and not has_psdm:
+        print(f"{PROGRAM}: {arguments.layout}: {name} has gates but no psdm (94/20)", file=sys.stderr)
+        return 2
     if not results:
-        if has_gate:
-            print(f"{PROGRAM}: {arguments.layout}: {name} has gates but no poly contact", file=sys.stderr)
-            return 2
         print(f"{name}: licon.9: no gate and no poly contact")
         return 0
 

@@ -66,6 +66,7 @@ def test_closest_of_two_in_either_order(cases, layout, place):
 
 @pytest.mark.parametrize("layout, options, cause", [
     ("gate_only", [], "gate_only.gds: top has gates but no poly contact"),
+    ("gate_without_psdm", [], "gate_without_psdm.gds: top has gates but no psdm (94/20)"),
     ("empty", [], "empty.gds: the layout file is empty"),
     ("garbled", [], "garbled.gds: cannot read the layout"),
     ("nothing", [], "nothing.gds: cannot read the layout"),

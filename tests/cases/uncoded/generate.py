@@ -72,6 +72,12 @@ def gate_only():
     return sketch
 
 
+def gate_without_psdm():
+    sketch = gate_only()
+    sketch.poly_contact(0.5, 1.0)
+    return sketch
+
+
 def no_gate():
     sketch = Sketch()
     sketch.box(DIFF, 0, 0, 1, 0.5)
@@ -107,6 +113,7 @@ def main():
         "far_first": two(0.2, 0.15),
         "near_first": two(0.15, 0.2),
         "gate_only": gate_only(),
+        "gate_without_psdm": gate_without_psdm(),
         "no_gate": no_gate(),
         "diffusion_contact": diffusion_contact(),
         "two_tops": two_tops(),
