@@ -63,7 +63,6 @@ def thousandths(distance2, units):
 
 def measure(layout, cell):
     units = 1 / Fraction(repr(layout.dbu))
-    limit = int(LICON9_UM * units)
     window = int((LICON9_UM + WINDOW_UM) * units)
 
     poly = region(layout, cell, POLY)
@@ -71,13 +70,14 @@ def measure(layout, cell):
     contacts = region(layout, cell, LICON).overlapping(poly)
     psdm = region(layout, cell, PSDM)
 
+    # an overlap is a distance of -1, below every real one
     results = []
     for contact in contacts.each():
         box = contact.bbox()
         where = box.center().to_dtype(layout.dbu)
         overlap = db.Region(contact) & psdm
         if not overlap.is_empty():
-            results.append((where, None, overlap.bbox().to_dtype(layout.dbu)))
+            results.append((where, -1, overlap.bbox().to_dtype(layout.dbu)))
             continue
 
         near = psdm & db.Region(box.enlarged(window, window))
@@ -85,7 +85,7 @@ def measure(layout, cell):
         results.append((where, min(distances) if distances else None, None))
 
     results.sort(key=lambda result: (result[0].x, result[0].y))
-    return units, limit, not gates.is_empty(), not psdm.is_empty(), results
+    return units, not gates.is_empty(), not psdm.is_empty(), results
 
 
 def main():
@@ -100,7 +100,7 @@ def main():
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return 2
 
-    units, limit, has_gate, has_psdm, results = measure(layout, cell)
+    units, has_gate, has_psdm, results = measure(layout, cell)
     name = cell.name
     if has_gate and not results:
         print(f"{PROGRAM}: {arguments.layout}: {name} has gates but no poly contact", file=sys.stderr)
@@ -112,29 +112,26 @@ def main():
         print(f"{name}: licon.9: no gate and no poly contact")
         return 0
 
+    limit2 = (LICON9_UM * units) ** 2
     failing = 0
-    least = None
     for where, distance2, overlap in results:
         place = f"({where.x:.3f}, {where.y:.3f}) um"
         if overlap is not None:
-            failing += 1
             print(f"{name}: licon.9: poly contact at {place} overlaps psdm over {overlap} um")
-            if least is None or least[0] >= 0:
-                least = (-1, f"overlapping at {place}")
-            continue
-        if distance2 is None:
-            continue
-        if distance2 < limit * limit:
-            failing += 1
+        elif distance2 is not None and distance2 < limit2:
             kind = "touches psdm" if distance2 == 0 else f"lies {thousandths(distance2, units)} um from psdm"
             print(f"{name}: licon.9: poly contact at {place} {kind}, limit {float(LICON9_UM):.3f} um")
-        if least is None or distance2 < least[0]:
-            least = (distance2, f"{thousandths(distance2, units)} um at {place}")
+        else:
+            continue
+        failing += 1
 
-    if least is None:
+    measured = [result for result in results if result[1] is not None]
+    if not measured:
         closest = f"none within {float(LICON9_UM + WINDOW_UM):.3f} um of psdm"
     else:
-        closest = f"closest {least[1]}"
+        where, distance2, _ = min(measured, key=lambda result: result[1])
+        place = f"({where.x:.3f}, {where.y:.3f}) um"
+        closest = f"closest overlapping at {place}" if distance2 < 0 else f"closest {thousandths(distance2, units)} um at {place}"
     print(f"{name}: licon.9: {failing} of {len(results)} poly contacts fail, {closest}")
     return 1 if failing else 0
 

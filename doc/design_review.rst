@@ -370,7 +370,7 @@ A fourth review took the plan for a retargeter that takes cells drawn as the kit
      - fix
      - covered by
    * - K4
-     - PSDM was painted from the n-well edge (1.98 um) upward, so every poly contact at the top of its window (1.82 to 1.99 um) overlapped PSDM by 0.01 um, against licon.9 (0.11 um, no overlap). The built GDS showed it on every poly contact of inv_1 (1), conb_1 (2), maj3_1 (6) and dicelatch_1 (8), and on every instance in the routed block. The kit's KLayout deck marks licon.9 as not coded, and Magic checks poly contact to P diffusion only (0.235 um, licon.9 plus psdm.5a), which equals licon.9 only where PSDM hugs the diffusion, so nothing caught it.
+     - PSDM was painted from the n-well edge (1.98 um) upward, so every poly contact of the library, each at 1.82 to 1.99 um inside its window of 1.74 to 2.075 um, overlapped PSDM by 0.01 um, against licon.9 (0.11 um, no overlap). The built GDS showed it on every poly contact of inv_1 (1), conb_1 (2), maj3_1 (6) and dicelatch_1 (8), and on every instance in the routed block. The kit's KLayout deck marks licon.9 as not coded, and Magic checks poly contact to P diffusion only (0.235 um, licon.9 plus psdm.5a), which equals licon.9 only where PSDM hugs the diffusion, so nothing caught it.
      - serious
      - The NSDM to PSDM boundary moves to 2.185 um, psdm.5a below the P device band and licon.9 above the poly contact window, with a gap row for each in the rule table. The project measures licon.9 itself on every cell of both rows and on the routed block. The PSDM hole round a poly contact beside a P device comes with the second form of the retargeter, which first places contacts there.
      - tcltest rules-implant-boundary and rules-implant-boundary-past (the boundary 0.005 um low or high does not load). pytest test_uncoded (a contact 0.11 um from PSDM straight, diagonally and inside a hole, the same 0.105 um away, touching, overlapping by 0.005 um, two contacts in both orders, gates with no contact, gates with no PSDM, a missing, empty and garbled file). ``make check-uncoded`` in CI. The [[fault]] psdm_at_nwell in signoff/uxret_hv.toml, which puts the boundary back at the n-well edge and is caught on inv_1.

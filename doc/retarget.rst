@@ -101,7 +101,7 @@ The implant bands run the full width of every cell, so the bands of abutted cell
      - 4.07
      - the n tap
 
-The NSDM to PSDM boundary lies 0.125 um (psdm.5a) below the P device band and not at the n-well edge (1.98 um). From the n-well edge, PSDM overlapped every poly contact at the top of the window by 0.01 um, against licon.9, which asks 0.11 um between a poly contact and PSDM with no overlap. At 2.185 um the boundary lies exactly 0.11 um above the window, and the rule table does not load if either gap is 0.005 um short. Neither deck that signoff runs codes licon.9, so ``make check-uncoded`` measures it with checks/uncoded.py on the GDS of every cell of both rows and of the routed block. The check prints each poly contact that overlaps, touches or lies closer than 0.11 um to PSDM, with its place, and the closest distance of the cell. It fails on any such contact, on a GDS that cannot be read, and on a GDS that has gates but no poly contact or no PSDM.
+The NSDM to PSDM boundary lies 0.125 um (psdm.5a) below the P device band and not at the n-well edge (1.98 um). From the n-well edge, PSDM overlapped every poly contact of the library, each of which lies at 1.82 to 1.99 um, by 0.01 um, against licon.9, which asks 0.11 um between a poly contact and PSDM with no overlap. At 2.185 um the boundary lies exactly 0.11 um above the window, and the rule table does not load if either gap is 0.005 um short. Neither deck that signoff runs codes licon.9, so ``make check-uncoded`` measures it with checks/uncoded.py on the GDS of every cell of both rows and of the routed block. The check prints each poly contact that overlaps, touches or lies closer than 0.11 um to PSDM, with its place, and the closest distance of the cell. It fails on any such contact, on a GDS that cannot be read, and on a GDS that has gates but no poly contact or no PSDM.
 
 The move touches no diffusion. The closest diffusions of opposite implant, the P devices and the n tap, stay 0.25 um apart against the 0.13 um of n/psdm.7. The strip of NSDM over the n-well between 1.98 and 2.185 um holds no diffusion, so n/psdm.8 is met, and the middle bands of a one-site cell cover 0.696 um2 of NSDM and 0.581 um2 of PSDM against the 0.265 um2 of n/psdm.10a and n/psdm.10b. The HVNTM band does not move.
 
