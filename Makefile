@@ -25,7 +25,8 @@ HV_MAGS := $(foreach cell,$(HV_CELLS),build/hv/mag/uxret_hv__$(cell).mag)
 HV_SCHEMATICS := $(foreach cell,$(HV_CELLS),build/hv/spice/uxret_hv__$(cell).spice)
 RETARGETER := retarget/retarget.tcl retarget/layout.tcl retarget/graph.tcl rules/target.tcl rules/load.tcl rules/checks.tcl
 
-CONFIGURATIONS := uxret_hd uxret_hv
+CONFIGURATIONS := uxret_hd uxret_hv kitref
+JOBS := $(shell nproc)
 
 OPENROAD := openroad -exit -no_init -no_splash
 FLOW_HOME ?= /opt/orfs/flow
@@ -41,7 +42,7 @@ timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, pe
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views update-views retarget check-rows check-pins check-uncoded area block test unit check-separation signoff pending clean
+.PHONY: all rules views update-views retarget lib check-rows check-pins check-uncoded area block test unit check-separation signoff pending clean
 
 all: rules views retarget
 
@@ -82,9 +83,11 @@ build/hv/lef/uxret_hv.lef: views/library.tcl build/hv/lef/site.lef $(foreach cel
 	tclsh views/library.tcl $@ $(filter-out $<,$^)
 
 # the committed views, after a change that moves them
-update-views: $(HV_LIBRARY)
+update-views: $(HV_LIBRARY) $(COMMITTED_LIBERTY) $(COMMITTED_VERILOG)
 	cp build/hv/lef/site.lef views/site.lef
 	cp build/hv/lef/uxret_hv.lef lef/uxret_hv.lef
+	cp $(COMMITTED_LIBERTY) lib/
+	cp $(COMMITTED_VERILOG) verilog/
 
 # Each cell is written even when Magic's DRC finds errors, so that a fault
 # build still reaches its check; the count goes beside the cell and the
@@ -128,6 +131,56 @@ retarget:
 else
 retarget: $(HV_MAGS) $(HV_SCHEMATICS)
 	@$(call drc_clean,$(foreach cell,$(HV_CELLS),uxret_hv__$(cell)))
+endif
+
+# Characterisation. The cells, corners and table points come from
+# char/library.tcl; kitref is the kit's own cells, characterised the same way.
+CHARACTERISER := char/library.tcl char/function.tcl char/deck.tcl char/measure.tcl char/liberty.tcl char/characterise.tcl
+LIBRARIES := uxret_hd uxret_hv kitref
+$(foreach library,$(LIBRARIES),$(eval $(library)_PREFIX := $(shell tclsh char/library.tcl prefix $(library))))
+$(foreach library,$(LIBRARIES),$(eval $(library)_CHARACTERISED := $(shell tclsh char/library.tcl cells $(library))))
+$(foreach library,$(LIBRARIES),$(eval $(library)_CORNERS := $(shell tclsh char/library.tcl corners $(library))))
+TYPICAL = $(firstword $($(1)_CORNERS))
+cell_group = build/lib/$(1)/$(2)/$($(1)_PREFIX)$(3).lib
+corner_cells = $(foreach cell,$(or $(filter $($(1)_CHARACTERISED),$(CELL)),$($(1)_CHARACTERISED)),$(call cell_group,$(1),$(2),$(cell)))
+LIBERTY := $(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS),build/lib/$(library)__$(corner).lib))
+COMMITTED_LIBERTY := $(filter build/lib/uxret_%,$(LIBERTY))
+COMMITTED_VERILOG := build/verilog/uxret_hd.v build/verilog/uxret_hv.v
+
+# the netlists that signoff extract writes, which the arcs check simulates too
+extracted = $(foreach cell,$($(1)_CHARACTERISED),build/extracted/$($(1)_PREFIX)$(cell).spice)
+$(call extracted,uxret_hd) &: $(foreach cell,$(uxret_hd_CHARACTERISED),build/hd/gds/uxret_hd__$(cell).gds cells/$(cell)/uxret_hd__$(cell).spice)
+	signoff extract signoff/uxret_hd.toml $(foreach cell,$(uxret_hd_CHARACTERISED),uxret_hd__$(cell))
+$(call extracted,uxret_hv) &: $(foreach cell,$(uxret_hv_CHARACTERISED),build/hv/gds/uxret_hv__$(cell).gds build/hv/spice/uxret_hv__$(cell).spice)
+	signoff extract signoff/uxret_hv.toml $(foreach cell,$(uxret_hv_CHARACTERISED),uxret_hv__$(cell))
+$(call extracted,kitref) &: signoff/kitref.toml
+	signoff extract signoff/kitref.toml $(foreach cell,$(kitref_CHARACTERISED),sky130_fd_sc_hd__$(cell))
+
+define characterise_rule
+$(call cell_group,$(1),$(2),$(3)): build/extracted/$($(1)_PREFIX)$(3).spice $(CHARACTERISER)
+	@mkdir -p $$(dir $$@)
+	@tclsh char/characterise.tcl $(1) $(3) $(2) $$@
+endef
+$(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS),$(foreach cell,$($(library)_CHARACTERISED), \
+    $(eval $(call characterise_rule,$(library),$(corner),$(cell))))))
+
+define merge_rule
+build/lib/$(1)__$(2).lib: $(foreach cell,$($(1)_CHARACTERISED),$(call cell_group,$(1),$(2),$(cell))) char/merge.tcl
+	tclsh char/merge.tcl $(1) $(2) $$@ $$(filter-out char/merge.tcl,$$^)
+endef
+$(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS),$(eval $(call merge_rule,$(library),$(corner)))))
+
+define verilog_rule
+build/verilog/$(1).v: build/lib/$(1)__$(call TYPICAL,$(1)).lib char/verilog.tcl $(wildcard cells/*/uxret_hd__*.v)
+	tclsh char/verilog.tcl $(1) $$< $$@
+endef
+$(foreach library,uxret_hd uxret_hv,$(eval $(call verilog_rule,$(library))))
+
+# make lib CELL=NAME characterises one cell of both libraries at every corner, and merges nothing
+ifneq ($(CELL),)
+lib: $(foreach library,uxret_hd uxret_hv,$(foreach corner,$($(library)_CORNERS),$(call corner_cells,$(library),$(corner))))
+else
+lib: $(LIBERTY) $(COMMITTED_VERILOG)
 endif
 
 # every target cell between two taps, in Magic's full DRC with the latch-up rules
@@ -236,6 +289,7 @@ check-uncoded: $(UNCODED)
 
 test: all $(VENV)/bin/pytest
 	@mkdir -p build/tests
+	$(call timed,lib,$(MAKE) --no-print-directory -j$(JOBS) lib)
 	$(call timed,unit,tclsh tests/all.tcl -tmpdir build/tests)
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests)
 	$(MAKE) --no-print-directory check-separation
@@ -272,7 +326,7 @@ check-pins: build/hv/lef/uxret_hv.lef
 	tclsh checks/pins.tcl $<
 
 # only SIGNOFF PASS signs off; OPEN passes here while every failure is on signoff/pending
-signoff: all $(BLOCK).odb $(BLOCK).gds $(BLOCK).v
+signoff: all lib $(BLOCK).odb $(BLOCK).gds $(BLOCK).v
 	@for configuration in $(CONFIGURATIONS); do \
 	    $(call timed,signoff-$$configuration,signoff run signoff/$$configuration.toml) \
 	        2>&1 | tee build/signoff-$$configuration.txt; \

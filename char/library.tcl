@@ -1,0 +1,160 @@
+# The libraries that make lib characterises: their cells, corners and table
+# points. The Makefile and every script under char/ read them from here.
+
+namespace eval char {
+    variable corners {
+        tt_025C_1v80 {process tt vdd 1.8 temp 25}
+        ss_100C_1v60 {process ss vdd 1.6 temp 100}
+        tt_025C_3v30 {process tt vdd 3.3 temp 25}
+        ss_100C_3v30 {process ss vdd 3.3 temp 100}
+    }
+
+    # thresholds in percent of the supply, written into every Liberty header
+    variable thresholds {delay 50 slew_lower 20 slew_upper 80}
+
+    # Input slews run from 10 ps to the corner's largest, geometrically, as
+    # the kit's own tables do. Loads run from 0.5 fF to each cell's largest.
+    variable points 7
+    variable least_slew 0.01
+    variable greatest_slew {tt 1.5 ss 5.0}
+    variable least_load 0.0005
+
+    # the table point of every Verilog specify delay, input slew in ns and load in pF
+    variable specify_point {slew 0.1 load 0.005}
+
+    # Each edge starts from settled inputs, and its ramp is followed by a
+    # hold: from 1 ns at the least load to the corner's figure here at the
+    # greatest, in ns. Where the output has not come within the settled
+    # share of the supply, in percent, of its rail by the end of a hold, the
+    # run is repeated with the hold doubled, up to holds runs.
+    variable settle {least 1 tt 4 ss 8}
+    variable settled 1
+    variable holds 4
+
+    variable libraries {
+        uxret_hd {
+            prefix uxret_hd__
+            corners {tt_025C_1v80 ss_100C_1v60}
+            height 2.72
+            lef build/hd/lef/{cell}.lef
+            model cells/{base}/uxret_hd__{base}.v
+            cells {
+                inv_1 {loads {tt 0.181284 ss 0.409708}}
+                conb_1 {}
+                maj3_1 {loads {tt 0.15565 ss 0.331126}}
+            }
+            without_liberty {tap_1 fill_1 dicelatch_1}
+        }
+        uxret_hv {
+            prefix uxret_hv__
+            corners {tt_025C_3v30 ss_100C_3v30}
+            height 4.07
+            lef build/hv/lef/{cell}.lef
+            model cells/{base}/uxret_hd__{base}.v
+            cells {
+                inv_1 {loads {tt 0.085 ss 0.19}}
+                conb_1 {}
+                maj3_1 {loads {tt 0.073 ss 0.163}}
+            }
+            without_liberty {tap_1 fill_1 dicelatch_1}
+        }
+        kitref {
+            prefix sky130_fd_sc_hd__
+            corners {tt_025C_1v80 ss_100C_1v60}
+            height 2.72
+            lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+            cells {
+                inv_1 {loads {tt 0.181284 ss 0.409708} functions {Y !A}}
+                inv_4 {loads {tt 0.563059 ss 1.2169} functions {Y !A} points 13}
+                buf_2 {loads {tt 0.315867 ss 0.669871} functions {X A}}
+                maj3_1 {loads {tt 0.15565 ss 0.331126} functions {X {(A&B)|(A&C)|(B&C)}}}
+            }
+            without_liberty {}
+        }
+    }
+}
+
+proc char::library {name} {
+    variable libraries
+    if {![dict exists $libraries $name]} {
+        error "unknown library $name; the libraries are [dict keys $libraries]"
+    }
+    return [dict get $libraries $name]
+}
+
+proc char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name; the corners are [dict keys $corners]"
+    }
+    return [dict get $corners $name]
+}
+
+proc char::cell {library base} {
+    set cells [dict get [library $library] cells]
+    if {![dict exists $cells $base]} {
+        error "$library has no characterised cell $base; it has [dict keys $cells]"
+    }
+    return [dict get $cells $base]
+}
+
+# n points from least to greatest, each the same factor above the last
+proc char::geometric {least greatest count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values [format %.7g [expr {$least * pow($greatest / $least, double($i) / ($count - 1))}]]
+    }
+    return $values
+}
+
+# a cell's own count of points where its tables bend sharply, else the library's
+proc char::count {library base} {
+    variable points
+    set cell [cell $library $base]
+    if {[dict exists $cell points]} {
+        return [dict get $cell points]
+    }
+    return $points
+}
+
+proc char::slews {library base corner} {
+    variable least_slew
+    variable greatest_slew
+    set process [dict get [corner $corner] process]
+    return [geometric $least_slew [dict get $greatest_slew $process] [count $library $base]]
+}
+
+# an empty list for a cell with no arcs
+proc char::loads {library base corner} {
+    variable least_load
+    set cell [cell $library $base]
+    if {![dict exists $cell loads]} {
+        return {}
+    }
+    set process [dict get [corner $corner] process]
+    return [geometric $least_load [dict get $cell loads $process] [count $library $base]]
+}
+
+proc char::expand {pattern library base} {
+    set prefix [dict get [library $library] prefix]
+    return [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {{cell}} $prefix$base {{base}} $base] $pattern]
+}
+
+# tclsh char/library.tcl prefix|cells|corners|without_liberty LIBRARY, for the Makefile
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv what name
+    if {[catch {char::library $name} library]} {
+        puts stderr "char/library.tcl: $library"
+        exit 1
+    }
+    switch -- $what {
+        prefix { puts [dict get $library prefix] }
+        cells { puts [dict keys [dict get $library cells]] }
+        corners { puts [dict get $library corners] }
+        without_liberty { puts [dict get $library without_liberty] }
+        default {
+            puts stderr "usage: tclsh char/library.tcl prefix|cells|corners|without_liberty LIBRARY"
+            exit 2
+        }
+    }
+}

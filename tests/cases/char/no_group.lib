@@ -1,0 +1,3 @@
+    pin ("A") {
+        direction : "input";
+    }
