@@ -1,0 +1,150 @@
+Characterisation
+================
+
+The characteriser in char/ writes the Liberty of the combinational cells of both libraries, and the Verilog models that carry their delays. It is Tcl, and it drives ngspice in batch mode. Each cell at each corner gets one deck that holds every leakage state and every point of every table, so the kit's models load once for the cell. The deck simulates the netlist that ``signoff extract`` writes to build/extracted, because that is the netlist that signoff's arcs check simulates again.
+
+Cells, corners and table points are given once, in ``char/library.tcl``. The Makefile reads its cell and corner lists from there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - cells
+     - corners
+     - Liberty
+     - Verilog
+   * - uxret_hd
+     - inv_1, conb_1, maj3_1
+     - tt_025C_1v80, ss_100C_1v60
+     - lib/uxret_hd__CORNER.lib
+     - verilog/uxret_hd.v
+   * - uxret_hv
+     - inv_1, conb_1, maj3_1
+     - tt_025C_3v30, ss_100C_3v30
+     - lib/uxret_hv__CORNER.lib
+     - verilog/uxret_hv.v
+   * - kitref
+     - sky130_fd_sc_hd__inv_1, inv_4, buf_2, maj3_1
+     - tt_025C_1v80, ss_100C_1v60
+     - build/lib/kitref__CORNER.lib
+     - none
+
+The DICE latch, tap_1 and fill_1 have no Liberty. The latch's constraints come with its own characterisation, and tap and fill cells have no entry, as in the kit's Liberty. Their Verilog models are in the library's Verilog all the same.
+
+Commands
+--------
+
+``make lib`` extracts the netlists, characterises every cell of the three libraries at every corner, and merges each library's cells at a corner into one Liberty file. ``make lib CELL=NAME`` characterises one cell of uxret_hd and uxret_hv at their corners and merges nothing. ``make update-views`` copies the built Liberty and Verilog of uxret_hd and uxret_hv into lib/ and verilog/, and signoff's rebuilt check holds the committed files equal to the built ones. CI runs ``make -j lib`` on every core.
+
+Each cell's run folder is build/lib/run/LIBRARY/CORNER/CELL, which keeps the deck and the ngspice output. A run that fails stops ``make lib`` with the library, cell, corner and cause, and leaves no cell group behind. A missing netlist, an unknown corner, an ngspice error or a non-zero exit, a measure that did not trigger, a value that is not a finite number and an output cut short before its last line all fail this way. The merge fails on a cell group file that holds no cell group, or one that is not closed, and writes no Liberty then.
+
+Tables
+------
+
+Every table is indexed by input slew and output load. The slews run geometrically from 10 ps to 1.5 ns at tt and to 5 ns at ss, 7 points, as the kit's own tables run. The loads run geometrically from 0.5 fF to a greatest load for each cell and corner, 7 points. A cell may have more points where its tables bend sharply. The greatest loads of uxret_hd are those of the kit's inv_1 and maj3_1, which have the same output devices. Those of uxret_hv were chosen so that the rising output slew at the greatest input slew is near 1.5 ns at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - greatest load at tt
+     - greatest load at ss
+     - points
+   * - uxret_hd__inv_1, kit inv_1
+     - 181.284 fF
+     - 409.708 fF
+     - 7
+   * - uxret_hd__maj3_1, kit maj3_1
+     - 155.65 fF
+     - 331.126 fF
+     - 7
+   * - uxret_hv__inv_1
+     - 85 fF
+     - 190 fF
+     - 7
+   * - uxret_hv__maj3_1
+     - 73 fF
+     - 163 fF
+     - 7
+   * - kit inv_4
+     - 563.059 fF
+     - 1216.9 fF
+     - 13
+   * - kit buf_2
+     - 315.867 fF
+     - 669.871 fF
+     - 7
+
+Each table point is one transient. The input is a straight ramp between the rails, whose 20 to 80 % time is the table's input slew, so the whole ramp takes the slew divided by 0.6. The input rises, is held, then falls, and each edge starts from settled inputs. The hold after each ramp runs from 1 ns at the least load to 4 ns (tt) or 8 ns (ss) at the greatest. Where the output has not come within 1 % of the supply of its rail by the end of a hold, the deck runs the point again with the hold doubled, four runs at most, and then reports the point as unsettled, which fails the cell. The greatest time step grows from 2 ps at the least load to 20 ps at the greatest, plus 1/200 of the ramp, and is never more than a fifth of the ramp. In a trial run during development, not part of CI, these steps moved no delay or slew of uxret_hv__inv_1 at tt by more than 1.7 ps or 0.7 %, whichever is larger, and no internal energy by more than 0.9 fJ, against steps of at most 0.5 ps.
+
+Definitions
+-----------
+
+The figures follow the definitions of signoff's arcs check, so that it can compare them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - input at 50 % of the supply to output at 50 %
+   * - slew
+     - output from 20 % to 80 % of the supply, with no derating
+   * - side state
+     - every state of the other inputs in which the input switches the output; each table point takes the state with the slower delay, and that state's slew and energy
+   * - pin capacitance
+     - charge drawn from the input's source over its rising edge and until the output settles, divided by the supply (rise_capacitance), and the same over the falling edge (fall_capacitance), at the table's middle point and the larger over side states; capacitance is their mean
+   * - leakage
+     - supply current times supply in each input state at DC, in nW; cell_leakage_power is the mean of the states
+   * - internal energy
+     - supply energy over the edge's window, less leakage over the window and, on a rising output, the energy the supply gave the load (load times supply times the level reached), in pJ; rise_power and fall_power add up to the cell's energy for one cycle
+   * - area
+     - LEF width times the row height, 2.72 or 4.07 um
+
+An arc whose sense is not the same in every side state is refused, because no cell needs one yet. The Liberty header gives the 50 % delay thresholds, the 20 and 80 % slew thresholds and a slew derate of 1, and a comment in it names the straight-ramp driver.
+
+Verilog models
+--------------
+
+``char/verilog.tcl`` writes the library's Verilog from each cell's function model under its library name. Each cell with arcs gets a specify block. Its delays are the cell_rise and cell_fall tables of the typical corner at input slew 0.1 ns and load 5 fF, interpolated linearly between the table's points, and a comment in the module says so. tcltest char-specify reads the fall delay of uxret_hv__inv_1 back from the Liberty by hand and finds it in the Verilog.
+
+Searches
+--------
+
+``char::search`` writes a bisection as a .control while loop with a limit on its steps by count. The DICE latch's setup, hold and pulse width will use it. A search that runs out of steps before its bracket closes fails the run. tcltest char-search finds the resistance that delays a 1 pF load by 1 ns within 2 ohm of 1 ns / (1 pF ln 2), and char-search-limit stops the same search at three steps.
+
+Checks of the figures
+---------------------
+
+signoff's arcs check simulates again one grid point of each table, and any sharp bend, and compares capacitance, three leakage states and each pin's energy. tcltest char-second-simulation holds the energy, rise capacitance and leakage of uxret_hv__inv_1 at tt to a deck of its own, which runs one cycle in a single window with a 1 ps step and loads the models through ``.lib``. It bounds energy to 3 %, capacitance to 2 % and leakage to 1 %.
+
+The kit as reference
+--------------------
+
+kitref characterises the kit's inv_1, inv_4, buf_2 and maj3_1 on the netlists that ``signoff extract signoff/kitref.toml`` writes from the kit's layout, and signoff's reference check compares the tables with the kit's Liberty. At tt_025C_1v80 the median error of 1656 entries is 4.5 %, within the 10 % bound, and inv_1 is furthest at 9.0 % (signoff run in CI on a clean clone of commit 4db0a09). Its rising output is 25 % slower than the kit's table, and its falling output 4 % faster.
+
+At ss_100C_1v60 the median was 12.4 % in a signoff run with the ss lib named, on the working tree that became commit 7dcaed0, which differed from it only in the ss corner's lib, past the bound. Every table but inv_1's rising ones is 4 to 21 % faster than the kit's in median, and inv_1 rises 18 % slower. At tt the same tables lie within 11 % of the kit's in median, but for inv_1's rising ones. The characteriser's thresholds, slew derate and ramp are those of the kit's ss header, and signoff's arcs check agreed with the ss tables, so the characteriser simulates what it states. In a trial run of inv_1's ss deck with the kit's libs.tech/ngspice models in place of libs.tech/combined, its tables stayed 14 to 27 % from the kit's ss tables in median. The kit's tables were evidently made with other models or another netlist. The ss corner of signoff/kitref.toml therefore names no lib, and signoff/pending lists it.
+
+The kit's index grid is coarse for signoff's check between points, which allows 5 % or 2 ps. With 7 points, the check failed on inv_4 at tt, where a fall delay near zero at slow input slews bends sharply, and at ss. inv_4 therefore has 13 points in both indexes, and the check passes on every table. A probe of every cell centre of inv_4 at ss, not part of CI, still found 6 of 144 centres of the cell_fall table past 5 % or 2 ps at input slews above 2 ns and loads below 5 fF, so a table's value between points there is less certain than signoff's single check suggests.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - result
+   * - signoff arcs, uxret_hd and uxret_hv
+     - every table of inv_1 and maj3_1 within 5 % or 2 ps of ngspice at both corners
+   * - signoff liberty and logic, uxret_hd and uxret_hv
+     - pass for inv_1, conb_1 and maj3_1; the DICE latch is listed as pending
+   * - signoff reference, kitref
+     - 4.5 % median at tt_025C_1v80; ss_100C_1v60 listed as pending
+   * - make lib, all three libraries
+     - 131 s wall and 476 CPU-s on 8 cores, in CI on a clean clone of commit 4db0a09
+   * - model load
+     - under 1 s with the kit's model files included one by one, against about 8 s through ``.lib`` of sky130.lib.spice
+
+Loading the models through the explicit includes of the kit's section, as ``char::model_lines`` writes them, took 0.8 s where ``.lib`` took 8.4 s on the same deck, so a deck for each cell and corner is no longer forced by load time. It is kept because a cell's states and points share one run folder and one ngspice output.

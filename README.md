@@ -7,7 +7,7 @@ uxret is a standard-cell library for SkyWater SKY130 control logic that must tol
 | uxret_hd | 2.72 um, abuts sky130_fd_sc_hd | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt | 1.8 V |
 | uxret_hv | 4.07 um, 11 met1 pitches of 0.37 um | uxret_hv, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5 | 3.3 V |
 
-The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). Liberty, the source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
+The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). A Tcl characteriser writes the Liberty of inv_1, conb_1 and maj3_1 on both rows with ngspice, and the library Verilog with specify delays from it (doc/characterisation.rst). OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). The DICE latch's Liberty, the source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
 
 ## Layout of the repository
 
@@ -18,12 +18,15 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 | retarget/ | the retargeter (Magic Tcl), the schematic conversion and the row check |
 | views/ | Magic batch script that writes GDS, LEF and the extracted netlist, and the writers of the SITE, the library LEF and the target Verilog models |
 | lef/ | uxret_hv.lef, the committed LEF of the 4.07 um library with its SITE |
+| char/ | the characteriser (Tcl), with the libraries' cells, corners and table points in char/library.tcl |
+| lib/ | the committed Liberty of both libraries at their corners |
+| verilog/ | the committed Verilog of both libraries, with specify delays |
 | checks/ | the separation check and the licon.9 check (KLayout Python), and the pin check (Tcl) |
 | report/ | the area report (OpenROAD Tcl) and the figures of the lesson "Standard cells: the library's building blocks" |
 | flow/ | the netlist of tmr_reg8 and its generator, the OpenROAD script that places and routes it, and the Magic script that merges its GDS |
 | flow/kit/ | OpenROAD-flow-scripts configurations that floorplan the lesson's two registers on sky130hd |
 | signoff/ | sign-off configurations, locked limits, the pending list |
-| doc/ | design review, source cells, retargeter, views, test block, area report |
+| doc/ | design review, source cells, retargeter, views, characterisation, the two rows compared, test block, area report |
 | benches/ | simulation studies and benches |
 | tests/ | tcltest and pytest cases, their inputs in tests/cases/, files taken from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 
@@ -31,9 +34,11 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 
     make                   # builds every view of every cell that exists, into build/
     make views CELL=NAME   # one cell's views on both rows, as a fault build does
-    make update-views      # copies the rebuilt views/site.lef and lef/uxret_hv.lef into the project
+    make update-views      # copies the rebuilt views/site.lef, lef/uxret_hv.lef, Liberty and Verilog into the project
     make retarget          # the source cells on the 4.07 um row, into build/hv/mag and build/hv/spice
     make retarget SRC=path/to/uxret_hd__NAME.mag   # a cell of your own, with its views
+    make lib               # Liberty of every characterised cell at every corner, the library Verilog, and the kit's cells as reference
+    make lib CELL=NAME     # one cell of both libraries at their corners
     make check-rows        # every target cell between two taps, in Magic's full DRC
     make check-separation  # measures every cell that has a hardening table, on both rows
     make check-pins        # lists the track crossings of every signal pin of the target LEF, and those the router can land on
@@ -44,7 +49,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 
 `make test` is what CI runs (.ci/run). `make` first loads the rule table with `tclsh rules/load.tcl rules/target.tcl`, which checks it against its own rules and stops the build with the file, line and entry of any fault. A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
 
-The committed views/site.lef and lef/uxret_hv.lef are generated. After a change that moves them, `make update-views` copies the rebuilt files over them, and signoff's rebuilt check fails until that is done.
+The committed views/site.lef, lef/uxret_hv.lef, lib/*.lib and verilog/*.v are generated. After a change that moves them, `make update-views` copies the rebuilt files over them, and signoff's rebuilt check fails until that is done.
 
 ## A cell of your own
 
@@ -58,7 +63,7 @@ The steps were tried from this README alone on a copy of uxret_hd__inv_1. Copied
 
 ## Sign-off
 
-The project is signed off by `signoff`, the sign-off command installed on the machine, run whole on each library as `signoff run signoff/uxret_hd.toml` and `signoff run signoff/uxret_hv.toml`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI allows while the library is being built. No release is made while signoff/pending holds a row.
+The project is signed off by `signoff`, the sign-off command installed on the machine, run whole on each library as `signoff run signoff/uxret_hd.toml` and `signoff run signoff/uxret_hv.toml`, and on the characteriser's run of the kit's own cells as `signoff run signoff/kitref.toml`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI allows while the library is being built. No release is made while signoff/pending holds a row.
 
 ## Tools
 
@@ -69,7 +74,7 @@ The project is signed off by `signoff`, the sign-off command installed on the ma
 | Netgen | LVS, called by signoff |
 | KLayout | DRC, called by signoff, and the separation and licon.9 checks through the klayout module of $PYTHON_EXE |
 | pytest | tests of the separation and licon.9 checks, installed by make test into build/venv from tests/requirements.txt |
-| ngspice | simulation |
+| ngspice | characterisation and simulation |
 | OpenROAD | placement and routing of the test block, the area report |
 | OpenROAD-flow-scripts | floorplans of the lesson's registers on sky130hd, from $FLOW_HOME (default /opt/orfs/flow) |
 | tclsh with tcllib | scripts and tcltest |
