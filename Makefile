@@ -177,8 +177,11 @@ endef
 $(foreach library,uxret_hd uxret_hv,$(eval $(call verilog_rule,$(library))))
 
 # make lib CELL=NAME characterises one cell of both libraries at every corner, and merges nothing
-ifneq ($(CELL),)
+ifneq ($(filter $(CELL),$(uxret_hd_CHARACTERISED) $(uxret_hv_CHARACTERISED)),)
 lib: $(foreach library,uxret_hd uxret_hv,$(foreach corner,$($(library)_CORNERS),$(call corner_cells,$(library),$(corner))))
+else ifneq ($(CELL),)
+lib:
+	@echo "make lib: $(CELL) has no Liberty yet; the characterised cells are $(sort $(uxret_hd_CHARACTERISED) $(uxret_hv_CHARACTERISED))" >&2; exit 1
 else
 lib: $(LIBERTY) $(COMMITTED_VERILOG)
 endif
