@@ -102,6 +102,15 @@ proc char::read_run {text cell} {
     return [dict create leakage $leakage points $points searches $searches]
 }
 
+# a side state with the switching pin at a level, in the cell's input order
+proc char::input_state {cell side pin value} {
+    set state {}
+    foreach input [dict get $cell inputs] {
+        dict set state $input [expr {$input eq $pin ? $value : [dict get $side $input]}]
+    }
+    return $state
+}
+
 # leakage in nW of one input state
 proc char::leakage_power {run cell state} {
     return [expr {-[dict get $run leakage [state_key $state]] * [dict get $cell vdd] * 1e9}]
@@ -127,8 +136,8 @@ proc char::arc_tables {run cell arc} {
                 foreach field $arc_fields value $measures {
                     set $field $value
                 }
-                set high [leakage_power $run $cell [dict replace $side $pin 1]]
-                set low [leakage_power $run $cell [dict replace $side $pin 0]]
+                set high [leakage_power $run $cell [input_state $cell $side $pin 1]]
+                set low [leakage_power $run $cell [input_state $cell $side $pin 0]]
                 set energy1 [expr {-$supply1 * $vdd - $high * 1e-9 * ($end1 - $start * 1e-9)}]
                 set energy2 [expr {-$supply2 * $vdd - $low * 1e-9 * ($end2 - $end1)}]
 

@@ -371,4 +371,24 @@ test char-second-simulation {energy, input capacitance and leakage of uxret_hv__
     removeDirectory second
 } -result {1 1 1}
 
+test char-input-state {a side state with its switching pin takes the cell's input order} -body {
+    set maj3 [dict create inputs {A B C}]
+    char::state_key [char::input_state $maj3 {A 1 C 0} B 1]
+} -result 110
+
+# B of maj3_1 rises the output in the slower side state A high, C low, so
+# its rising window holds the state 110; a leakage of 1 mA there takes
+# 3.3 mW over the 9.5 ns window, 31.35 pJ, from the rise energy
+test char-leakage-window {the rise energy loses the leakage of the state after the edge} -body {
+    set maj3 [dict replace $inv name uxret_hv__maj3_1 inputs {A B C} outputs Y functions {Y (A&B)|(C&(A|B))}]
+    dict set maj3 arcs [char::arcs [dict get $maj3 functions] {A B C}]
+    dict set maj3 states [char::assignments {A B C}]
+    set arc [lindex [dict get $maj3 arcs] 1]
+    set text [made_up_output $maj3]
+    set quiet [dict get [char::arc_tables [char::read_run $text $maj3] $maj3 $arc] rise_power]
+    set leaky [string map {"uxret leakage 110 -1e-11" "uxret leakage 110 -1e-3"} $text]
+    set loud [dict get [char::arc_tables [char::read_run $leaky $maj3] $maj3 $arc] rise_power]
+    list [dict get $arc pin] [format %.2f [expr {[lindex $quiet 0] - [lindex $loud 0]}]]
+} -result {B 31.35}
+
 cleanupTests
