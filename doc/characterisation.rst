@@ -41,7 +41,7 @@ Each cell's run folder is build/lib/run/LIBRARY/CORNER/CELL, which keeps the dec
 Tables
 ------
 
-Every table is indexed by input slew and output load. The slews run geometrically from 10 ps to 1.5 ns at tt and to 5 ns at ss, 7 points, as the kit's own tables run. The loads run geometrically from 0.5 fF to a greatest load for each cell and corner, 7 points. A cell may have more points where its tables bend sharply. The greatest loads of uxret_hd are those of the kit's inv_1 and maj3_1, which have the same output devices. Those of uxret_hv were chosen so that the rising output slew at the greatest input slew is near 1.5 ns at tt.
+Every table is indexed by input slew and output load. The slews run geometrically from 10 ps to 1.5 ns at tt and to 5 ns at ss, 7 points, as the kit's own tables run. The loads run geometrically from 0.5 fF to a greatest load for each cell and corner, 7 points. A cell may have more points where its tables bend sharply. The greatest loads of uxret_hd are those of the kit's inv_1 and maj3_1, which have the same output devices. Those of uxret_hv were chosen so that the rising output slew at the greatest input slew and load is 1.5 ns for inv_1 and 1.3 ns for maj3_1 at tt, as the kit's inv_1 reaches 1.5 ns at its own greatest load.
 
 .. list-table::
    :header-rows: 1

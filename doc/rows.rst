@@ -1,7 +1,7 @@
 The two rows compared
 =====================
 
-The same three cells are characterised on both rows, so the cost of the thick-oxide row can be read from their Liberty. uxret_hd's cells use nfet_01v8 and pfet_01v8_hvt at 1.8 V on the 2.72 um row, and uxret_hv's the 5 V devices, nfet_g5v0d10v5 and pfet_g5v0d10v5 with 0.5 um gates, at 3.3 V on the 4.07 um row. The figures below are read from lib/uxret_hd__tt_025C_1v80.lib and lib/uxret_hv__tt_025C_3v30.lib as committed at 4db0a09, at input slew 0.1 ns and load 5 fF as the Verilog delays are, and interpolated between table points.
+The same three cells are characterised on both rows, so the cost of the thick-oxide row can be read from their Liberty. uxret_hd's cells use nfet_01v8 and pfet_01v8_hvt at 1.8 V on the 2.72 um row, and uxret_hv's the 5 V devices, nfet_g5v0d10v5 and pfet_g5v0d10v5 with 0.5 um gates, at 3.3 V on the 4.07 um row. The figures below are read from lib/uxret_hd__tt_025C_1v80.lib and lib/uxret_hv__tt_025C_3v30.lib as committed at c6e9db2, at input slew 0.1 ns and load 5 fF as the Verilog delays are, and interpolated between table points.
 
 .. list-table::
    :header-rows: 1
