@@ -140,6 +140,7 @@ LIBRARIES := uxret_hd uxret_hv kitref
 $(foreach library,$(LIBRARIES),$(eval $(library)_PREFIX := $(shell tclsh char/library.tcl prefix $(library))))
 $(foreach library,$(LIBRARIES),$(eval $(library)_CHARACTERISED := $(shell tclsh char/library.tcl cells $(library))))
 $(foreach library,$(LIBRARIES),$(eval $(library)_CORNERS := $(shell tclsh char/library.tcl corners $(library))))
+$(foreach library,$(LIBRARIES),$(if $($(library)_CORNERS),,$(error char/library.tcl gives no corners for $(library))))
 TYPICAL = $(firstword $($(1)_CORNERS))
 cell_group = build/lib/$(1)/$(2)/$($(1)_PREFIX)$(3).lib
 corner_cells = $(foreach cell,$(or $(filter $($(1)_CHARACTERISED),$(CELL)),$($(1)_CHARACTERISED)),$(call cell_group,$(1),$(2),$(cell)))
@@ -154,7 +155,7 @@ $(call extracted,uxret_hd) &: $(foreach cell,$(uxret_hd_CHARACTERISED),build/hd/
 $(call extracted,uxret_hv) &: $(foreach cell,$(uxret_hv_CHARACTERISED),build/hv/gds/uxret_hv__$(cell).gds build/hv/spice/uxret_hv__$(cell).spice)
 	signoff extract signoff/uxret_hv.toml $(foreach cell,$(uxret_hv_CHARACTERISED),uxret_hv__$(cell))
 $(call extracted,kitref) &: signoff/kitref.toml
-	signoff extract signoff/kitref.toml $(foreach cell,$(kitref_CHARACTERISED),sky130_fd_sc_hd__$(cell))
+	signoff extract signoff/kitref.toml $(foreach cell,$(kitref_CHARACTERISED),$(kitref_PREFIX)$(cell))
 
 define characterise_rule
 $(call cell_group,$(1),$(2),$(3)): build/extracted/$($(1)_PREFIX)$(3).spice $(CHARACTERISER)
