@@ -140,8 +140,11 @@ LIBRARIES := uxret_hd uxret_hv kitref
 $(foreach library,$(LIBRARIES),$(eval $(library)_PREFIX := $(shell tclsh char/library.tcl prefix $(library))))
 $(foreach library,$(LIBRARIES),$(eval $(library)_CHARACTERISED := $(shell tclsh char/library.tcl cells $(library))))
 $(foreach library,$(LIBRARIES),$(eval $(library)_CORNERS := $(shell tclsh char/library.tcl corners $(library))))
+$(foreach library,$(LIBRARIES),$(eval $(library)_MODEL := $(shell tclsh char/library.tcl model $(library))))
 $(foreach library,$(LIBRARIES),$(if $($(library)_CORNERS),,$(error char/library.tcl gives no corners for $(library))))
 TYPICAL = $(firstword $($(1)_CORNERS))
+# $(call model,LIBRARY,CELL) is the cell's function model, empty for the kit's cells
+model = $(subst {cell},$($(1)_PREFIX)$(2),$(subst {base},$(2),$($(1)_MODEL)))
 cell_group = build/lib/$(1)/$(2)/$($(1)_PREFIX)$(3).lib
 corner_cells = $(foreach cell,$(or $(filter $($(1)_CHARACTERISED),$(CELL)),$($(1)_CHARACTERISED)),$(call cell_group,$(1),$(2),$(cell)))
 LIBERTY := $(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS),build/lib/$(library)__$(corner).lib))
@@ -158,7 +161,7 @@ $(call extracted,kitref) &: signoff/kitref.toml
 	signoff extract signoff/kitref.toml $(foreach cell,$(kitref_CHARACTERISED),$(kitref_PREFIX)$(cell))
 
 define characterise_rule
-$(call cell_group,$(1),$(2),$(3)): build/extracted/$($(1)_PREFIX)$(3).spice $(CHARACTERISER)
+$(call cell_group,$(1),$(2),$(3)): build/extracted/$($(1)_PREFIX)$(3).spice $(call model,$(1),$(3)) $(CHARACTERISER)
 	@mkdir -p $$(dir $$@)
 	@tclsh char/characterise.tcl $(1) $(3) $(2) $$@
 endef
@@ -172,7 +175,8 @@ endef
 $(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS),$(eval $(call merge_rule,$(library),$(corner)))))
 
 define verilog_rule
-build/verilog/$(1).v: build/lib/$(1)__$(call TYPICAL,$(1)).lib char/verilog.tcl $(wildcard cells/*/uxret_hd__*.v)
+build/verilog/$(1).v: build/lib/$(1)__$(call TYPICAL,$(1)).lib char/verilog.tcl \
+		$(foreach cell,$($(1)_CHARACTERISED) $(shell tclsh char/library.tcl without_liberty $(1)),$(call model,$(1),$(cell)))
 	tclsh char/verilog.tcl $(1) $$< $$@
 endef
 $(foreach library,uxret_hd uxret_hv,$(eval $(call verilog_rule,$(library))))

@@ -98,8 +98,8 @@ proc char::cell_group {cell run area} {
             lappend rise [middle [dict get $figures rise_capacitance]]
             lappend fall [middle [dict get $figures fall_capacitance]]
         }
-        set rise [max $rise]
-        set fall [max $fall]
+        set rise [tcl::mathfunc::max {*}$rise]
+        set fall [tcl::mathfunc::max {*}$fall]
         lappend lines "        pin (\"$pin\") \{" \
             "            direction : \"input\";" \
             "            capacitance : [figure [expr {($rise + $fall) / 2}]];" \
@@ -202,41 +202,6 @@ proc char::header {library corner command} {
         "        variable_2 : total_output_net_capacitance;" \
         "    \}"]
     return [join $lines \n]\n
-}
-
-# The cell groups of a Liberty text, as name and text. A group whose braces
-# do not close, or text outside any cell group, is an error.
-proc char::cell_groups {text source} {
-    set groups {}
-    set depth 0
-    set current ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {$depth == 0} {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {![regexp {^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{\s*$} $line -> name]} {
-                error "$source:$number: text outside a cell group: [string trim $line]"
-            }
-            set current [list $line]
-            set start $number
-        } else {
-            lappend current $line
-        }
-        incr depth [expr {[regexp -all {\{} $line] - [regexp -all {\}} $line]}]
-        if {$depth < 0} {
-            error "$source:$number: a brace closes what was never opened"
-        }
-        if {$depth == 0} {
-            lappend groups $name [join $current \n]
-        }
-    }
-    if {$depth != 0} {
-        error "$source:$start: the cell group of $name is not closed, so the file is cut off"
-    }
-    return $groups
 }
 
 # A Liberty text as a tree of groups, each {type arguments body}, where the

@@ -50,7 +50,7 @@ namespace eval char {
             corners {tt_025C_3v30 ss_100C_3v30}
             height 4.07
             lef build/hv/lef/{cell}.lef
-            model cells/{base}/uxret_hd__{base}.v
+            model build/hv/verilog/{cell}.v
             cells {
                 inv_1 {loads {tt 0.085 ss 0.19}}
                 conb_1 {}
@@ -140,7 +140,7 @@ proc char::expand {pattern library base} {
     return [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {{cell}} $prefix$base {{base}} $base] $pattern]
 }
 
-# tclsh char/library.tcl prefix|cells|corners|without_liberty LIBRARY, for the Makefile
+# tclsh char/library.tcl prefix|cells|model|corners|without_liberty LIBRARY, for the Makefile
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv what name
     if {[catch {char::library $name} library]} {
@@ -150,10 +150,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     switch -- $what {
         prefix { puts [dict get $library prefix] }
         cells { puts [dict keys [dict get $library cells]] }
+        model { puts [expr {[dict exists $library model] ? [dict get $library model] : ""}] }
         corners { puts [dict get $library corners] }
         without_liberty { puts [dict get $library without_liberty] }
         default {
-            puts stderr "usage: tclsh char/library.tcl prefix|cells|corners|without_liberty LIBRARY"
+            puts stderr "usage: tclsh char/library.tcl prefix|cells|model|corners|without_liberty LIBRARY"
             exit 2
         }
     }

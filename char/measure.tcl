@@ -168,8 +168,8 @@ proc char::arc_tables {run cell arc} {
                 dict lappend tables ${edge}_transition [expr {$transition * 1e9}]
                 dict lappend tables ${edge}_power [expr {$energy * 1e12}]
             }
-            dict lappend tables rise_capacitance [expr {[max [dict get $candidates input_rise]] * 1e12}]
-            dict lappend tables fall_capacitance [expr {[max [dict get $candidates input_fall]] * 1e12}]
+            dict lappend tables rise_capacitance [expr {[tcl::mathfunc::max {*}[dict get $candidates input_rise]] * 1e12}]
+            dict lappend tables fall_capacitance [expr {[tcl::mathfunc::max {*}[dict get $candidates input_fall]] * 1e12}]
         }
     }
     return $tables
@@ -181,16 +181,6 @@ proc char::slowest {candidates} {
     foreach candidate [lrange $candidates 1 end] {
         if {[lindex $candidate 0] > [lindex $best 0]} {
             set best $candidate
-        }
-    }
-    return $best
-}
-
-proc char::max {values} {
-    set best [lindex $values 0]
-    foreach value [lrange $values 1 end] {
-        if {$value > $best} {
-            set best $value
         }
     }
     return $best

@@ -36,13 +36,14 @@ foreach path $fragments {
     }
     set body [read $handle]
     close $handle
-    if {[catch {char::cell_groups $body $path} groups]} {
-        stop $groups
+    if {[catch {char::parse_liberty $body $path} tree]} {
+        stop $tree
     }
-    if {[dict keys $groups] ne [list $expected]} {
-        stop "$path: holds the cell groups {[dict keys $groups]}, not the one group $expected"
+    set found [lmap item $tree {concat [lrange $item 1 1] [lindex $item 2 0]}]
+    if {[llength $tree] != 1 || [lindex $tree 0 0] ne "group" || [lindex $found 0] ne [list cell $expected]} {
+        stop "$path: holds {[join $found {, }]}, not the one cell group $expected"
     }
-    append text "\n" [dict get $groups $expected] "\n"
+    append text "\n" [string trimright $body] "\n"
 }
 append text "\}\n"
 

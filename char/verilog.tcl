@@ -1,6 +1,6 @@
 # run as: tclsh char/verilog.tcl LIBRARY LIBERTY OUTPUT
-# The library's Verilog models, each cell's function model under its own
-# name, with specify delays from the cell_rise and cell_fall tables of the
+# The library's Verilog models, each cell's own model as the build writes
+# it, with specify delays from the cell_rise and cell_fall tables of the
 # typical corner's Liberty.
 
 set folder [file dirname [file normalize [info script]]]
@@ -90,12 +90,10 @@ set prefix [dict get $setting prefix]
 foreach base [concat [dict keys [dict get $setting cells]] [dict get $setting without_liberty]] {
     set path [char::expand [dict get $setting model] $library $base]
     set model [read_text $path]
-    set from [file rootname [file tail $path]]
     set name $prefix$base
-    if {[regexp -all -line {^\s*module\s} $model] != 1 || ![regexp -line "^\\s*module\\s+$from\\M" $model]} {
-        stop "$path: holds no single module $from"
+    if {[regexp -all -line {^\s*module\s} $model] != 1 || ![regexp -line "^\\s*module\\s+$name\\M" $model]} {
+        stop "$path: holds no single module $name"
     }
-    regsub -line "^(\\s*module\\s+)$from\\M" $model "\\1$name" model
     if {[dict exists [dict get $setting cells] $base]} {
         set block [specify $name]
         if {$block ne ""} {

@@ -107,7 +107,7 @@ An arc whose sense is not the same in every side state is refused, because no ce
 Verilog models
 --------------
 
-``char/verilog.tcl`` writes the library's Verilog from each cell's function model under its library name. Each cell with arcs gets a specify block. Its delays are the cell_rise and cell_fall tables of the typical corner at input slew 0.1 ns and load 5 fF, interpolated linearly between the table's points, and a comment in the module says so. tcltest char-specify reads the fall delay of uxret_hv__inv_1 back from the Liberty by hand and finds it in the Verilog.
+``char/verilog.tcl`` gathers each cell's own model into the library's Verilog: the source models under cells/ for uxret_hd, and the target models that ``make views`` writes to build/hv/verilog for uxret_hv. The characteriser reads each cell's function from the same model. Each cell with arcs gets a specify block. Its delays are the cell_rise and cell_fall tables of the typical corner at input slew 0.1 ns and load 5 fF, interpolated linearly between the table's points, and a comment in the module says so. tcltest char-specify reads the fall delay of uxret_hv__inv_1 back from the Liberty by hand and finds it in the Verilog.
 
 Searches
 --------

@@ -33,7 +33,7 @@ Every cell's views are written by Magic in batch mode from its layout, by ``view
    * - Verilog model
      - build/hv/verilog/CELL.v
      - ``views/verilog.tcl``, the source model under the target cell's name
-     - a single cell's model; signoff reads the library's Verilog with its specify delays, which make lib writes
+     - the cell's function for the characteriser, and its part of the library's Verilog, which make lib writes with specify delays
 
 Characterisation simulates the netlist that ``signoff extract`` writes, not the extracted netlist above, because that is the one signoff simulates again. The target library's SITE is uxret_hv, 0.48 by 4.07 um, class CORE with symmetry Y. Its cells carry symmetry X Y, tap_1 is class CORE WELLTAP and fill_1 is CORE SPACER.
 

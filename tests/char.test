@@ -53,12 +53,12 @@ proc made_up_output {cell} {
 proc characterise {text {status 0} {corner tt_025C_3v30} {netlist 1}} {
     global root cases
     set folder [makeDirectory characterise]
-    file mkdir $folder/bin $folder/build/hv/lef $folder/build/extracted $folder/cells/inv_1
+    file mkdir $folder/bin $folder/build/hv/lef $folder/build/hv/verilog $folder/build/extracted
     if {$netlist} {
         file copy $cases/uxret_hv__inv_1.spice $folder/build/extracted/
     }
     file copy $cases/uxret_hv__inv_1.lef $folder/build/hv/lef/
-    file copy $root/cells/inv_1/uxret_hd__inv_1.v $folder/cells/inv_1/
+    file copy $root/cells/inv_1/uxret_hd__inv_1.v $folder/build/hv/verilog/uxret_hv__inv_1.v
     write_file $folder/canned.out $text
     write_file $folder/bin/ngspice "#!/bin/sh\ncat '$folder/canned.out'\nexit $status\n"
     file attributes $folder/bin/ngspice -permissions 0755
@@ -213,11 +213,11 @@ test char-merge-no-group {a cell group file that holds no cell group fails and l
     set folder [makeDirectory fragments]
     file copy $cases/no_group.lib $folder/uxret_hv__inv_1.lib
     lassign [merge $folder/uxret_hv__inv_1.lib] failed message left
-    list $failed [string match {char/merge.tcl: */uxret_hv__inv_1.lib:1: text outside a cell group: pin ("A")*} $message] $left
+    list $failed $message $left
 } -cleanup {
     removeDirectory fragments
     removeDirectory merged
-} -result {1 1 0}
+} -match glob -result {1 {char/merge.tcl: */uxret_hv__inv_1.lib: holds {pin A}, not the one cell group uxret_hv__inv_1} 0}
 
 test char-merge-cut {a cell group that is not closed fails and leaves no Liberty} -body {
     set folder [makeDirectory fragments]
@@ -226,7 +226,7 @@ test char-merge-cut {a cell group that is not closed fails and leaves no Liberty
 } -cleanup {
     removeDirectory fragments
     removeDirectory merged
-} -match glob -result {1 {*uxret_hv__inv_1.lib:1: the cell group of uxret_hv__inv_1 is not closed, so the file is cut off} 0}
+} -match glob -result {1 {char/merge.tcl: */uxret_hv__inv_1.lib: a group is not closed, so the text is cut off} 0}
 
 test char-merge-missing {a missing cell group file fails and leaves no Liberty} -body {
     merge [file join [temporaryDirectory] nowhere uxret_hv__inv_1.lib]
@@ -302,13 +302,31 @@ test char-specify {the Verilog fall delay of uxret_hv__inv_1 is its cell_fall ta
         [expr {[lindex $loads 2] < 0.005 && 0.005 < [lindex $loads 3]}] [expr {$fall eq $hand}]
 } -result {1 1 1}
 
-test char-greatest-first {the greater capacitance is taken when it comes first} -body {
-    char::max {3.5e-15 3.1e-15}
-} -result 3.5e-15
+# The made-up output draws 3 fC in both side states of A; here one draws
+# 5 fC, 1.515 fF over 3.3 V, in the first state and then in the second.
+proc maj3_cell {} {
+    global inv
+    set maj3 [dict replace $inv name uxret_hv__maj3_1 inputs {A B C} outputs Y functions {Y (A&B)|(C&(A|B))}]
+    dict set maj3 arcs [char::arcs [dict get $maj3 functions] {A B C}]
+    dict set maj3 states [char::assignments {A B C}]
+    return $maj3
+}
 
-test char-greatest-second {the greater capacitance is taken when it comes second} -body {
-    char::max {3.1e-15 3.5e-15}
-} -result 3.5e-15
+proc rise_capacitance {index} {
+    set maj3 [maj3_cell]
+    set text [made_up_output $maj3]
+    regsub -all "(uxret arc A Y $index (\\S+ ){8})-3e-15" $text {\1-5e-15} text
+    set arc [lindex [dict get $maj3 arcs] 0]
+    lsort -unique [dict get [char::arc_tables [char::read_run $text $maj3] $maj3 $arc] rise_capacitance]
+}
+
+test char-greatest-first {the greater input charge gives the capacitance when its side state comes first} -body {
+    format %.6f [rise_capacitance 0]
+} -result 0.001515
+
+test char-greatest-second {the greater input charge gives the capacitance when its side state comes second} -body {
+    format %.6f [rise_capacitance 1]
+} -result 0.001515
 
 # A second simulation of uxret_hv__inv_1 at tt_025C_3v30, in a deck of its
 # own: one cycle at the table point of input slew 0.1224745 ns and load
