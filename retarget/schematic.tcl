@@ -12,6 +12,9 @@ namespace eval schematic {
     }
     variable source_prefix uxret_hd__
     variable target_prefix uxret_hv__
+
+    # parameters of the source layout, which LVS does not compare
+    variable dropped {sa sb sd area perim topography ad as pd ps nrd nrs}
 }
 
 # Sourcing the loader again would empty a table that the caller has loaded.
@@ -99,13 +102,16 @@ proc schematic::read_cards {path} {
 
 # conversion
 
-# the target schematic of one source file, as text
-proc schematic::convert {path} {
+# the target schematic of one source file, as text, with the subcircuit
+# named target
+proc schematic::convert {path target} {
     variable script
     variable source_prefix
     variable target_prefix
 
+    set cell [string range $target [string length $target_prefix] end]
     set body {}
+    set names {}
     set state before
     foreach card [read_cards $path] {
         lassign $card kind number text
@@ -125,10 +131,15 @@ proc schematic::convert {path} {
                 error "$where: a second .subckt; a cell's schematic holds one"
             }
             set name [lindex $words 1]
-            if {![string match $source_prefix?* $name]} {
-                error "$where: .subckt '$name' is not named $source_prefix*"
+            if {$name eq ""} {
+                error "$where: .subckt with no name"
             }
-            set target $target_prefix[string range $name [string length $source_prefix] end]
+            if {[string match -nocase $source_prefix* $name]} {
+                set named [string range $name [string length $source_prefix] end]
+                if {![string equal -nocase $named $cell]} {
+                    error "$where: .subckt $name is cell '$named', but the output $target is cell '$cell'"
+                }
+            }
             set start $number
             set state inside
             lappend body [join [lreplace $words 1 1 $target]]
@@ -136,7 +147,7 @@ proc schematic::convert {path} {
             if {$state ne "inside"} {
                 error "$where: .ends with no .subckt"
             }
-            if {[llength $words] > 2 || ([llength $words] == 2 && [lindex $words 1] ne $name)} {
+            if {[llength $words] > 2 || ([llength $words] == 2 && ![string equal -nocase [lindex $words 1] $name])} {
                 error "$where: [join $words] does not end .subckt $name"
             }
             set state after
@@ -145,12 +156,18 @@ proc schematic::convert {path} {
                 append ends " $target"
             }
             lappend body $ends
-        } elseif {[string match x* $keyword] && $state eq "inside"} {
-            lappend body [device $where $words]
-        } elseif {[string match x* $keyword]} {
+        } elseif {[string match {[mx]*} $keyword] && $state eq "inside"} {
+            set line [device $where $words]
+            set written [string tolower [lindex $line 0]]
+            if {[dict exists $names $written]} {
+                error "$where: [lindex $words 0] would be written as [lindex $line 0], the name of the device at line [dict get $names $written]"
+            }
+            dict set names $written $number
+            lappend body $line
+        } elseif {[string match {[mx]*} $keyword]} {
             error "$where: device [lindex $words 0] outside a .subckt"
         } else {
-            error "$where: cannot read this line, expected .subckt, .ends or an X device"
+            error "$where: cannot read this line, expected .subckt, .ends or an M or X device"
         }
     }
 
@@ -164,9 +181,21 @@ proc schematic::convert {path} {
     return [join [list $header {*}$body] \n]\n
 }
 
-# one X device line with its model, W and L converted
+# The subcircuit is named after the output file, as make names the cell.
+proc schematic::target_name {out} {
+    variable target_prefix
+    set name [file tail $out]
+    if {![regexp "^${target_prefix}(.+)\\.spice\$" $name -> cell] || [regexp {\s} $cell]} {
+        error "$out: the output must be named ${target_prefix}NAME.spice, after the cell"
+    }
+    return [file rootname $name]
+}
+
+# one M or X device line as an X device of the target model, with W and L
+# converted
 proc schematic::device {where words} {
     variable models
+    variable dropped
 
     # nodes and model, then parameters
     set positional {}
@@ -184,33 +213,61 @@ proc schematic::device {where words} {
     if {[llength $positional] != 6} {
         error "$where: $device: expected four nodes and a model, found [expr {[llength $positional] - 1}] words"
     }
+
+    # model, bare as CDL writes it or full
     set model [lindex $positional 5]
-    if {![dict exists $models [string tolower $model]]} {
+    set lower [string tolower $model]
+    if {![dict exists $models $lower]} {
+        set lower sky130_fd_pr__$lower
+    }
+    if {![dict exists $models $lower]} {
         error "$where: $device: model $model has no target device"
     }
-    set polarity [dict get $models [string tolower $model]]
+    set polarity [dict get $models $lower]
     lset positional 5 [target::get device.${polarity}fet]
 
-    # W and L
+    # an M device becomes an X device of the target model
+    if {[string match -nocase m* $device]} {
+        lset positional 0 X$device
+    }
+
+    # parameters
     set seen {}
     set converted {}
     foreach {key value} $parameters {
         set lower [string tolower $key]
-        if {$lower in {w l}} {
-            if {$lower in $seen} {
-                error "$where: $device: $lower= given twice"
+        if {$lower in $seen} {
+            error "$where: $device: $lower= given twice"
+        }
+        lappend seen $lower
+        switch -- $lower {
+            w - l {
+                if {[catch {length_nm $value} nm]} {
+                    error "$where: $device: $key=$value $nm"
+                }
+                if {$lower eq "w"} {
+                    lappend converted w=[target_width $polarity [um $nm]]
+                } else {
+                    lappend converted l=[target_length [um $nm]]
+                }
             }
-            lappend seen $lower
-            if {[catch {positive_nm $value}]} {
-                error "$where: $device: $key=$value is not a length in um"
+            m {
+                if {[catch {count $value} count]} {
+                    error "$where: $device: $key=$value is not a positive whole number of devices"
+                }
+                lappend converted m=$count
             }
-            if {$lower eq "w"} {
-                set value [target_width $polarity $value]
-            } else {
-                set value [target_length $value]
+            mult {
+                if {[catch {count $value} count] || $count ne "1"} {
+                    error "$where: $device: $key=$value is not read, only mult=1 is"
+                }
+            }
+            default {
+                if {$lower ni $dropped} {
+                    error "$where: $device: parameter $key=$value is not read by the conversion"
+                }
             }
         }
-        lappend converted $key=$value
     }
     foreach lower {w l} {
         if {$lower ni $seen} {
@@ -218,6 +275,54 @@ proc schematic::device {where words} {
         }
     }
     join [concat $positional $converted]
+}
+
+# A length as whole nanometres. A plain number is in um, as the source
+# schematics write it, so a plain number longer than the source row is taken
+# to be nanometres that lost their unit, and refused.
+proc schematic::length_nm {text} {
+    if {[regexp -nocase {^[0-9.]+e[-+]?[0-9]+$} $text]} {
+        error "is in exponent form; give it in um or with its unit, as 0.65 or 650n"
+    }
+    if {![regexp {^([0-9]+)(?:\.([0-9]*))?([A-Za-z]*)$} $text -> whole fraction unit]} {
+        error "is not a length in um"
+    }
+    set fraction [string trimright $fraction 0]
+    set number [expr {$fraction eq "" ? $whole : "$whole.$fraction"}]
+    switch -- [string tolower $unit] {
+        "" - u - um {
+            if {[catch {target::to_nm $number} nm]} {
+                error "is not on 1 nm"
+            }
+        }
+        n - nm {
+            if {$fraction ne ""} {
+                error "is not on 1 nm"
+            }
+            set nm [scan $whole %d]
+        }
+        default {
+            error "has the unit '$unit'; a length is in um, or in u, um, n or nm"
+        }
+    }
+    if {$nm <= 0} {
+        error "is not a length in um"
+    }
+
+    set row [target::to_nm [target::source_row row_height]]
+    if {$unit eq "" && $nm > $row} {
+        error "has no unit and is longer than the [um $row] um source row; a length in nm needs its unit, n or nm"
+    }
+    return $nm
+}
+
+# a positive whole number, without leading zeros
+proc schematic::count {text} {
+    set digits [string trimleft $text 0]
+    if {![regexp {^[0-9]+$} $text] || $digits eq ""} {
+        error "$text is not a positive whole number"
+    }
+    return $digits
 }
 
 # Paths inside the repository are written from its root, so that the header
@@ -244,13 +349,17 @@ proc schematic::main {arguments} {
         puts stderr "$out: the output would replace its source"
         return 2
     }
+    if {[catch {target_name $out} target]} {
+        puts stderr $target
+        return 2
+    }
 
     # An old output is removed first, so that a failed run leaves none.
     set part $out.part
     file delete -force $out $part
     if {[catch {
         target::load [file join $root rules target.tcl]
-        set text [convert $source]
+        set text [convert $source $target]
         file mkdir [file dirname $out]
         set handle [open $part w]
         puts -nonewline $handle $text
