@@ -379,3 +379,8 @@ A fourth review took the plan for a retargeter that takes cells drawn as the kit
      - minor
      - A pair or gap row may name an entry as its rule, and every row that held one of those lengths as a number now names its entry, so the table holds each length once. The NPC band rows cite npc.4, as the kit's KLayout deck names the rule of NPC to gate, where they cited licon.4.
      - tcltest rules-named-rule, rules-named-rule-past (mvtap.spacing and mvndiff.to_nwell 0.005 um above what their gap rows hold do not load), rules-named-rule-unit and rules-named-rule-unknown.
+   * - draw 2
+     - A second draw of six rule-table entries, with seed 20261220 and each lowered by 0.02 um, went through make retarget, make check-rows and the tcltest cases. Three were caught and two changed no cell. hvi.bottom_extension at 0.175 um in place of 0.195 um changed every cell and passed every check, signoff's drc, abutment and lvs on the five retargeted cells among them.
+     - minor
+     - The entry is a choice above a bound, not a rule. The only rule is its gap row, which holds the hint 0.08 um below the bottom edge, over the HVI that Magic grows from the tap's p tap. 0.195 um is the top's extension, so that a row flipped or not puts the edge of the block's HVI at one distance from the core edge, and the table's comment gives that reason.
+     - tcltest rules-hvi-bottom (0.08 um loads and 0.075 um does not).

@@ -1,14 +1,16 @@
 Retargeter
 ==========
 
-The retargeter takes a hand-placed cell of the 2.72 um unithd row to the 4.07 um thick-oxide row. It runs as ``retarget/retarget.tcl`` inside ``magic -dnull -noconsole`` with the sky130A technology, reads the flat source .mag and the rule table rules/target.tcl, and writes build/hv/mag/uxret_hv__CELL.mag. The placement itself is plain Tcl (retarget/layout.tcl and retarget/graph.tcl), so its tests run in tclsh. Magic paints the result, checks it and saves it. The schematic is converted by its own script, retarget/schematic.tcl, which shares the rule table and no code with the layout path, so that LVS compares two independent results.
+The retargeter takes a hand-placed cell of the 2.72 um unithd row to the 4.07 um thick-oxide row. It runs as ``retarget/retarget.tcl`` inside ``magic -dnull -noconsole`` with the sky130A technology, reads the source .mag and the rule table rules/target.tcl, and writes build/hv/mag/uxret_hv__CELL.mag. The placement itself is plain Tcl (retarget/layout.tcl and retarget/graph.tcl), so its tests run in tclsh. Magic paints the result, checks it and saves it. The schematic is converted by its own script, retarget/schematic.tcl, which shares the rule table and no code with the layout path, so that LVS compares two independent results.
 
 Placement
 ---------
 
 Every rectangle of the source keeps its identity. Each has a bottom and a top edge variable in y and a left and a right one in x. Both axes are solved on one kind of constraint graph: edges that must coincide share a variable, and every other rule is an arc that holds one edge at least a distance above another. Positions are the longest path from the bounds, found by relaxing the variables in source order. The pass limit is one more than the number of arcs that point against source order, and a change in the pass after it is a positive cycle, which the retargeter reports with the arcs of the cycle as an infeasible cell. A cell is never written from an unfinished solve.
 
-Rectangles that touch in the source and belong to one region (diffusion, poly, li1 or metal1, with each contact in the regions it joins) keep their order, and edges that meet stay together. Different shapes of a region and the rule table's pairs keep their spacing. Contacts keep their size, a gate takes the L of the table and W from the source W times the polarity's factor (down to the grid, at least 0.42 um), and other shapes keep the smaller of their source width and the layer's least width. A li1 or metal1 shape of one rectangle also keeps the width that its least area needs. Labels may slide within the shapes they lie on. In x that means the shapes a label overlaps at its placed y, because a pin moved onto a track in y may have left some of the shapes it lay on in the source.
+Rectangles that touch in the source and belong to one region (diffusion, poly, li1 or metal1, with each contact in the regions it joins) keep their order, and edges that meet stay together. Different shapes of a region and the rule table's pairs keep their spacing. Contacts keep their size, a gate takes the L of the table and W from the source W times the polarity's factor (down to the grid, at least 0.42 um), and other shapes keep the smaller of their source width and the layer's least width. A li1 or metal1 shape of one rectangle also keeps the width that its least area needs. A contact drawn over one larger li1, poly or met1 rectangle keeps, on each side where the rectangle runs past it in the source, that overhang up to 0.08 um for li1 and poly (li.5, licon.8a) and 0.06 um for met1 (met1.5). Magic saves such a shape as strips round the contact, whose own widths hold it, so this serves cells written by hand. Labels may slide within the shapes they lie on. In x that means the shapes a label overlaps at its placed y, because a pin moved onto a track in y may have left some of the shapes it lay on in the source.
+
+A region of several rectangles can be narrower where it steps than any of its rectangles, across the two inner corners of the step, which is how Magic measures a width. Every pair of inner corners that face each other across a region in the source is a step. The step keeps the region's least width across its corners, or its source width where that is smaller. Where the step is taller than it is wide and at least the least width across, the vertical pass holds its height at the least width, so no cut through it can be narrower, whatever the horizontal pass does. Otherwise the vertical pass holds the source height, and the horizontal pass holds the step's width at what the placed height leaves of the least width. Both passes then keep every cut through the region at the layer's least width or its source width, whether the region is one rectangle or several.
 
 The vertical pass comes first. The source row is cut at the features of the cell, each of which has a fixed place on the target row.
 
@@ -293,3 +295,93 @@ Two faults of the retargeter are planted by signoff's faults check in every whol
      - keeps each nfet at its source L and W as the 1.8 V nmos type, and skips the n device band check that the source W would fail
      - make views CELL=inv_1
      - lvs, on the size of the inv_1 nfet
+
+Source forms
+------------
+
+The reader takes a cell as Magic writes it. Shapes are ``rect`` lines under a layer. The length unit is 0.01 um times N / D of the ``magscale N D`` line, or 0.01 um where the line is absent, and every length is read in the 0.005 um unit of the target row. A length off that grid is refused at its line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - read as
+   * - ``rlabel LAYER [s] X1 Y1 X2 Y2 POSITION TEXT``
+     - a label, sticky or not
+   * - ``flabel LAYER [s] X1 Y1 X2 Y2 POSITION FONT SIZE ROTATION DX DY TEXT``
+     - a label with a font, whose font, size, rotation and offset are dropped
+   * - ``port INDEX SIDES [USE DIRECTION [SHAPE]]``
+     - the port of the label before it, with use and direction default where none are given, and the shape, such as abutment, kept on the target port
+   * - ``use CELL ...`` with its transform and box
+     - a subcell, which Magic flattens before the cell is placed
+
+Each label goes to the target cell by its layer and port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - label
+     - on the target cell
+   * - a port of use signal or default on li1 or metal1
+     - a pin, placed on its shape and on a track
+   * - a port of use power or ground, or any label on nwell or pwell
+     - a supply label at its place on the template, once for each name
+   * - no port, on li1 or metal1
+     - a label on its shape, which names a node for the hardening table
+   * - no port, on any other layer, such as the comment label with the cell's name
+     - dropped, and named in the log
+   * - a port on any other layer
+     - refused, because a pin must be on li1 or metal1
+
+A cell with subcells is loaded by Magic with the source's folder in its search path, flattened with Magic's ``flatten`` and saved as OUT/flat/CELL_flat.mag, build/hv/flat under make. The reader takes the shapes and labels of that file with the outline and properties of the source, and the log names the subcells. A line that the reader cannot read is refused with its file and line, among them a garbled ``flabel``, a ``port`` line with no label before it, a triangle and a second port for one label.
+
+The tcltest case magic-forms runs tests/cases/retarget/magic_forms.tcl, which paints the shapes of the library's inv_1 through Magic twice and lets Magic save them. One copy has font labels, sticky labels, port shapes on the rails, ports on the wells, a sticky comment label and its input pad in a subcell. The other is flat with plain ``rlabel`` lines. Both retarget to the same cell with 0 Magic DRC errors, and the comment label is dropped and named in the log.
+
+Schematic forms
+---------------
+
+``tclsh retarget/schematic.tcl SOURCE.spice OUT.spice`` writes the target schematic of one cell. Each MOS device of the source becomes an X device of the thick-oxide model of its polarity, with W scaled by the polarity's width_factor down to the grid and at least gate.width, and L at least gate.length. The converter reads the library's own schematics, which hold X devices with full model names, and netlists in the form of the kit's CDL, which hold M devices, bare model names, continuation lines and the parameters of the source layout.
+
+An M device is written as an X device named X followed by the name of the M device. The source models are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt and pfet_01v8_lvt, each bare or with the sky130_fd_pr__ prefix. A continuation line joins the card before it, and comment lines, ``*.PININFO`` among them, pass through unchanged. Keywords, model names and parameter keys are read in any case.
+
+The parameters of a device are treated as follows. The layout parameters are dropped so that LVS compares W, L and multiplicity alone, and m is kept because LVS counts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - output
+   * - w, l
+     - converted as above
+   * - m
+     - kept, and must be a positive whole number
+   * - mult
+     - dropped if 1, and any other value is refused
+   * - sa, sb, sd, area, perim, topography, ad, as, pd, ps, nrd, nrs
+     - dropped
+   * - any other
+     - refused
+
+W and L are read from their decimal text as whole nanometres, so 650n is exactly 650 nm. The unit letters are read in any case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - examples
+     - read as
+   * - plain number, in um
+     - 0.65
+     - 650 nm
+   * - u or um
+     - 0.65u, 0.65um
+     - 650 nm
+   * - n or nm
+     - 650n, 650nm
+     - 650 nm
+
+A plain number longer than the height of the source row, which the rule table's loader reads from the kit's LEF, is refused as a length in nm that has lost its unit. So 650 is refused, 2.72 is read as 2.72 um, and 2.725 is refused. Exponent forms such as 6.5e-7, other units and lengths that are not on 1 nm are refused.
+
+The output file must be named uxret_hv__NAME.spice, and its subcircuit is named uxret_hv__NAME. This is the name that ``make retarget SRC=path/to/uxret_hd__NAME.mag`` gives the cell. A source named without the prefix, path/to/foo.mag, gives uxret_hv__foo, and its schematic path/to/foo.spice is written to build/hv/spice/uxret_hv__foo.spice. A .subckt named uxret_hd__NAME must name the same cell. A .subckt of any other name, such as a kit-style name or a user's own, is renamed. Where the source's .ends repeats the subcircuit's name, the output's repeats the target name.
+
+A refused source gives a message with the file and the first line of the card, exit status 1 and no output. The source is refused for a model outside the list, a refused parameter or length, two output devices whose names differ at most in case, a .subckt of the source row named after another cell, and a line that is not a .subckt, an .ends, an M or X device, a comment or a continuation. An output file not named after a cell is refused with exit status 2 and left as it was.

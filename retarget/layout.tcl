@@ -53,6 +53,8 @@ proc retarget::um {units} {
 
 # reading the source
 
+# Magic writes the cell's unit as magscale N D, 0.01 um times N / D, and
+# leaves the line out at N = D = 1. Every length comes back in 0.005 um.
 proc retarget::read_mag {path} {
     if {![file readable $path]} {
         error "$path: cannot read it"
@@ -64,15 +66,17 @@ proc retarget::read_mag {path} {
     set tiles {}
     set labels {}
     set properties {}
+    set uses {}
     set section ""
     set scale ""
     set ended 0
     set number 0
     foreach line [split $text \n] {
         incr number
+        set where $path:$number
         if {$ended} {
             if {[string trim $line] ne ""} {
-                error "$path:$number: text after << end >>"
+                error "$where: text after << end >>"
             }
             continue
         }
@@ -86,52 +90,99 @@ proc retarget::read_mag {path} {
             continue
         }
         if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
-            set scale "$numerator $denominator"
-        } elseif {[regexp {^<< (\S+) >>$} $line -> section]} {
+            if {$scale ne ""} {
+                error "$where: magscale after the cell's shapes"
+            }
+            if {$numerator == 0 || $denominator == 0} {
+                error "$where: magscale $numerator $denominator is not a scale"
+            }
+            set scale [list $numerator $denominator]
+            continue
+        }
+        if {$scale eq ""} {
+            set scale {1 1}
+        }
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
             if {$section eq "end"} {
                 set ended 1
             }
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            if {$section in {"" labels properties}} {
-                error "$path:$number: a rect outside a layer"
+            if {$section in {"" labels properties use}} {
+                error "$where: a rect outside a layer"
             }
             if {$x2 <= $x1 || $y2 <= $y1} {
-                error "$path:$number: an empty rect"
+                error "$where: an empty rect"
             }
             if {$section ne "checkpaint"} {
-                lappend tiles [list $section $x1 $y1 $x2 $y2]
+                lappend tiles [list $section {*}[lmap value [list $x1 $y1 $x2 $y2] {file_units $where $scale $value}]]
             }
-        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+        } elseif {$section eq "labels" && [regexp {^([rf])label (\S+)(?: s)? (-?\d+) (-?\d+) (-?\d+) (-?\d+) (\d+) (.*)$} $line -> form layer x1 y1 x2 y2 - rest]} {
+            if {$form eq "f"} {
+                if {![regexp {^\S+ \d+ -?\d+ -?\d+ -?\d+ (\S+)$} $rest -> name]} {
+                    error "$where: cannot read the font, size, rotation and offset of \"$line\""
+                }
+            } elseif {![regexp {^(\S+)$} $rest -> name]} {
+                error "$where: cannot read \"$line\""
+            }
+            lassign [lmap value [list $x1 $y1 $x2 $y2] {file_units $where $scale $value}] x1 y1 x2 y2
             lappend labels [dict create layer $layer x1 $x1 y1 $y1 x2 $x2 y2 $y2 name $name port ""]
-        } elseif {[regexp {^port (\d+) \S+ (\S+) (\S+)$} $line -> index use direction]} {
-            if {![llength $labels]} {
-                error "$path:$number: a port with no label"
+        } elseif {[regexp {^port (\d+) ([nsew]+)(?: (\S+) (\S+)(?: (\S+))?)?$} $line -> index sides use direction shape]} {
+            if {![llength $labels] || $section ne "labels"} {
+                error "$where: a port with no label before it"
+            }
+            if {[dict get [lindex $labels end] port] ne ""} {
+                error "$where: a second port for one label"
+            }
+            if {$use eq ""} {
+                set use default
+                set direction default
             }
             set last [lindex $labels end]
-            dict set last port [list $index $use $direction]
+            dict set last port [list $index $use $direction $shape]
             lset labels end $last
         } elseif {$section eq "properties" && [regexp {^string (\S+) (.*)$} $line -> name value]} {
             dict set properties $name $value
-        } elseif {[regexp {^use } $line]} {
-            error "$path:$number: the layout holds a subcell; flatten it first"
+        } elseif {[regexp {^use (\S+)} $line -> name]} {
+            lappend uses $name
+            set section use
+        } elseif {$section eq "use" && [regexp {^(transform|box|array)( -?\d+)+$} $line]} {
+            continue
         } else {
-            error "$path:$number: cannot read \"$line\""
+            error "$where: cannot read \"$line\""
         }
     }
     if {!$ended} {
         error "$path: no << end >>, so the layout is cut off"
     }
-    if {$scale ne "1 2"} {
-        error "$path: magscale is \"$scale\", not 1 2"
+    set box ""
+    if {[dict exists $properties FIXED_BBOX]} {
+        set box [dict get $properties FIXED_BBOX]
+        if {[llength $box] != 4 || [llength [lmap number $box {expr {[string is integer -strict $number] ? [continue] : $number}}]]} {
+            error "$path: FIXED_BBOX \"$box\" is not four numbers"
+        }
+        set box [lmap value $box {file_units "$path: FIXED_BBOX" $scale $value}]
     }
-    if {![dict exists $properties FIXED_BBOX]} {
-        error "$path: no FIXED_BBOX, so the cell has no outline"
+    dict create path $path tiles $tiles labels $labels properties $properties box $box uses $uses
+}
+
+proc retarget::file_units {where scale value} {
+    lassign $scale numerator denominator
+    set product [expr {2 * $numerator * $value}]
+    if {$product % $denominator} {
+        error "$where: $value at magscale $numerator $denominator is off the 0.005 um grid"
     }
-    set box [dict get $properties FIXED_BBOX]
-    if {[llength $box] != 4 || [llength [lmap number $box {expr {[string is integer -strict $number] ? [continue] : $number}}]]} {
-        error "$path: FIXED_BBOX \"$box\" is not four numbers"
+    expr {$product / $denominator}
+}
+
+# A cell that Magic flattened keeps the outline and properties of its source.
+proc retarget::flattened {layout flat} {
+    foreach key {properties box path} {
+        dict set flat $key [dict get $layout $key]
     }
-    dict create path $path tiles $tiles labels $labels properties $properties box $box
+    if {[llength [dict get $flat uses]]} {
+        error "[dict get $layout path]: the flattened cell still holds subcells"
+    }
+    return $flat
 }
 
 # Target type of a source layer, or "well" for what the template redraws.
@@ -164,6 +215,9 @@ proc retarget::model {layout} {
     set cell(count) 0
     set path [dict get $layout path]
 
+    if {[dict get $layout box] eq ""} {
+        error "$path: no FIXED_BBOX, so the cell has no outline"
+    }
     lassign [dict get $layout box] bx1 by1 bx2 by2
     set source_height [units [target::source_row row_height]]
     if {$by1 != 0 || $by2 != $source_height || $bx1 != 0} {
@@ -210,25 +264,36 @@ proc retarget::model {layout} {
         set cell($index,rail) $rail
     }
 
+    # Supplies are redrawn on the template, once each. A label that names
+    # no port and lies off li1 and met1 names no pin, so it is dropped and
+    # the log names it.
     set cell(supplies) {}
+    set cell(dropped) {}
+    set supplies {}
+    if {[llength [dict get $layout uses]]} {
+        error "$path: the layout holds a subcell; flatten it first"
+    }
     foreach label [dict get $layout labels] {
         dict with label {}
-        if {$port eq ""} {
-            set use signal
-        } else {
-            set use [lindex $port 1]
-        }
+        set use [expr {$port eq "" ? "default" : [lindex $port 1]}]
         if {$layer in {nwell pwell} || $use in {power ground}} {
-            lappend cell(supplies) $label
+            if {![dict exists $supplies $name] || ([dict get $supplies $name port] eq "" && $port ne "")} {
+                dict set supplies $name $label
+            }
             continue
         }
         if {[catch {target_type $layer} type] || $type ni {locali metal1}} {
-            error "$path: label $name is on $layer, not on li1 or metal1"
+            if {$port ne ""} {
+                error "$path: port $name is on $layer, and a pin must be on li1 or metal1"
+            }
+            lappend cell(dropped) [list $name $layer]
+            continue
         }
         set index [add_tile $type label $x1 $y1 $x2 $y2]
         set cell($index,name) $name
         set cell($index,port) $port
     }
+    set cell(supplies) [dict values $supplies]
     set cell(properties) [dict get $layout properties]
 }
 
@@ -412,18 +477,7 @@ proc retarget::spacing {i j} {
 # least x (or y) distance that keeps two boxes a rule apart when the other
 # axis leaves the given gap
 proc retarget::euclid {rule gap} {
-    if {$gap >= $rule} {
-        return 0
-    }
-    if {$gap <= 0} {
-        return $rule
-    }
-    set square [expr {$rule * $rule - $gap * $gap}]
-    set root [expr {isqrt($square)}]
-    if {$root * $root < $square} {
-        incr root
-    }
-    return $root
+    euclid_square [expr {$rule * $rule}] $gap
 }
 
 proc retarget::least_width {type} {
@@ -434,6 +488,197 @@ proc retarget::least_width {type} {
         mvndiff - mvpdiff - mvnsubdiff - mvpsubdiff { units [target::get mvdiff.width] }
         default { return 0 }
     }
+}
+
+# necks
+
+# A region of several rectangles can be narrower than any one of them where
+# it steps, across the two inner corners of the step. For every pair of
+# inner corners that face each other across the region in the source, the
+# step keeps the region's least width, or its source width where that is
+# smaller. The vertical pass holds the step's height, in full where the step
+# is taller than it is wide, and the horizontal pass then holds its width at
+# what the placed height leaves, so that the corners stay a width apart.
+proc retarget::necks {} {
+    variable cell
+    variable classes
+    set cell(necks) {}
+    foreach {region body} {diff mvndiff poly poly li locali met metal1} {
+        set types [dict get $classes $region]
+        set members [lmap i [tiles gate contact shape frame] {expr {$cell($i,type) in $types ? $i : [continue]}}]
+        set least [least_width $body]
+        set corners [inner_corners $members]
+        foreach lower $corners {
+            lassign $lower x1 y1 empty1
+            if {[lindex $empty1 1] > 0} continue
+            set facing [dict get {{1 -1} {-1 1} {-1 -1} {1 1}} $empty1]
+            foreach upper $corners {
+                lassign $upper x2 y2 empty2
+                if {$empty2 ne $facing || $y2 < $y1 || ($x2 - $x1) * [lindex $empty1 0] > 0 || ($x2 == $x1 && $y2 == $y1)} continue
+                if {![covered $members [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2]} continue
+                set dx [expr {abs($x2 - $x1)}]
+                set dy [expr {$y2 - $y1}]
+                set square [expr {$dx * $dx + $dy * $dy}]
+                set wide [expr {$square >= $least * $least}]
+                lappend cell(necks) [dict create region $region \
+                    lower [lindex $lower 3] upper [lindex $upper 3] \
+                    square [expr {$wide ? $least * $least : $square}] \
+                    height [expr {$wide && $dy >= $dx ? $least : $dy}] \
+                    order [expr {[lindex $empty1 0] > 0 ? "upper" : "lower"}]]
+            }
+        }
+    }
+}
+
+# Inner corners of the union of the tiles, each as {x y empty edges}: the
+# quadrant {sx sy} that the union leaves empty, and the two tile edges that
+# meet there, the vertical one first.
+proc retarget::inner_corners {members} {
+    variable cell
+    set points {}
+    foreach i $members {
+        lassign $cell($i,box) ix1 iy1 ix2 iy2
+        foreach j $members {
+            lassign $cell($j,box) jx1 jy1 jx2 jy2
+            foreach x [list $ix1 $ix2] {
+                if {$x < $jx1 || $x > $jx2} continue
+                foreach y [list $jy1 $jy2] {
+                    if {$y >= $iy1 && $y <= $iy2} {
+                        dict set points [list $x $y] 1
+                    }
+                }
+            }
+        }
+    }
+    set corners {}
+    foreach point [dict keys $points] {
+        lassign $point x y
+        set empty {}
+        set owners {}
+        foreach quadrant {{1 1} {-1 1} {-1 -1} {1 -1}} {
+            set owner [quadrant_owner $members $x $y {*}$quadrant]
+            if {$owner eq ""} {
+                lappend empty $quadrant
+            }
+            dict set owners $quadrant $owner
+        }
+        if {[llength $empty] != 1} continue
+        lassign [lindex $empty 0] sx sy
+        set vertical [dict get $owners [list [expr {-$sx}] $sy]].[expr {$sx > 0 ? "r" : "l"}]
+        set horizontal [dict get $owners [list $sx [expr {-$sy}]]].[expr {$sy > 0 ? "t" : "b"}]
+        lappend corners [list $x $y [lindex $empty 0] [list $vertical $horizontal]]
+    }
+    lsort -integer -index 0 [lsort -integer -index 1 $corners]
+}
+
+# a tile that covers the quadrant {sx sy} next to a point, or ""
+proc retarget::quadrant_owner {members x y sx sy} {
+    variable cell
+    foreach i $members {
+        lassign $cell($i,box) x1 y1 x2 y2
+        if {($sx > 0 ? $x1 <= $x && $x < $x2 : $x1 < $x && $x <= $x2)
+            && ($sy > 0 ? $y1 <= $y && $y < $y2 : $y1 < $y && $y <= $y2)} {
+            return $i
+        }
+    }
+    return ""
+}
+
+# Whether the tiles cover a box. A box of no width or height is a segment,
+# covered when the tiles cover both sides of it.
+proc retarget::covered {members x1 y1 x2 y2} {
+    if {$x1 == $x2} {
+        return [expr {[covered $members [expr {$x1 - 1}] $y1 $x1 $y2] && [covered $members $x1 $y1 [expr {$x1 + 1}] $y2]}]
+    }
+    if {$y1 == $y2} {
+        return [expr {[covered $members $x1 [expr {$y1 - 1}] $x2 $y1] && [covered $members $x1 $y1 $x2 [expr {$y1 + 1}]]}]
+    }
+    variable cell
+    set xs [list $x1 $x2]
+    set near {}
+    foreach i $members {
+        lassign $cell($i,box) ix1 iy1 ix2 iy2
+        if {$ix2 <= $x1 || $ix1 >= $x2 || $iy2 <= $y1 || $iy1 >= $y2} continue
+        lappend near $i
+        lappend xs [expr {max($ix1, $x1)}] [expr {min($ix2, $x2)}]
+    }
+    set xs [lsort -integer -unique $xs]
+    foreach from [lrange $xs 0 end-1] to [lrange $xs 1 end] {
+        set spans {}
+        foreach i $near {
+            lassign $cell($i,box) ix1 iy1 ix2 iy2
+            if {$ix1 <= $from && $ix2 >= $to} {
+                lappend spans [list $iy1 $iy2]
+            }
+        }
+        if {[covered_to $spans $y1] < $y2} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The arcs of the necks along one axis. In x the width is what the placed
+# height leaves of the neck, and the frame is fixed, so no neck may end on it.
+proc retarget::neck_arcs {axis} {
+    variable cell
+    foreach neck $cell(necks) {
+        dict with neck {}
+        lassign $lower lower_x lower_y
+        lassign $upper upper_x upper_y
+        if {$axis eq "y"} {
+            if {$height > 0} {
+                graph::at_least $lower_y $upper_y $height "(least width of a step)"
+            }
+            continue
+        }
+        foreach edge [list $lower_x $upper_x] {
+            if {$cell([lindex [split $edge .] 0],kind) eq "frame"} {
+                error "a step of the [dict get $neck region] region ends on a rail, which has no place in x"
+            }
+        }
+        set placed [expr {[edge_value $upper_y] - [edge_value $lower_y]}]
+        set width [euclid_square $square $placed]
+        if {$width == 0} continue
+        if {$order eq "upper"} {
+            graph::at_least $upper_x $lower_x $width "(least width of a step)"
+        } else {
+            graph::at_least $lower_x $upper_x $width "(least width of a step)"
+        }
+    }
+}
+
+# how far spans {low high} taken together run on from a start
+proc retarget::covered_to {spans start} {
+    set reached $start
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span low high
+        if {$low > $reached} break
+        set reached [expr {max($reached, $high)}]
+    }
+    return $reached
+}
+
+# placed y of an edge such as 12.t
+proc retarget::edge_value {edge} {
+    variable cell
+    lassign [split $edge .] i side
+    expr {$side eq "t" ? $cell($i,y2) : $cell($i,y1)}
+}
+
+# least distance along one axis that, with the gap along the other, reaches
+# the square root of the given square
+proc retarget::euclid_square {square gap} {
+    set gap [expr {max($gap, 0)}]
+    if {$gap * $gap >= $square} {
+        return 0
+    }
+    set rest [expr {$square - $gap * $gap}]
+    set root [expr {isqrt($rest)}]
+    if {$root * $root < $rest} {
+        incr root
+    }
+    return $root
 }
 
 # device sizes
@@ -603,6 +848,7 @@ proc retarget::place_y {} {
     }
 
     relations y
+    overhangs y
     labels_inside y
     # diffusion heights follow the gates and contacts
     foreach i [tiles shape] {
@@ -614,6 +860,7 @@ proc retarget::place_y {} {
         graph::at_least $i.b $i.t [expr {min($height, [least_width $cell($i,type)])}] "(least width)"
     }
     spacings y
+    neck_arcs y
 
     hints $spans hints
     set ceilings [graph::ceilings [array get anchor]]
@@ -863,7 +1110,7 @@ proc retarget::on_track {offset pitch size position} {
 
 proc retarget::is_pin {i} {
     variable cell
-    expr {$cell($i,kind) eq "label" && $cell($i,port) ne "" && [lindex $cell($i,port) 1] eq "signal"}
+    expr {$cell($i,kind) eq "label" && $cell($i,port) ne "" && [lindex $cell($i,port) 1] in {signal default}}
 }
 
 proc retarget::describe {i} {
@@ -1026,7 +1273,9 @@ proc retarget::place_x {} {
     relations x
     labels_inside x
     enclosures
+    overhangs x
     spacings x
+    neck_arcs x
 
     foreach i $shapes {
         if {$cell($i,kind) ne "label"} {
@@ -1125,6 +1374,43 @@ proc retarget::enclosures {} {
             }
         }
     }
+}
+
+# A contact drawn over a larger li1, poly or met1 shape keeps, on each side
+# where the shape runs past it in the source, that overhang up to the
+# layer's enclosure in one direction. Magic saves such a shape as strips
+# round the contact, whose own widths hold it, but a cell written by hand
+# may draw one rectangle under the contact.
+proc retarget::overhangs {axis} {
+    variable cell
+    lassign [expr {$axis eq "x" ? {l r 0 2} : {b t 1 3}}] low high first second
+    foreach c [tiles contact] {
+        foreach t [tiles shape] {
+            set rule [overhang_rule $cell($c,type) $cell($t,type)]
+            if {$rule == 0 || ![overlapping $cell($c,box) $cell($t,box)]} continue
+            set below [expr {[lindex $cell($c,box) $first] - [lindex $cell($t,box) $first]}]
+            set above [expr {[lindex $cell($t,box) $second] - [lindex $cell($c,box) $second]}]
+            if {$below > 0} {
+                graph::at_least $t.$low $c.$low [expr {min($below, $rule)}] "(contact enclosure)"
+            }
+            if {$above > 0} {
+                graph::at_least $c.$high $t.$high [expr {min($above, $rule)}] "(contact enclosure)"
+            }
+        }
+    }
+}
+
+proc retarget::overhang_rule {contact shape} {
+    if {$shape eq "locali" && $contact in {mvndiffc mvpdiffc mvnsubdiffcont mvpsubdiffcont polycont}} {
+        return [units [target::get li.enclosure_one_axis]]
+    }
+    if {$shape eq "poly" && $contact eq "polycont"} {
+        return [units [target::get polycont.enclosure_one_axis]]
+    }
+    if {$shape eq "metal1" && $contact eq "viali"} {
+        return [units [target::get mcon.enclosure_one_axis]]
+    }
+    return 0
 }
 
 # whether diffusion of the same shape continues past one side of a tile
@@ -1429,13 +1715,7 @@ proc retarget::uncovered {x1 x2 low high node} {
                 lappend spans [list $cell($j,x1) $cell($j,x2)]
             }
         }
-        set reached $x1
-        foreach span [lsort -integer -index 0 $spans] {
-            lassign $span a b
-            if {$a > $reached} break
-            set reached [expr {max($reached, $b)}]
-        }
-        if {$reached < $x2} {
+        if {[covered_to $spans $x1] < $x2} {
             incr length [expr {$to - $from}]
         }
     }
@@ -1523,6 +1803,7 @@ proc retarget::run {layout {table ""}} {
     rule_table
     components
     nodes
+    necks
     if {[catch {
         place_y
         hardening_arcs

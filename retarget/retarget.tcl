@@ -36,12 +36,62 @@ set hardening [file join [file dirname $source] [file rootname [file tail $sourc
 if {![file exists $hardening]} {
     set hardening ""
 }
-if {[catch {retarget::run [retarget::read_mag $source] $hardening} message]} {
+# Magic flattens a cell with subcells into build/hv/flat, and the reader
+# takes that file with the source's outline and properties.
+proc flatten_source {source} {
+    global out
+    set flat [file rootname [file tail $source]]_flat
+    addpath [file dirname [file normalize $source]]
+    load [file rootname [file normalize $source]]
+    flatten $flat
+
+    # Magic reads subcells only as it needs them, and flattens one that it
+    # could not read as empty, so each is checked once the flattening has read it.
+    set cells [list [file rootname [file tail $source]]]
+    while {[llength $cells]} {
+        set cells [lassign $cells parent]
+        foreach child [cellname list children $parent] {
+            if {"available" ni [cellname flags $child]} {
+                error "subcell $child of $parent could not be read"
+            }
+            lappend cells $child
+        }
+    }
+    load $flat
+    file mkdir [file join $out flat]
+    save [file join $out flat $flat]
+    return [file join $out flat $flat.mag]
+}
+
+drc off
+if {[catch {
+    set layout [retarget::read_mag $source]
+    if {[llength [dict get $layout uses]]} {
+        set flat [flatten_source $source]
+        puts "$name: subcells [join [lsort -unique [dict get $layout uses]] {, }] flattened by Magic into [string map [list $root/ ""] [file normalize $flat]]"
+        set layout [retarget::flattened $layout [retarget::read_mag $flat]]
+    }
+    retarget::run $layout $hardening
+} message]} {
     fail "$source: $message"
+}
+foreach label $retarget::cell(dropped) {
+    lassign $label text layer
+    puts "$name: label $text on $layer dropped, because it is no port and lies on neither li1 nor metal1"
 }
 
 proc um {units} {
     return [retarget::um $units]um
+}
+
+proc make_port {port} {
+    lassign $port index use direction shape
+    port make $index
+    port use $use
+    port class $direction
+    if {$shape ne ""} {
+        port shape $shape
+    }
 }
 
 proc paint_box {layer x1 y1 x2 y2} {
@@ -102,10 +152,7 @@ proc main {} {
         box [um $cell($i,x1)] [um $cell($i,y1)] [um $cell($i,x2)] [um $cell($i,y2)]
         label $cell($i,name) c $cell($i,type)
         if {$cell($i,port) ne ""} {
-            lassign $cell($i,port) index use direction
-            port make $index
-            port use $use
-            port class $direction
+            make_port $cell($i,port)
         }
     }
     set inside [length vertical.offset]
@@ -122,10 +169,7 @@ proc main {} {
         box [um $x1] [um $y1] [um $x2] [um $y2]
         label $name c $layer
         if {$port ne ""} {
-            lassign $port index use direction
-            port make $index
-            port use $use
-            port class $direction
+            make_port $port
         }
     }
     set name [cellname list self]

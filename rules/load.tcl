@@ -15,6 +15,7 @@ namespace eval target {
         width_factor.n ratio  width_factor.p ratio
         width.poly um  width.locali um  width.metal1 um  area.locali um2  area.metal1 um2
         licon.size um  mcon.size um  mcon.enclosure um  mcon.enclosure_one_axis um
+        li.enclosure_one_axis um  polycont.enclosure_one_axis um
         via.size um  via.enclosure um  via.enclosure_one_axis um
         mvdiffc.enclosure um  mvdiffc.enclosure_one_axis um  tapc.enclosure um
         mvdiff.width um  mvdiff.spacing um  mvtap.spacing um

@@ -67,6 +67,9 @@ entry mcon.enclosure_one_axis 0.06 um    met1.5
 entry via.size              0.15   um    via.1a
 entry via.enclosure         0.055  um    via.4a
 entry via.enclosure_one_axis 0.085 um    via.5a
+# li1 over a licon and poly over a poly contact, in one of two directions
+entry li.enclosure_one_axis       0.08 um li.5
+entry polycont.enclosure_one_axis 0.08 um licon.8a
 # MV diffusion encloses a contact by licon.5a on every side and by licon.5c
 # on both sides of one axis. Which axis gets 0.06 um decides how many
 # contacts fit across a device band.
@@ -144,9 +147,12 @@ entry polycont.high         2.075  um    "licon.9 + psdm.5a below the P devices"
 # MASKHINTS_HVI over the outline and the n-well overhang, and past both edges
 # as far as the n-well top. Magic grows the HVI of the tap's p tap to the
 # 0.84 um least width, 0.08 um below the bottom edge, which the hint covers.
+# No rule sets the bottom extension above that 0.08 um. It is 0.195 um by
+# choice, the same as the top, so that a row flipped or not puts the edge of
+# the block's HVI at one distance from the core edge.
 entry hvi.side_extension    0.18   um    hvnwell.9
 entry hvi.top_extension     0.195  um    hvnwell.9
-entry hvi.bottom_extension  0.195  um    "as the top"
+entry hvi.bottom_extension  0.195  um    "a choice, as the top"
 
 # side-edge keep-outs
 # Each shape stays this far inside the left and right edges. Rails run the

@@ -227,6 +227,210 @@ test read-unknown-layer {a layer the map does not know fails} -body {
     retarget::model [retarget::read_mag [file join $cases uxret_hd__unknown_layer.mag]]
 } -returnCodes error -match glob -result {*uxret_hd__unknown_layer.mag: unknown layer metal2}
 
+# the forms that Magic writes
+
+test read-labels {flabel and rlabel, sticky or not, and ports with or without a use, direction and shape} -body {
+    lmap label [dict get [retarget::read_mag [file join $cases uxret_hd__labels.mag]] labels] {
+        dict with label {}
+        list $layer $name $port
+    }
+} -result {{locali A {1 signal input {}}} {locali Y {6 signal output {}}} {locali Y {6 default default {}}} {nwell VPB {4 power bidirectional {}}} {pwell VNB {3 ground bidirectional {}}} {metal1 VGND {2 ground bidirectional abutment}} {metal1 VGND {2 ground bidirectional abutment}} {metal1 VPWR {5 power bidirectional abutment}} {comment labels {}} {poly inside {}}}
+
+test read-scale {a cell without magscale, in 0.01 um, and one at magscale 1 4 read as the cell at magscale 1 2} -body {
+    set plain [retarget::read_mag [file join $cases uxret_hd__labels.mag]]
+    lmap name {unscaled quarter} {
+        set other [retarget::read_mag [file join $cases uxret_hd__labels_$name.mag]]
+        expr {[dict get $other tiles] eq [dict get $plain tiles] && [dict get $other labels] eq [dict get $plain labels]
+            && [dict get $other box] eq [dict get $plain box]}
+    }
+} -result {1 1}
+
+test read-off-grid {a length off the 0.005 um grid at magscale 1 4 fails at its line} -body {
+    retarget::read_mag [file join $cases uxret_hd__labels_off_grid.mag]
+} -returnCodes error -match glob -result {*uxret_hd__labels_off_grid.mag:6: 41 at magscale 1 4 is off the 0.005 um grid}
+
+test read-garbled-flabel {an flabel with a number missing fails at its line} -body {
+    retarget::read_mag [file join $cases uxret_hd__garbled_flabel.mag]
+} -returnCodes error -match glob -result {*uxret_hd__garbled_flabel.mag:14: cannot read the font, size, rotation and offset of "flabel locali s 120 260 154 294 0 FreeSans 340 0 0 Y"}
+
+test read-port-first {a port line with no label before it fails at its line} -body {
+    retarget::read_mag [file join $cases uxret_hd__port_first.mag]
+} -returnCodes error -match glob -result {*uxret_hd__port_first.mag:12: a port with no label before it}
+
+test model-labels {supplies are kept once each, pins on li1, and a label that is no port and lies off li1 and met1 is dropped} -body {
+    upvar #0 retarget::cell cell
+    retarget::model [retarget::read_mag [file join $cases uxret_hd__labels.mag]]
+    list [lmap supply $cell(supplies) {dict get $supply name}] \
+        [lmap i [retarget::tiles label] {list $cell($i,name) $cell($i,type) [retarget::is_pin $i]}] $cell(dropped)
+} -result {{VPB VNB VGND VPWR} {{A locali 1} {Y locali 1} {Y locali 1}} {{labels comment} {inside poly}}}
+
+test model-poly-port {a port on poly is refused} -body {
+    retarget::model [retarget::read_mag [file join $cases uxret_hd__poly_port.mag]]
+} -returnCodes error -match glob -result {*uxret_hd__poly_port.mag: port inside is on poly, and a pin must be on li1 or metal1}
+
+test model-subcell {a layout read with its subcells is not placed before Magic flattens it} -body {
+    set layout [retarget::read_mag [file join $cases uxret_hd__labels.mag]]
+    dict set layout uses {pad}
+    retarget::model $layout
+} -returnCodes error -match glob -result {*uxret_hd__labels.mag: the layout holds a subcell; flatten it first}
+
+# the small inverter of tests/cases/retarget/magic_forms.tcl in one form
+proc magic_forms {form out} {
+    global root magicrc
+    set ::env(FORM) $form
+    set ::env(OUT) $out
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases retarget magic_forms.tcl] </dev/null
+    file join $out $form uxret_hd__forms.mag
+}
+
+proc without_source {path} {
+    regsub -line -all {^string retargeted_from .*$} [text_without_timestamp $path] "" text
+    return $text
+}
+
+test magic-forms {a cell that Magic saved with font, sticky and comment labels, port shapes, well ports and a subcell retargets to the cell of its plain form} -setup {
+    set out [makeDirectory forms]
+} -body {
+    set saved [magic_forms magic $out]
+    set plain [magic_forms plain $out]
+    set text [text_without_timestamp $saved]
+    set forms [lmap pattern {{\nflabel } {\n[rf]label \S+ s } {\nport \d+ \S+ \S+ \S+ abutment\n} {\nrlabel comment s } {\n[rf]label nwell } {\nuse }} {
+        regexp $pattern $text
+    }]
+    lassign [retarget_run $saved [file join $out magic_out]] status messages
+    lassign [retarget_run $plain [file join $out plain_out]] plain_status plain_messages
+    list $forms $status $plain_status [lsearch -all -inline $messages *dropped*] [lsearch -all -inline $messages *flattened*] \
+        [lsearch -inline $messages *errors*] \
+        [expr {[without_source [file join $out magic_out mag uxret_hv__forms.mag]] eq [without_source [file join $out plain_out mag uxret_hv__forms.mag]]}]
+} -cleanup {
+    removeDirectory forms
+} -match glob -result {{1 1 1 1 1 1} 0 0 {{uxret_hv__forms: label forms on comment dropped, because it is no port and lies on neither li1 nor metal1}} {{uxret_hv__forms: subcells uxret_hd__forms_pad flattened by Magic into */magic_out/flat/uxret_hd__forms_flat.mag}} {uxret_hv__forms: 0 Magic DRC errors in drc(fast), 0 placement check errors} 1}
+
+test magic-missing-subcell {a subcell that Magic cannot read stops the retarget and leaves no cell} -setup {
+    set out [makeDirectory missing_subcell]
+} -body {
+    set saved [magic_forms magic $out]
+    file delete [file join $out magic uxret_hd__forms_pad.mag]
+    retarget_run $saved [file join $out target]
+} -cleanup {
+    removeDirectory missing_subcell
+} -match glob -result {1 {{retarget: *uxret_hd__forms.mag: subcell uxret_hd__forms_pad of uxret_hd__forms could not be read}} 0}
+
+# steps of a region
+
+source [file join $cases jog.tcl]
+set jogs [makeDirectory jog_cases]
+
+proc jog_case {step form} {
+    global jogs
+    set path [file join $jogs $form uxret_hd__jog.mag]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [jog::layout $step $form]
+    close $handle
+    return $path
+}
+
+# a region of poly tiles given as boxes, alone in the cell
+proc region {boxes} {
+    upvar #0 retarget::cell cell
+    array unset cell
+    set cell(count) 0
+    foreach box $boxes {
+        retarget::add_tile poly shape {*}$box
+    }
+    retarget::necks
+    lmap neck $cell(necks) {dict remove $neck region}
+}
+
+# The bar and the pad overlap 0.05 um in x, so a step 0.145 um high is
+# 0.153 um wide across its corners in the source. Each placed step is at
+# least 0.15 um high, so no cut and no pair of corners is narrower.
+foreach step {0.15 0.145} {
+    foreach form {stacked strips} {
+        test jog-$form-$step "a $form jog with a step of $step um keeps the step and its corners at least 0.15 um apart" -body {
+            retarget::run [retarget::read_mag [jog_case $step $form]]
+            set top [expr {199 + round($step * 200)}]
+            if {$form eq "stacked"} {
+                lassign [placed [list 125 177 155 $top]] bar_left - - bar_top
+                lassign [placed {50 199 135 280}] - pad_bottom pad_right
+                set height [expr {$bar_top - $pad_bottom}]
+            } else {
+                lassign [placed {125 177 155 199}] bar_left
+                lassign [placed [list 50 199 155 $top]] - step_bottom - step_top
+                lassign [placed [list 50 $top 135 235]] - - pad_right
+                set height [expr {$step_top - $step_bottom}]
+            }
+            set overlap [expr {$pad_right - $bar_left}]
+            list [expr {$height >= 30}] [expr {hypot($overlap, $height) >= 30}] $retarget::cell(problems)
+        } -result {1 1 {}}
+    }
+}
+
+# li1 runs 0.155 um past the contact on both sides, 0.02 um below and
+# 0.05 um above it, and poly 0.05 um to its left and 0.205 um to its right.
+test overhang-drawn {li1 and poly drawn as one rectangle under a contact keep their overhang up to 0.08 um} -body {
+    retarget::run [retarget::read_mag [jog_case 0.15 drawn]]
+    lassign [placed {60 280 94 314}] x1 y1 x2 y2
+    lassign [placed {29 276 110 324}] li_x1 li_y1 li_x2 li_y2
+    lassign [placed {50 280 135 330}] poly_x1 - poly_x2
+    lmap overhang [list [expr {$x1 - $li_x1}] [expr {$li_x2 - $x2}] [expr {$y1 - $li_y1}] [expr {$li_y2 - $y2}] \
+        [expr {$x1 - $poly_x1}] [expr {$poly_x2 - $x2}]] {retarget::um $overhang}
+} -result {0.08 0.08 0.02 0.05 0.06 0.08}
+
+test magic-jogs {every jog passes Magic's DRC as placed} -setup {
+    set out [makeDirectory jogs]
+} -body {
+    set counts {}
+    foreach step {0.15 0.145} {
+        foreach form {stacked strips drawn} {
+            lassign [retarget_run [jog_case $step $form] $out] status messages
+            lappend counts [lsearch -inline $messages *errors*]
+        }
+    }
+    lsort -unique $counts
+} -cleanup {
+    removeDirectory jogs
+} -result {{uxret_hv__jog: 0 Magic DRC errors in drc(fast), 0 placement check errors}}
+
+# A step 0.145 um high with a 0.05 um overlap, stepping right and stepping
+# left, each with its tiles in either order.
+test neck-step-right {a step to the right is one neck from the lower bar's right edge to the upper bar's left edge} -body {
+    list [region {{0 0 30 100} {20 71 50 200}}] [region {{20 71 50 200} {0 0 30 100}}]
+} -result {{{lower {0.r 1.b} upper {1.l 0.t} square 900 height 30 order upper}} {{lower {1.r 0.b} upper {0.l 1.t} square 900 height 30 order upper}}}
+
+test neck-step-left {a step to the left is one neck from the lower bar's left edge to the upper bar's right edge} -body {
+    list [region {{20 0 50 100} {0 71 30 200}}] [region {{0 71 30 200} {20 0 50 100}}]
+} -result {{{lower {0.l 1.b} upper {1.r 0.t} square 900 height 30 order lower}} {{lower {1.l 0.b} upper {0.r 1.t} square 900 height 30 order lower}}}
+
+test neck-strips {Magic's three strips of a step give the same neck on the middle strip} -body {
+    region {{0 0 30 71} {0 71 50 100} {20 100 50 200}}
+} -result {{lower {0.r 1.b} upper {2.l 1.t} square 900 height 30 order upper}}
+
+test neck-narrow {a step below the least width in the source keeps its source height and corner distance} -body {
+    region {{0 0 30 100} {20 80 50 200}}
+} -result {{lower {0.r 1.b} upper {1.l 0.t} square 500 height 20 order upper}}
+
+test neck-flat {a step wider than high keeps its source height, and its width comes from the horizontal pass} -body {
+    list [region {{0 0 60 100} {30 90 90 200}}] [retarget::euclid_square 900 10]
+} -result {{{lower {0.r 1.b} upper {1.l 0.t} square 900 height 10 order upper}} 29}
+
+test neck-none {an L, a T and a U have no neck} -body {
+    list [region {{0 0 30 100} {0 100 100 130}}] [region {{35 0 65 70} {0 70 100 100}}] \
+        [region {{0 0 100 30} {0 30 30 100} {70 30 100 100}}]
+} -result {{} {} {}}
+
+test neck-covered {a box is covered only where the tiles fill it, and a segment where they lie on both sides} -body {
+    region {{0 0 30 100} {30 50 60 150}}
+    lmap box {{0 0 60 100} {0 50 60 100} {30 50 30 100} {30 0 30 50} {10 10 30 90}} {
+        retarget::covered [retarget::tiles] {*}$box
+    }
+} -result {0 1 1 0 1}
+
+test neck-euclid-square {the width a neck needs in x rounds up, and none once its height is enough} -body {
+    lmap gap {0 29 30 31 -5 -40} {retarget::euclid_square 900 $gap}
+} -result {30 8 0 0 30 30}
+
 # hardening
 
 set tables [file join $root tests cases hardening]
@@ -679,4 +883,5 @@ test magic-taps-abut {two tap_1 side by side leave no implant or HVI gap (R16)} 
     removeDirectory taps
 } -result {{0 {{row uxret_hv__tap_1 uxret_hv__tap_1: 0 Magic DRC errors}}} {0 {{row uxret_hv__tap_1 uxret_hv__fill_1 uxret_hv__tap_1: 0 Magic DRC errors}}}}
 
+removeDirectory jog_cases
 cleanupTests

@@ -215,6 +215,13 @@ test rules-polycont-window {a poly contact window past licon.14 or licon.9 does 
          [load_error [derived polycont_high {^entry polycont.high +2.075 } {entry polycont.high 2.08 }]]
 } -match glob -result {{*derived/polycont_low.tcl:*: gap band.ndevice.top polycont.low: 0.185 um is short of 0.19 (licon.14)} {*derived/polycont_high.tcl:*: gap polycont.high implant.middle: 0.105 um is short of 0.11 (licon.9)}}
 
+# The bottom extension of the HVI hint is a choice above the HVI that Magic
+# grows from the tap's p tap, and only that bound is a rule.
+test rules-hvi-bottom {an HVI hint 0.08 um below the bottom edge loads, 0.075 um does not} -body {
+    list [load_error [derived hvi_edge {^entry hvi.bottom_extension +0.195 } {entry hvi.bottom_extension 0.08 }]] \
+         [load_error [derived hvi_past {^entry hvi.bottom_extension +0.195 } {entry hvi.bottom_extension 0.075 }]]
+} -match glob -result {loaded {*derived/hvi_past.tcl:*: gap 0 hvi.bottom_extension: 0.075 um is short of 0.08 (HVI that Magic grows)}}
+
 # NSDM to PSDM boundary
 
 test rules-implant-boundary {the NSDM to PSDM boundary lies licon.9 above the poly contact window and psdm.5a below the P devices} -body {

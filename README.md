@@ -53,13 +53,13 @@ The committed views/site.lef, lef/uxret_hv.lef, lib/*.lib and verilog/*.v are ge
 
 ## A cell of your own
 
-A flat cell drawn on the unithd row with the sky130_fd_sc_hd template goes to the 4.07 um row in one command. Name it uxret_hd__NAME, in the file and in the .subckt of its schematic, and put the schematic beside the layout as uxret_hd__NAME.spice. Then, from the project's root:
+A cell drawn on the unithd row with the sky130_fd_sc_hd template goes to the 4.07 um row in one command. Save it from Magic as it is, with its labels, ports and subcells, and put its schematic beside it under the same name with .spice, as a SPICE or CDL netlist. Then, from the project's root:
 
     make retarget SRC=path/to/uxret_hd__NAME.mag
 
-The command writes build/hv/mag/uxret_hv__NAME.mag, the converted schematic build/hv/spice/uxret_hv__NAME.spice, and the GDS, LEF and extracted netlist under build/hv/gds, build/hv/lef and build/hv/pex. It prints the site counts and Magic's DRC count, and fails if that count is not zero. Without a schematic the views are written from the layout's port labels, and the log says so. A hardening table beside the layout, uxret_hd__NAME.hardening.tcl, is kept like a library cell's, and the log gives each row's slack.
+The target cell is uxret_hv__NAME, named after the file without its uxret_hd__ prefix. The command writes build/hv/mag/uxret_hv__NAME.mag, the converted schematic build/hv/spice/uxret_hv__NAME.spice, and the GDS, LEF and extracted netlist under build/hv/gds, build/hv/lef and build/hv/pex. It prints the site counts and Magic's DRC count, and fails if that count is not zero. The schematic's .subckt is renamed uxret_hv__NAME, and one named uxret_hd__ after another cell is refused. Without a schematic the views are written from the layout's port labels, and the log says so. A hardening table beside the layout, uxret_hd__NAME.hardening.tcl, is kept like a library cell's, and the log gives each row's slack. doc/retarget.rst lists the forms that the reader and the converter take.
 
-The steps were tried from this README alone on a copy of uxret_hd__inv_1. Copied as myinv.mag with its schematic as myinv.spice, the layout retargeted to uxret_hv__myinv at 3 sites with 0 DRC errors, but the view writer stopped with "no .subckt uxret_hv__myinv", because the schematic still named uxret_hd__inv_1. With the .subckt renamed to myinv, the converter refused it as not named uxret_hd__*. Renamed to uxret_hd__myinv in both the file names and the .subckt, the command wrote the cell, its converted schematic and its three views, at 3 sites with 0 DRC errors like the library's own inv_1. A copy of uxret_hd__conb_1 with no schematic beside it gave its views from its labels.
+The steps were tried from this README alone on a copy of uxret_hd__inv_1. Copied as myinv.mag with its schematic as myinv.spice, the layout retargeted to uxret_hv__myinv at 3 sites with 0 DRC errors, and the converter refused the schematic because its .subckt uxret_hd__inv_1 names another cell. With the .subckt renamed to myinv, the command wrote the cell, its schematic as .subckt uxret_hv__myinv and its three views.
 
 ## Sign-off
 
