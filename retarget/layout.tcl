@@ -179,9 +179,6 @@ proc retarget::flattened {layout flat} {
     foreach key {properties box path} {
         dict set flat $key [dict get $layout $key]
     }
-    if {[llength [dict get $flat uses]]} {
-        error "[dict get $layout path]: the flattened cell still holds subcells"
-    }
     return $flat
 }
 
@@ -215,6 +212,9 @@ proc retarget::model {layout} {
     set cell(count) 0
     set path [dict get $layout path]
 
+    if {[llength [dict get $layout uses]]} {
+        error "$path: the layout holds a subcell; flatten it first"
+    }
     if {[dict get $layout box] eq ""} {
         error "$path: no FIXED_BBOX, so the cell has no outline"
     }
@@ -270,9 +270,6 @@ proc retarget::model {layout} {
     set cell(supplies) {}
     set cell(dropped) {}
     set supplies {}
-    if {[llength [dict get $layout uses]]} {
-        error "$path: the layout holds a subcell; flatten it first"
-    }
     foreach label [dict get $layout labels] {
         dict with label {}
         set use [expr {$port eq "" ? "default" : [lindex $port 1]}]
@@ -1384,8 +1381,9 @@ proc retarget::enclosures {} {
 proc retarget::overhangs {axis} {
     variable cell
     lassign [expr {$axis eq "x" ? {l r 0 2} : {b t 1 3}}] low high first second
+    set shapes [tiles shape]
     foreach c [tiles contact] {
-        foreach t [tiles shape] {
+        foreach t $shapes {
             set rule [overhang_rule $cell($c,type) $cell($t,type)]
             if {$rule == 0 || ![overlapping $cell($c,box) $cell($t,box)]} continue
             set below [expr {[lindex $cell($c,box) $first] - [lindex $cell($t,box) $first]}]

@@ -36,7 +36,7 @@ set hardening [file join [file dirname $source] [file rootname [file tail $sourc
 if {![file exists $hardening]} {
     set hardening ""
 }
-# Magic flattens a cell with subcells into build/hv/flat, and the reader
+# Magic flattens a cell with subcells into OUT/flat, and the reader
 # takes that file with the source's outline and properties.
 proc flatten_source {source} {
     global out
