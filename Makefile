@@ -51,25 +51,36 @@ rules:
 
 views: $(HD_VIEWS) $(HV_VIEWS) $(if $(CELL),,$(HV_LIBRARY))
 
+# A step that fails leaves none of the cell's files but its logs, so that
+# nothing of this run or of an earlier good one looks finished.
+cell_files = $(call view_files,$(1),$(2)) build/$(1)/mag/$(2).mag build/$(1)/mag/$(2).drc \
+	build/$(1)/spice/$(2).spice build/$(1)/verilog/$(2).v build/$(1)/ext/$(2)
+# $(call step,FOLDER,CELL,STEP,ERRORS,COMMAND) runs one step into its log and
+# prints the log's lines that match ERRORS if it fails
+step = mkdir -p build/$(1)/log; \
+	$(5) > build/$(1)/log/$(2).$(3).log 2>&1 || { \
+	    grep -h '$(4)' build/$(1)/log/$(2).$(3).log >&2; \
+	    rm -rf $(call cell_files,$(1),$(2)); \
+	    echo "$(2): $(3) failed, and no view of the cell is kept; the log is build/$(1)/log/$(2).$(3).log" >&2; \
+	    exit 1; }
+
 # $(call write_views,CELL,LAYOUT,SCHEMATIC,FOLDER) writes the GDS, LEF and
 # extracted netlist of one cell; a cell of a user's own may have no schematic
-write_views = mkdir -p $(4)/log; \
-	CELL=$(1) MAG=$(2) SCHEMATIC=$(3) OUT=$(4) \
-	    $(MAGIC) views/write.tcl < /dev/null > $(4)/log/$(1).views.log 2>&1 \
-	    || { grep -h '^views/' $(4)/log/$(1).views.log >&2; exit 1; }; \
-	grep -h '^views/' $(4)/log/$(1).views.log || true
+write_views = $(call step,$(4),$(1),views,^views/,CELL=$(1) MAG=$(2) SCHEMATIC=$(3) OUT=build/$(4) \
+	    $(MAGIC) views/write.tcl < /dev/null); \
+	grep -h '^views/' build/$(4)/log/$(1).views.log || true
 
 # source row views
 define hd_cell
 $(call view_files,hd,uxret_hd__$(1)) &: cells/$(1)/uxret_hd__$(1).mag cells/$(1)/uxret_hd__$(1).spice views/write.tcl
-	@$$(call write_views,uxret_hd__$(1),$$<,cells/$(1)/uxret_hd__$(1).spice,build/hd)
+	@$$(call write_views,uxret_hd__$(1),$$<,cells/$(1)/uxret_hd__$(1).spice,hd)
 endef
 $(foreach cell,$(HD_CELLS),$(eval $(call hd_cell,$(cell))))
 
 # target row views
 define hv_views
 $(call view_files,hv,uxret_hv__$(1)) &: build/hv/mag/uxret_hv__$(1).mag build/hv/spice/uxret_hv__$(1).spice views/write.tcl
-	@$$(call write_views,uxret_hv__$(1),$$<,build/hv/spice/uxret_hv__$(1).spice,build/hv)
+	@$$(call write_views,uxret_hv__$(1),$$<,build/hv/spice/uxret_hv__$(1).spice,hv)
 
 build/hv/verilog/uxret_hv__$(1).v: cells/$(1)/uxret_hd__$(1).v views/verilog.tcl
 	tclsh views/verilog.tcl $$< $$@
@@ -90,44 +101,47 @@ update-views: $(HV_LIBRARY) $(COMMITTED_LIBERTY) $(COMMITTED_VERILOG)
 	cp $(COMMITTED_VERILOG) verilog/
 
 # Each cell is written even when Magic's DRC finds errors, so that a fault
-# build still reaches its check; the count goes beside the cell and the
-# retarget target fails once all cells are done.
+# build still reaches its check. The retarget target then removes every
+# cell with errors and fails once all cells are judged.
 # $(call retarget_cell,SOURCE,NAME) runs the retargeter and prints its summary
-retarget_cell = SOURCE=$(1) OUT=build/hv /usr/bin/time -f "$(2): retarget wall %e s" \
-	    $(MAGIC) retarget/retarget.tcl > build/hv/log/$(2).retarget.log 2>&1 \
-	    || { grep -h '^retarget' build/hv/log/$(2).retarget.log >&2; exit 1; }; \
+retarget_cell = $(call step,hv,$(2),retarget,^retarget,SOURCE=$(1) OUT=build/hv \
+	    /usr/bin/time -f "$(2): retarget wall %e s" $(MAGIC) retarget/retarget.tcl); \
 	grep -h '^uxret_hv__\|^retarget' build/hv/log/$(2).retarget.log
+# $(call convert,SOURCE,NAME) writes the target schematic
+convert = $(call step,hv,$(2),schematic,.,tclsh retarget/schematic.tcl $(1) build/hv/spice/$(2).spice)
 # $(call drc_clean,NAMES) fails on any of the named cells with errors
 drc_clean = status=0; \
 	for name in $(1); do \
 	    read name count < build/hv/mag/$$name.drc; \
-	    [ "$$count" = 0 ] || { echo "retarget: $$name has $$count DRC errors" >&2; status=1; }; \
+	    [ "$$count" = 0 ] && continue; \
+	    echo "retarget: $$name has $$count DRC errors, so no view of it is kept; the log is build/hv/log/$$name.retarget.log" >&2; \
+	    rm -rf $(call cell_files,hv,$$name); \
+	    status=1; \
 	done; \
 	exit $$status
 
+# The schematic is converted first, so that a bad netlist fails before placement.
 define hv_cell
-build/hv/mag/uxret_hv__$(1).mag: cells/$(1)/uxret_hd__$(1).mag $(wildcard cells/$(1)/uxret_hd__$(1).hardening.tcl) $(RETARGETER)
-	@mkdir -p build/hv/log
-	@$$(call retarget_cell,$$<,uxret_hv__$(1))
-
 build/hv/spice/uxret_hv__$(1).spice: cells/$(1)/uxret_hd__$(1).spice retarget/schematic.tcl rules/target.tcl rules/load.tcl
-	tclsh retarget/schematic.tcl $$< $$@
+	@$$(call convert,$$<,uxret_hv__$(1))
+
+build/hv/mag/uxret_hv__$(1).mag: cells/$(1)/uxret_hd__$(1).mag $(wildcard cells/$(1)/uxret_hd__$(1).hardening.tcl) $(RETARGETER) | build/hv/spice/uxret_hv__$(1).spice
+	@$$(call retarget_cell,$$<,uxret_hv__$(1))
 endef
 $(foreach cell,$(HV_CELLS),$(eval $(call hv_cell,$(cell))))
 
-# make retarget SRC=path/to/cell.mag takes a user's own cell, and its schematic beside it
+# make retarget SRC=path/to/cell.mag takes a user's own cell, and its schematic
+# beside it. Files of an earlier run under the same name go first.
 ifneq ($(SRC),)
 SRC_NAME := uxret_hv__$(patsubst uxret_hd__%,%,$(notdir $(basename $(SRC))))
 SRC_SCHEMATIC := $(wildcard $(basename $(SRC)).spice)
 retarget:
-	@mkdir -p build/hv/log
+	@rm -rf $(call cell_files,hv,$(SRC_NAME)) build/hv/log/$(SRC_NAME).*.log
+	@$(if $(SRC_SCHEMATIC),$(call convert,$(SRC_SCHEMATIC),$(SRC_NAME)))
 	@$(call retarget_cell,$(SRC),$(SRC_NAME))
-	@if [ -n "$(SRC_SCHEMATIC)" ]; then \
-	    tclsh retarget/schematic.tcl $(SRC_SCHEMATIC) build/hv/spice/$(SRC_NAME).spice; \
-	fi
-	@$(call write_views,$(SRC_NAME),build/hv/mag/$(SRC_NAME).mag,$(if $(SRC_SCHEMATIC),build/hv/spice/$(SRC_NAME).spice),build/hv)
-	@echo "$(SRC_NAME): $(call view_files,hv,$(SRC_NAME))"
 	@$(call drc_clean,$(SRC_NAME))
+	@$(call write_views,$(SRC_NAME),build/hv/mag/$(SRC_NAME).mag,$(if $(SRC_SCHEMATIC),build/hv/spice/$(SRC_NAME).spice),hv)
+	@echo "$(SRC_NAME): $(call view_files,hv,$(SRC_NAME))"
 else
 retarget: $(HV_MAGS) $(HV_SCHEMATICS)
 	@$(call drc_clean,$(foreach cell,$(HV_CELLS),uxret_hv__$(cell)))
@@ -186,7 +200,7 @@ ifneq ($(filter $(CELL),$(uxret_hd_CHARACTERISED) $(uxret_hv_CHARACTERISED)),)
 lib: $(foreach library,uxret_hd uxret_hv,$(foreach corner,$($(library)_CORNERS),$(call corner_cells,$(library),$(corner))))
 else ifneq ($(CELL),)
 lib:
-	@echo "make lib: $(CELL) has no Liberty yet; the characterised cells are $(sort $(uxret_hd_CHARACTERISED) $(uxret_hv_CHARACTERISED))" >&2; exit 1
+	@echo "make lib: $(CELL) is none of the library's characterised cells, which are $(sort $(uxret_hd_CHARACTERISED) $(uxret_hv_CHARACTERISED)), and a cell of your own is not characterised" >&2; exit 1
 else
 lib: $(LIBERTY) $(COMMITTED_VERILOG)
 endif

@@ -103,11 +103,11 @@ The implant bands run the full width of every cell, so the bands of abutted cell
      - 4.07
      - the n tap
 
-The NSDM to PSDM boundary lies 0.125 um (psdm.5a) below the P device band and not at the n-well edge (1.98 um). From the n-well edge, PSDM overlapped every poly contact of the library, each of which lies at 1.82 to 1.99 um, by 0.01 um, against licon.9, which asks 0.11 um between a poly contact and PSDM with no overlap. At 2.185 um the boundary lies exactly 0.11 um above the window, and the rule table does not load if either gap is 0.005 um short. Neither deck that signoff runs codes licon.9, so ``make check-uncoded`` measures it with checks/uncoded.py on the GDS of every cell of both rows and of the routed block. The check prints each poly contact that overlaps, touches or lies closer than 0.11 um to PSDM, with its place, and the closest distance of the cell. It fails on any such contact, on a GDS that cannot be read, and on a GDS that has gates but no poly contact or no PSDM.
+The NSDM to PSDM boundary lies 0.125 um (psdm.5a) below the P device band and not at the n-well edge (1.98 um). At the n-well edge PSDM would overlap every poly contact of the library, each of which lies at 1.82 to 1.99 um, by 0.01 um, against licon.9, which asks 0.11 um between a poly contact and PSDM with no overlap. At 2.185 um the boundary lies exactly 0.11 um above the window, and the rule table does not load if either gap is 0.005 um short. Neither deck that signoff runs codes licon.9, so ``make check-uncoded`` measures it with checks/uncoded.py on the GDS of every cell of both rows and of the routed block. The check prints each poly contact that overlaps, touches or lies closer than 0.11 um to PSDM, with its place, and the closest distance of the cell. It fails on any such contact, on a GDS that cannot be read, and on a GDS that has gates but no poly contact or no PSDM.
 
-The move touches no diffusion. The closest diffusions of opposite implant, the P devices and the n tap, stay 0.25 um apart against the 0.13 um of n/psdm.7. The strip of NSDM over the n-well between 1.98 and 2.185 um holds no diffusion, so n/psdm.8 is met, and the middle bands of a one-site cell cover 0.696 um2 of NSDM and 0.581 um2 of PSDM against the 0.265 um2 of n/psdm.10a and n/psdm.10b. The HVNTM band does not move.
+No diffusion lies near the boundary. The closest diffusions of opposite implant, the P devices and the n tap, stay 0.25 um apart against the 0.13 um of n/psdm.7. The strip of NSDM over the n-well between 1.98 and 2.185 um holds no diffusion, so n/psdm.8 is met, and the middle bands of a one-site cell cover 0.696 um2 of NSDM and 0.581 um2 of PSDM against the 0.265 um2 of n/psdm.10a and n/psdm.10b. The HVNTM band does not move.
 
-The figures below come from .ci/run on a clean clone of commit 770db13. Every poly contact of the target row lies at 1.82 to 1.99 um, 0.195 um below PSDM, because none yet lies at the top of its window. The 530 contacts of the routed block are those of its 48 dicelatch_1 (8 each), 96 inv_1 (1), 8 maj3_1 (6) and one conb_1 (2).
+The figures below come from .ci/run on a clean clone of commit 770db13. Every poly contact of the target row lies at 1.82 to 1.99 um, 0.195 um below PSDM, because no contact lies at the top of its window. The 530 contacts of the routed block are those of its 48 dicelatch_1 (8 each), 96 inv_1 (1), 8 maj3_1 (6) and one conb_1 (2).
 
 .. list-table::
    :header-rows: 1
@@ -145,11 +145,44 @@ The figures below come from .ci/run on a clean clone of commit 770db13. Every po
      - 0.110
      - 0
 
-Before the move, the same check found every poly contact of inv_1, conb_1, maj3_1 and dicelatch_1 overlapping PSDM, as finding K4 of the design review states. The fault psdm_at_nwell puts the boundary back and is caught on inv_1.
+With the boundary at the n-well edge the same check found every poly contact of inv_1, conb_1, maj3_1 and dicelatch_1 overlapping PSDM, as finding K4 of the design review states. The fault psdm_at_nwell puts the boundary there and is caught on inv_1.
 
-Magic's default style, drc(fast), then checks the cell alone, and the retargeter prints each error with its place. The full style adds the well-tap and latch-up rules, which a cell without taps meets only in a row, so ``make check-rows`` places every target cell between two uxret_hv__tap_1 and checks that row in drc(full). Every label must lie on shapes of the node it lay on in the source and on no other, or the cell has an error. The cell is saved whatever the checks find, because signoff judges it and a fault build must reach its check. The error count goes into build/hv/mag/uxret_hv__CELL.drc, and ``make retarget`` fails once every cell is done if any count is not zero.
+Magic's default style, drc(fast), then checks the cell alone, and the retargeter prints each error with its place. The full style adds the well-tap and latch-up rules, which a cell without taps meets only in a row, so ``make check-rows`` places every target cell between two uxret_hv__tap_1 and checks that row in drc(full). Every label must lie on shapes of the node it lay on in the source and on no other, or the cell has an error. The retargeter saves the cell whatever the checks find, because a fault build must reach signoff's check. The error count goes into build/hv/mag/uxret_hv__CELL.drc. ``make retarget`` then removes each cell whose count is not zero, with its views, and fails once every cell is judged.
 
-A source is refused with a message naming the file, and no cell is written, for a missing or cut-off file, an unreadable line, a subcell, a layer outside the layer map, contacts that do not fit their device, a device outside its band, a pin with no track and an infeasible graph. A hardening table is refused at its line for a garbled row, and the cell for a node with no label, for a row whose two nodes are one node, for a node with no diffusion of the stated type and for a row that does not fit the row height.
+Limits
+------
+
+The retargeter takes cells drawn as the library's own cells are drawn, with one row of poly contacts, devices whose scaled W fits their bands, and room between the shapes that have fixed places on the target row. A source is refused with a message that names the file once, then the shape by its layer as drawn in the source and its place in the source, then the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - the source holds
+     - refused because
+   * - poly contacts spread over more than the poly contact window in y
+     - all of them must fit the window. The message gives the source window of that height which holds the most contacts, and every contact outside it.
+   * - a device whose scaled W leaves its band
+     - a gate must lie inside its device band
+   * - shapes between two fixed places that need more room than the two places leave
+     - a gate, diffusion contact or pin is pushed from its fixed place, and the message names the chain of shapes that pushes it
+   * - a pin that no met1 track can reach
+     - a pin must sit on a track
+   * - more tap contacts stacked in one column than the tap band holds
+     - the tap band has one height
+   * - a layer outside the layer map, or a port on a layer other than li1 and metal1
+     - the cell has no target for it
+   * - a subcell that Magic cannot read
+     - Magic would flatten it as empty
+   * - a missing or cut-off file, or a line that the reader cannot read
+     - the message gives its line
+   * - an infeasible graph
+     - the message gives the arcs of the positive cycle
+
+A hardening table is refused at its line for a garbled row, and the cell for a node with no label, for a row whose two nodes are one node, for a node with no diffusion of the stated type and for a row that does not fit the row height. The schematic converter's refusals are listed under Schematic forms, among them a model outside its model map.
+
+Most cells drawn in the kit's own style are refused for the first or third reason, because the kit places poly contacts at several heights and packs shapes closely between devices and pins. The second form of the retargeter, which places poly contacts by spacing and pins by hints, is meant for them and is not built yet.
+
+A run of ``make retarget SRC=`` converts the schematic first, so that a bad netlist fails before placement. Whichever step fails, the schematic, the placement, Magic's DRC count or a view, the run leaves no file of the cell in build/hv but its logs, and the message names the log of the step that failed. Files of an earlier run under the same name are removed before the run starts. The library's own cells follow the same rule, but a cell with DRC errors is removed only by ``make retarget``, so that ``make views`` in a fault build keeps it for signoff's check.
 
 Results
 -------

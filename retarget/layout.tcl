@@ -252,7 +252,8 @@ proc retarget::model {layout} {
                 continue
             }
         }
-        add_tile $type [expr {$type in $gates ? "gate" : ($type in $contacts ? "contact" : "shape")}] $x1 $y1 $x2 $y2
+        set index [add_tile $type [expr {$type in $gates ? "gate" : ($type in $contacts ? "contact" : "shape")}] $x1 $y1 $x2 $y2]
+        set cell($index,layer) $layer
     }
 
     # each rail layer becomes one full-width frame tile
@@ -678,6 +679,38 @@ proc retarget::euclid_square {square gap} {
     return $root
 }
 
+# The source window of the poly contact window's height that holds the
+# most contacts whole, lowest first on a tie, and the contacts outside it.
+proc retarget::window_misses {room} {
+    variable cell
+    set contacts [lmap i [tiles contact] {expr {$cell($i,type) eq "polycont" ? $i : [continue]}}]
+    set best ""
+    foreach i $contacts {
+        set low [lindex $cell($i,box) 1]
+        set outside {}
+        foreach j $contacts {
+            lassign $cell($j,box) x1 y1 x2 y2
+            if {$y1 < $low || $y2 > $low + $room} {
+                lappend outside $j
+            }
+        }
+        if {$best eq "" || [llength $outside] < [llength [lindex $best 1]] ||
+                ([llength $outside] == [llength [lindex $best 1]] && $low < [lindex $best 0])} {
+            set best [list $low $outside]
+        }
+    }
+    lassign $best low outside
+    set outside [lsort -command [list compare_place] $outside]
+    list $low $outside
+}
+
+proc retarget::compare_place {a b} {
+    variable cell
+    lassign $cell($a,box) ax1 ay1
+    lassign $cell($b,box) bx1 by1
+    expr {$ay1 != $by1 ? ($ay1 < $by1 ? -1 : 1) : ($ax1 < $bx1 ? -1 : ($ax1 > $bx1 ? 1 : 0))}
+}
+
 # device sizes
 
 # W of a target device: the source W times the polarity's factor, down to
@@ -738,7 +771,8 @@ proc retarget::features {} {
                 set window_low [units [target::get polycont.low]]
                 set room [expr {[units [target::get polycont.high]] - $window_low}]
                 if {$height > $room} {
-                    error "the poly contacts span [um $height] um in y, more than the [um $room] um window of the target row"
+                    lassign [window_misses $room] low outside
+                    error "the poly contacts span [um $height] um in y, more than the [um $room] um window of the target row, and these lie outside the source window y [um $low] to [um [expr {$low + $room}]] um that holds the most of them: [join [lmap i $outside {describe $i}] {, }]"
                 }
                 set bottom [expr {$window_low + ($room - $height) / 2}]
                 set target [list $bottom [expr {$bottom + $height}]]
@@ -1116,7 +1150,8 @@ proc retarget::describe {i} {
     if {$cell($i,kind) eq "label"} {
         return "label $cell($i,name)"
     }
-    return "$cell($i,type) at ([um $x1], [um $y1]) in the source"
+    set layer [expr {[info exists cell($i,layer)] ? $cell($i,layer) : $cell($i,type)}]
+    return "$layer at ([um $x1], [um $y1]) in the source"
 }
 
 # Order and coincidence of touching tiles of one region, along one axis.

@@ -2,8 +2,20 @@
 # with SOURCE (the source .mag) and OUT (the target folder) in the environment
 
 proc fail {message} {
+    global flat
+    if {[info exists flat]} {
+        file delete -force $flat
+    }
     puts stderr "retarget: $message"
     exit 1
+}
+
+# the source's path once, where a message does not begin with it
+proc placed {source message} {
+    if {[string match "$source:*" $message]} {
+        return $message
+    }
+    return "$source: $message"
 }
 
 foreach name {SOURCE OUT} {
@@ -73,7 +85,7 @@ if {[catch {
     }
     retarget::run $layout $hardening
 } message]} {
-    fail "$source: $message"
+    fail [placed $source $message]
 }
 foreach label $retarget::cell(dropped) {
     lassign $label text layer
@@ -242,6 +254,6 @@ proc main {} {
 }
 
 if {[catch main message]} {
-    fail "$source: $message"
+    fail [placed $source $message]
 }
 quit -noprompt

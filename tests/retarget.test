@@ -493,7 +493,7 @@ test hardening-stacked-at {a stacked pair exactly at its separation needs nothin
 
 test hardening-stacked-past {a stacked pair 0.005 um short of its separation does not fit the row} -body {
     retarget::run [retarget::read_mag [file join $cases uxret_hd__stacked.mag]] [table stacked_past]
-} -returnCodes error -result {hardening row A B 2.055 (line 1): mvndiff at (0.65, 0.5) in the source and mvpdiff at (0.65, 1.6) in the source overlap in x and lie 2.05 um apart in y on the target row, so the row does not fit the row height}
+} -returnCodes error -result {hardening row A B 2.055 (line 1): ndiff at (0.65, 0.5) in the source and pdiff at (0.65, 1.6) in the source overlap in x and lie 2.05 um apart in y on the target row, so the row does not fit the row height}
 
 # By hand: the y gap is 410 units (2.05 um) and the separation 500 units,
 # so the x gap is the square root of 500^2 - 410^2 = 81900, 286.2, up to
@@ -755,7 +755,17 @@ test place-diagonal-outside {a diagonal pair 0.005 um outside li.3 needs no x ga
 
 test place-wide-device {a device that overfills its band is refused} -body {
     retarget::run [retarget::read_mag [file join $cases uxret_hd__wide.mag]]
-} -returnCodes error -match glob -result {mvnmos at (0.625, 0.235) in the source becomes 0.95 um wide and lands at y 0.92 to 1.87 um, outside the device band 0.92 to 1.55 um}
+} -returnCodes error -match glob -result {nmos at (0.625, 0.235) in the source becomes 0.95 um wide and lands at y 0.92 to 1.87 um, outside the device band 0.92 to 1.55 um}
+
+# Two contacts lie low and one high in the first case, one low and two high
+# in the second.
+test place-window-low {the poly contact window refusal lists the contact above the window that holds most} -body {
+    retarget::run [retarget::read_mag [file join $cases uxret_hd__window_low.mag]]
+} -returnCodes error -result {the poly contacts span 0.87 um in y, more than the 0.335 um window of the target row, and these lie outside the source window y 0.8 to 1.135 um that holds the most of them: polycont at (0.9, 1.5) in the source}
+
+test place-window-high {the poly contact window refusal lists the contact below the window that holds most} -body {
+    retarget::run [retarget::read_mag [file join $cases uxret_hd__window_high.mag]]
+} -returnCodes error -result {the poly contacts span 0.92 um in y, more than the 0.335 um window of the target row, and these lie outside the source window y 1.5 to 1.835 um that holds the most of them: polycont at (0.1, 0.8) in the source}
 
 # the retargeter in Magic
 
@@ -789,7 +799,7 @@ test magic-wide-device {a cell that does not fit fails and leaves no cell} -setu
     retarget_run [file join $cases uxret_hd__wide.mag] $out
 } -cleanup {
     removeDirectory wide
-} -match glob -result {1 {{retarget: *uxret_hd__wide.mag: mvnmos at (0.625, 0.235) in the source becomes 0.95 um wide*}} 0}
+} -match glob -result {1 {{retarget: *uxret_hd__wide.mag: nmos at (0.625, 0.235) in the source becomes 0.95 um wide*}} 0}
 
 test magic-unknown-layer {an unknown layer fails with a message and no cell} -setup {
     set out [makeDirectory unknown]
@@ -805,7 +815,7 @@ test magic-missing {a missing source fails with its name} -setup {
     retarget_run [file join $cases nothere.mag] $out
 } -cleanup {
     removeDirectory missing
-} -match glob -result {1 {{retarget: *nothere.mag: *nothere.mag: cannot read it}} 0}
+} -match glob -result {1 {{retarget: *nothere.mag: cannot read it}} 0}
 
 test magic-garbled {a garbled source fails at its line} -setup {
     set out [makeDirectory garbled]
@@ -882,6 +892,62 @@ test magic-taps-abut {two tap_1 side by side leave no implant or HVI gap (R16)} 
 } -cleanup {
     removeDirectory taps
 } -result {{0 {{row uxret_hv__tap_1 uxret_hv__tap_1: 0 Magic DRC errors}}} {0 {{row uxret_hv__tap_1 uxret_hv__fill_1 uxret_hv__tap_1: 0 Magic DRC errors}}}}
+
+# a cell of a user's own through make
+
+# exit status, the lines make printed, and the cell's files in build/hv
+# other than its logs
+proc own_run {source} {
+    global root
+    set status [catch {
+        exec env -u MAKEFLAGS -u MAKELEVEL make -C $root --no-print-directory retarget SRC=$source 2>@1
+    } output]
+    set files [lsearch -all -inline -not [glob -nocomplain -directory [file join $root build hv] */uxret_hv__own*] */log/*]
+    list $status [split $output \n] [lsort [lmap path $files {file tail $path}]]
+}
+
+proc own_cell {folder model} {
+    global root
+    file copy -force [source_cell inv_1] [file join $folder uxret_hd__own.mag]
+    set handle [open [file join $root cells inv_1 uxret_hd__inv_1.spice]]
+    set text [string map [list uxret_hd__inv_1 uxret_hd__own sky130_fd_pr__nfet_01v8 $model] [read $handle]]
+    close $handle
+    set handle [open [file join $folder uxret_hd__own.spice] w]
+    puts -nonewline $handle $text
+    close $handle
+    file join $folder uxret_hd__own.mag
+}
+
+proc own_clean {} {
+    global root
+    file delete -force {*}[glob -nocomplain -directory [file join $root build hv] */uxret_hv__own*]
+}
+
+test make-own-garbled {a garbled layout under the name of a good run leaves none of that run's views} -setup {
+    own_clean
+    set folder [makeDirectory own_garbled]
+    set source [own_cell $folder sky130_fd_pr__nfet_01v8]
+} -body {
+    lassign [own_run $source] good_status good_lines good_files
+    file copy -force [file join $cases uxret_hd__garbled.mag] $source
+    lassign [own_run $source] status lines files
+    list $good_status $good_files $status [lsearch -all -inline $lines *uxret_hd__own*] [lsearch -inline $lines "*failed*"] $files
+} -cleanup {
+    own_clean
+    removeDirectory own_garbled
+} -match glob -result {0 {uxret_hv__own uxret_hv__own.drc uxret_hv__own.gds uxret_hv__own.lef uxret_hv__own.mag uxret_hv__own.spice uxret_hv__own.spice} 1 {{retarget: */own_garbled/uxret_hd__own.mag:7: cannot read "rect 100 327 160"}} {uxret_hv__own: retarget failed, and no view of the cell is kept; the log is build/hv/log/uxret_hv__own.retarget.log} {}}
+
+test make-own-nokit {a schematic with a model of no target device fails before placement and leaves no cell} -setup {
+    own_clean
+    set folder [makeDirectory own_nokit]
+    set source [own_cell $folder sky130_fd_pr__nokit_nfet]
+} -body {
+    lassign [own_run $source] status lines files
+    list $status [lsearch -all -inline $lines *nokit*] [lsearch -inline $lines "*sites*"] [lsearch -inline $lines "*failed*"] $files
+} -cleanup {
+    own_clean
+    removeDirectory own_nokit
+} -match glob -result {1 {{*/own_nokit/uxret_hd__own.spice:3: XMn: model sky130_fd_pr__nokit_nfet has no target device}} {} {uxret_hv__own: schematic failed, and no view of the cell is kept; the log is build/hv/log/uxret_hv__own.schematic.log} {}}
 
 removeDirectory jog_cases
 cleanupTests

@@ -32,13 +32,13 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 
 ## Commands
 
-    make                   # builds every view of every cell that exists, into build/
+    make                   # the layout views of every cell of both rows (GDS, LEF, extracted netlist), into build/
     make views CELL=NAME   # one cell's views on both rows, as a fault build does
     make update-views      # copies the rebuilt views/site.lef, lef/uxret_hv.lef, Liberty and Verilog into the project
     make retarget          # the source cells on the 4.07 um row, into build/hv/mag and build/hv/spice
     make retarget SRC=path/to/uxret_hd__NAME.mag   # a cell of your own, with its views
     make lib               # Liberty of every characterised cell at every corner, the library Verilog, and the kit's cells as reference
-    make lib CELL=NAME     # one cell of both libraries at their corners
+    make lib CELL=NAME     # one of the library's cells, on both libraries at their corners
     make check-rows        # every target cell between two taps, in Magic's full DRC
     make check-separation  # measures every cell that has a hardening table, on both rows
     make check-pins        # lists the track crossings of every signal pin of the target LEF, and those the router can land on
@@ -57,9 +57,13 @@ A cell drawn on the unithd row with the sky130_fd_sc_hd template goes to the 4.0
 
     make retarget SRC=path/to/uxret_hd__NAME.mag
 
-The target cell is uxret_hv__NAME, named after the file without its uxret_hd__ prefix. The command writes build/hv/mag/uxret_hv__NAME.mag, the converted schematic build/hv/spice/uxret_hv__NAME.spice, and the GDS, LEF and extracted netlist under build/hv/gds, build/hv/lef and build/hv/pex. It prints the site counts and Magic's DRC count, and fails if that count is not zero. The schematic's .subckt is renamed uxret_hv__NAME, and one named uxret_hd__ after another cell is refused. Without a schematic the views are written from the layout's port labels, and the log says so. A hardening table beside the layout, uxret_hd__NAME.hardening.tcl, is kept like a library cell's, and the log gives each row's slack. doc/retarget.rst lists the forms that the reader and the converter take.
+The target cell is uxret_hv__NAME, named after the file without its uxret_hd__ prefix. The command converts the schematic first, so that a netlist with a model of no target device fails before placement. It then writes build/hv/mag/uxret_hv__NAME.mag, the converted schematic build/hv/spice/uxret_hv__NAME.spice, and the GDS, LEF and extracted netlist under build/hv/gds, build/hv/lef and build/hv/pex. It prints the site counts and Magic's DRC count, and fails if that count is not zero. A run that fails at any step leaves no file of the cell in build/hv but its logs, which are in build/hv/log, and the message names the log. Without a schematic the views are written from the layout's port labels, and the log says so. A hardening table beside the layout, uxret_hd__NAME.hardening.tcl, is kept like a library cell's, and the log gives each row's slack.
 
-The steps were tried from this README alone on a copy of uxret_hd__inv_1. Copied as myinv.mag with its schematic as myinv.spice, the layout retargeted to uxret_hv__myinv at 3 sites with 0 DRC errors, and the converter refused the schematic because its .subckt uxret_hd__inv_1 names another cell. With the .subckt renamed to myinv, the command wrote the cell, its schematic as .subckt uxret_hv__myinv and its three views.
+The converted schematic's .subckt is named uxret_hv__NAME. A source .subckt named uxret_hd__ after another cell is refused, so a copy of uxret_hd__inv_1 saved as uxret_hd__myinv.mag needs its .subckt renamed to uxret_hd__myinv. A .subckt of any other name, such as a kit-style name, is renamed.
+
+Today the retargeter takes cells drawn as the library's own cells are drawn. It refuses a cell whose poly contacts span more than the poly contact window of the target row, a device whose scaled W leaves its band, a gate, diffusion contact or pin that the shapes around it push from its fixed place, a device whose model is not in the converter's model map, and a layer that the rule table's layer map does not hold. Most cells drawn in the kit's own style, with poly contacts at several heights, are refused for the first or third reason. Each refusal names the shape by its layer in the source and its place, and then the limit. The Limits section of doc/retarget.rst gives each limit, and its Source forms and Schematic forms sections give the forms that the reader and the converter take.
+
+Liberty comes from `make lib`, which characterises the library's cells only, so `make lib CELL=` takes one of them and not a cell of your own.
 
 ## Sign-off
 
