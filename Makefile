@@ -42,7 +42,7 @@ timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, pe
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views update-views retarget lib check-rows check-pins check-uncoded area block test unit check-separation signoff pending clean
+.PHONY: all rules views update-views retarget lib kit-stress check-rows check-pins check-uncoded area block test unit check-separation signoff pending clean
 
 all: rules views retarget
 
@@ -205,6 +205,10 @@ else
 lib: $(LIBERTY) $(COMMITTED_VERILOG)
 endif
 
+# the kit's inv_1 without and with the stress parameters of its CDL
+kit-stress: $(call extracted,kitref) $(foreach corner,$(kitref_CORNERS),build/lib/kitref__$(corner).lib)
+	tclsh benches/kit_stress/stress.tcl
+
 # every target cell between two taps, in Magic's full DRC with the latch-up rules
 check-rows: retarget
 	@status=0; \
@@ -313,6 +317,7 @@ test: all $(VENV)/bin/pytest
 	@mkdir -p build/tests
 	$(call timed,lib,$(MAKE) --no-print-directory -j$(JOBS) lib)
 	$(call timed,unit,tclsh tests/all.tcl -tmpdir build/tests)
+	$(MAKE) --no-print-directory kit-stress
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests)
 	$(MAKE) --no-print-directory check-separation
 	$(MAKE) --no-print-directory check-rows

@@ -39,6 +39,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
     make retarget SRC=path/to/uxret_hd__NAME.mag   # a cell of your own, with its views
     make lib               # Liberty of every characterised cell at every corner, the library Verilog, and the kit's cells as reference
     make lib CELL=NAME     # one of the library's cells, on both libraries at their corners
+    make kit-stress        # the kit's inv_1 without and with the stress parameters of its CDL (benches/kit_stress)
     make check-rows        # every target cell between two taps, in Magic's full DRC
     make check-separation  # measures every cell that has a hardening table, on both rows
     make check-pins        # lists the track crossings of every signal pin of the target LEF, and those the router can land on
