@@ -1,6 +1,3 @@
-# One ngspice deck for a cell at a corner: every leakage state, and every
-# arc, side state, input slew and load of its tables.
-
 namespace eval char {
     # supply ports and the node each is tied to
     variable supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
@@ -73,10 +70,9 @@ proc char::describe {library base corner {netlist ""}} {
         slews [slews $library $base $corner] loads [loads $library $base $corner]]
 }
 
-# The kit's own model section for a process, with its includes made
-# absolute. The explicit includes load in under a second here, where
-# .lib of sky130.lib.spice rereads the whole file for each section and
-# takes about 8 s.
+# the kit's model section, includes made absolute
+# The files are included one by one because .lib of sky130.lib.spice
+# rereads the whole file for each section.
 proc char::model_lines {process} {
     set folder $::env(PDK_ROOT)/sky130A/libs.tech/combined
     set path $folder/sky130.lib.spice
@@ -234,11 +230,9 @@ proc char::slew_measure {node edge lower upper} {
     return "trig v($node) val=$upper fall=1 targ v($node) val=$lower fall=1"
 }
 
-# A bisection as a .control while loop, limited to steps runs. Each run
-# sets the vector probe and runs the body, after which the condition holds
-# for probes at or above the answer. The search prints the least such
-# probe once the bracket is narrower than resolution, and prints limit if
-# the steps run out first.
+# bisection by count in .control
+# The condition must hold at and above the answer. The loop prints limit
+# when the steps run out before the bracket is narrower than resolution.
 proc char::search {name low high steps resolution body condition} {
     set lines [list \
         "let low = $low" \

@@ -27,18 +27,19 @@ def region(layout, cell, pair):
 
 
 def squared_to_box(x, y, box):
-    dx = max(box.left - x, 0, x - box.right)
-    dy = max(box.bottom - y, 0, y - box.top)
-    return dx * dx + dy * dy
+    horizontal = max(box.left - x, 0, x - box.right)
+    vertical = max(box.bottom - y, 0, y - box.top)
+    return horizontal * horizontal + vertical * vertical
 
 
 def squared_to_segment(x, y, edge):
-    ax, ay, bx, by = edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y
-    length2 = (bx - ax) ** 2 + (by - ay) ** 2
-    if length2 == 0:
-        return (x - ax) ** 2 + (y - ay) ** 2
-    t = min(max(Fraction((x - ax) * (bx - ax) + (y - ay) * (by - ay), length2), 0), 1)
-    return (x - ax - t * (bx - ax)) ** 2 + (y - ay - t * (by - ay)) ** 2
+    start_x, start_y, end_x, end_y = edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y
+    length_squared = (end_x - start_x) ** 2 + (end_y - start_y) ** 2
+    if length_squared == 0:
+        return (x - start_x) ** 2 + (y - start_y) ** 2
+    along = Fraction((x - start_x) * (end_x - start_x) + (y - start_y) * (end_y - start_y), length_squared)
+    along = min(max(along, 0), 1)
+    return (x - start_x - along * (end_x - start_x)) ** 2 + (y - start_y - along * (end_y - start_y)) ** 2
 
 
 # Two polygons that do not meet are closest at a vertex of one and an edge

@@ -92,13 +92,13 @@ The figures follow the definitions of signoff's arcs check, so that it can compa
    * - slew
      - output from 20 % to 80 % of the supply, with no derating
    * - side state
-     - every state of the other inputs in which the input switches the output; each table point takes the state with the slower delay, and that state's slew and energy
+     - every state of the other inputs in which the input switches the output. Each table point takes the state with the slower delay, and that state's slew and energy.
    * - pin capacitance
-     - charge drawn from the input's source over its rising edge and until the output settles, divided by the supply (rise_capacitance), and the same over the falling edge (fall_capacitance), at the table's middle point and the larger over side states; capacitance is their mean
+     - charge drawn from the input's source over its rising edge and until the output settles, divided by the supply (rise_capacitance), and the same over the falling edge (fall_capacitance), at the table's middle point and the larger over side states. The capacitance is their mean.
    * - leakage
-     - supply current times supply in each input state at DC, in nW; cell_leakage_power is the mean of the states
+     - supply current times supply in each input state at DC, in nW. cell_leakage_power is the mean of the states.
    * - internal energy
-     - supply energy over the edge's window, less leakage over the window and, on a rising output, the energy the supply gave the load (load times supply times the level reached), in pJ; rise_power and fall_power add up to the cell's energy for one cycle
+     - supply energy over the edge's window, less leakage over the window and, on a rising output, the energy the supply gave the load (load times supply times the level reached), in pJ. rise_power and fall_power add up to the cell's energy for one cycle.
    * - area
      - LEF width times the row height, 2.72 or 4.07 um
 
@@ -139,12 +139,10 @@ Results
    * - signoff arcs, uxret_hd and uxret_hv
      - every table of inv_1 and maj3_1 within 5 % or 2 ps of ngspice at both corners
    * - signoff liberty and logic, uxret_hd and uxret_hv
-     - pass for inv_1, conb_1 and maj3_1; the DICE latch is listed as pending
+     - pass for inv_1, conb_1 and maj3_1, with the DICE latch listed as pending
    * - signoff reference, kitref
-     - 4.5 % median at tt_025C_1v80; ss_100C_1v60 listed as pending
+     - 4.5 % median at tt_025C_1v80, with ss_100C_1v60 listed as pending
    * - make lib, all three libraries
      - 131 s wall and 476 CPU-s on 8 cores, in CI on a clean clone of commit 4db0a09
-   * - model load
-     - under 1 s with the kit's model files included one by one, against about 8 s through ``.lib`` of sky130.lib.spice
 
 Loading the models through the explicit includes of the kit's section, as ``char::model_lines`` writes them, took 0.8 s where ``.lib`` took 8.4 s on the same deck, so a deck for each cell and corner is no longer forced by load time. It is kept because a cell's states and points share one run folder and one ngspice output.

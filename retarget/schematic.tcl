@@ -29,8 +29,7 @@ proc schematic::target_length {length} {
     um [expr {max($least, [positive_nm $length])}]
 }
 
-# The scaled width is rounded down to the grid, and never below the least
-# width, all in whole nanometres.
+# scaled width, down to the grid
 proc schematic::target_width {polarity width} {
     lassign [ratio [target::get width_factor.$polarity]] numerator denominator
     set grid [target::to_nm [target::get grid]]

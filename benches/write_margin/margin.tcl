@@ -1,5 +1,3 @@
-# run as: tclsh benches/write_margin/margin.tcl hd|hv CORNER
-
 namespace eval margin {
     # devices and sizes of each row, in um
     variable rows {
