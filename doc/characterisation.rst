@@ -124,7 +124,42 @@ The kit as reference
 
 kitref characterises the kit's inv_1, inv_4, buf_2 and maj3_1 on the netlists that ``signoff extract signoff/kitref.toml`` writes from the kit's layout, and signoff's reference check compares the tables with the kit's Liberty. At tt_025C_1v80 the median error of 1656 entries is 4.5 %, within the 10 % bound, and inv_1 is furthest at 9.0 % (signoff run in CI on a clean clone of commit 4db0a09). Its rising output is 25 % slower than the kit's table, and its falling output 4 % faster.
 
-At ss_100C_1v60 the median was 12.4 % in a signoff run with the ss lib named, on the working tree that became commit 7dcaed0, which differed from it only in the ss corner's lib, past the bound. Every table but inv_1's rising ones is 4 to 21 % faster than the kit's in median, and inv_1 rises 18 % slower. At tt the same tables lie within 11 % of the kit's in median, but for inv_1's rising ones. The characteriser's thresholds, slew derate and ramp are those of the kit's ss header, and signoff's arcs check agreed with the ss tables, so the characteriser simulates what it states. In a trial run of inv_1's ss deck with the kit's libs.tech/ngspice models in place of libs.tech/combined, its tables stayed 14 to 27 % from the kit's ss tables in median. The kit's tables were evidently made with other models or another netlist. The ss corner of signoff/kitref.toml therefore names no lib, and signoff/pending lists it.
+At ss_100C_1v60 the median error is 12.4 %, past the bound, in a signoff run of commit 7dcaed0 changed only to name the ss corner's lib. Every table but inv_1's rising ones is 4 to 21 % faster than the kit's in median, and inv_1 rises 18 % slower. At tt the same tables lie within 11 % of the kit's in median, but for inv_1's rising ones. The characteriser's thresholds, slew derate and ramp are those of the kit's ss header, and signoff's arcs check agreed with the ss tables, so the characteriser simulates what it states. A trial run of inv_1's ss deck with the kit's libs.tech/ngspice models in place of libs.tech/combined left its tables 14 to 27 % from the kit's ss tables in median, so the choice of model files does not explain the gap. The ss corner of signoff/kitref.toml therefore names no lib, and signoff/pending lists it.
+
+The kit's CDL gives both devices of sky130_fd_sc_hd__inv_1 the stress parameters sa = 0.265 um, sb = 0.265 um and sd = 0.28 um, which the kit's SPICE netlist and Magic's extraction leave out. ``make kit-stress`` runs benches/kit_stress/stress.tcl, which simulates the extracted inv_1 without and with them at two points of each corner's grid, its middle and its slowest corner, with the characteriser's own decks. The table gives the medians of the delay and transition figures of both points against the kit's tables, from the run in CI on a clean clone of commit ea1b7f6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - edge
+     - error without stress
+     - error with stress
+     - effect of the stress
+   * - tt_025C_1v80
+     - rise
+     - +23.7 %
+     - +10.3 %
+     - -10.8 %
+   * - tt_025C_1v80
+     - fall
+     - -2.8 %
+     - +1.7 %
+     - +4.2 %
+   * - ss_100C_1v60
+     - rise
+     - +15.9 %
+     - +1.9 %
+     - -12.0 %
+   * - ss_100C_1v60
+     - fall
+     - -16.5 %
+     - -12.0 %
+     - +4.9 %
+
+The stress raises the on-current of the p device by 16 to 18 % and lowers that of the n device by 6 to 7 %, so inv_1 rises 11 to 12 % faster and falls 4 to 5 % slower. Each effect is 0.65 to 0.80 of the estimate that takes the delay as inversely proportional to the driving device's on-current, and the bench fails outside 0.5 to 1.0 of it. With the stress, inv_1's rising figures lie within 2.3 % of the kit's at ss and 6.9 to 12.5 % above them at tt, and its falling figures within 2.2 % at tt. At ss its four falling figures stay 11.7 to 12.8 % faster than the kit's table. inv_1's slow rise therefore comes from the missing stress parameters, and the gap at ss from an n device that is slower in the kit's ss tables than the installed models give. The bench covers two of the 49 points of inv_1 and none of the other three kit cells.
+
+The library's own Liberty is of netlists without stress parameters, because that is the netlist that ``signoff extract`` writes and signoff's arcs check simulates. On the kit's inv_1 the parameters move the rising figures by 11 to 12 % and the falling figures by 4 to 5 %. No cell of uxret_hd or uxret_hv was run with stress parameters.
 
 The kit's index grid is coarse for signoff's check between points, which allows 5 % or 2 ps. With 7 points, the check failed on inv_4 at tt, where a fall delay near zero at slow input slews bends sharply, and at ss. inv_4 therefore has 13 points in both indexes, and the check passes on every table. A probe of every cell centre of inv_4 at ss, not part of CI, still found 6 of 144 centres of the cell_fall table past 5 % or 2 ps at input slews above 2 ns and loads below 5 fF, so a table's value between points there is less certain than signoff's single check suggests.
 
@@ -145,4 +180,4 @@ Results
    * - make lib, all three libraries
      - 131 s wall and 476 CPU-s on 8 cores, in CI on a clean clone of commit 4db0a09
 
-Loading the models through the explicit includes of the kit's section, as ``char::model_lines`` writes them, took 0.8 s where ``.lib`` took 8.4 s on the same deck, so a deck for each cell and corner is no longer forced by load time. It is kept because a cell's states and points share one run folder and one ngspice output.
+Loading the models through the explicit includes of the kit's section, as ``char::model_lines`` writes them, took 0.44 s where ``.lib`` of sky130.lib.spice took 10.4 s, in two runs of a deck of one nfet_01v8 at tt on commit ea1b7f6. A deck is still written for each cell and corner, because a cell's states and points share one run folder and one ngspice output.
