@@ -763,6 +763,10 @@ test place-window-low {the poly contact window refusal lists the contact above t
     retarget::run [retarget::read_mag [file join $cases uxret_hd__window_low.mag]]
 } -returnCodes error -result {the poly contacts span 0.87 um in y, more than the 0.335 um window of the target row, and these lie outside the source window y 0.8 to 1.135 um that holds the most of them: polycont at (0.9, 1.5) in the source}
 
+test place-window-tie {with one contact low and one high, the lower window is kept} -body {
+    retarget::run [retarget::read_mag [file join $cases uxret_hd__window_tie.mag]]
+} -returnCodes error -result {the poly contacts span 0.87 um in y, more than the 0.335 um window of the target row, and these lie outside the source window y 0.8 to 1.135 um that holds the most of them: polycont at (0.5, 1.5) in the source}
+
 test place-window-high {the poly contact window refusal lists the contact below the window that holds most} -body {
     retarget::run [retarget::read_mag [file join $cases uxret_hd__window_high.mag]]
 } -returnCodes error -result {the poly contacts span 0.92 um in y, more than the 0.335 um window of the target row, and these lie outside the source window y 1.5 to 1.835 um that holds the most of them: polycont at (0.1, 0.8) in the source}
