@@ -39,13 +39,19 @@ proc stress::read_text {path what} {
     return $text
 }
 
-# the words of each M or X device card of one .subckt, continuations joined
-proc stress::device_cards {text name source} {
+# netlist lines, continuations joined
+proc stress::joined_lines {text} {
     regsub -all {\n\+} $text " " text
+    split $text \n
+}
+
+# each M or X device card of one .subckt, as its line's index and its words
+proc stress::device_cards {text name source} {
     set inside 0
     set found 0
     set cards {}
-    foreach line [split $text \n] {
+    set index 0
+    foreach line [joined_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq $name} {
@@ -54,8 +60,9 @@ proc stress::device_cards {text name source} {
         } elseif {$inside && $first eq ".ends"} {
             set inside 0
         } elseif {$inside && [string match {[mx]*} $first]} {
-            lappend cards $words
+            lappend cards [list $index $words]
         }
+        incr index
     }
     if {!$found} {
         error "$source: no .subckt $name"
@@ -64,6 +71,11 @@ proc stress::device_cards {text name source} {
         error "$source: $name has no devices"
     }
     return $cards
+}
+
+# the model of an X card, the word before the first parameter
+proc stress::card_model {words} {
+    lindex $words [expr {[lsearch -glob $words *=*] - 1}]
 }
 
 # numbers of the given keys of a device card, by key
@@ -83,7 +95,8 @@ proc stress::card_values {words keys what} {
 # sa, sb and sd of each device model of one cell of the kit's CDL, in um
 proc stress::cdl_stress {text name source} {
     set stress {}
-    foreach words [device_cards $text $name $source] {
+    foreach card [device_cards $text $name $source] {
+        set words [lindex $card 1]
         set model sky130_fd_pr__[lindex $words 5]
         if {[catch {card_values $words {sa sb sd} " of $name"} values]} {
             error "$source: $values"
@@ -99,37 +112,24 @@ proc stress::cdl_stress {text name source} {
 # The extracted netlist with each device given its model's stress, and the
 # device instances as {NAME MODEL}.
 proc stress::stressed_netlist {text name stress source} {
-    regsub -all {\n\+} $text " " text
-    set inside 0
-    set lines {}
+    set lines [joined_lines $text]
     set devices {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
-            set inside 1
-        } elseif {$inside && $first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string match x* $first]} {
-            set model [lindex $words [expr {[lsearch -glob $words *=*] - 1}]]
-            if {![string match sky130_fd_pr__*fet* $model]} {
-                error "$source: $name holds [lindex $words 0] of $model, which is no MOS device"
-            }
-            if {![dict exists $stress $model]} {
-                error "$source: the CDL gives no stress for the $model device [lindex $words 0]"
-            }
-            if {[lsearch -glob $words sa=*] >= 0} {
-                error "$source: device [lindex $words 0] has its stress already"
-            }
-            dict with stress $model {
-                append line " sa=$sa sb=$sb sd=$sd"
-            }
-            lappend devices [list $first $model]
+    foreach card [device_cards $text $name $source] {
+        lassign $card index words
+        set model [card_model $words]
+        if {![string match sky130_fd_pr__*fet* $model]} {
+            error "$source: $name holds [lindex $words 0] of $model, which is no MOS device"
         }
-        lappend lines $line
-    }
-    if {$devices eq ""} {
-        error "$source: no devices in .subckt $name"
+        if {![dict exists $stress $model]} {
+            error "$source: the CDL gives no stress for the $model device [lindex $words 0]"
+        }
+        if {[lsearch -glob $words sa=*] >= 0} {
+            error "$source: device [lindex $words 0] has its stress already"
+        }
+        dict with stress $model {
+            lset lines $index "[lindex $lines $index] sa=$sa sb=$sb sd=$sd"
+        }
+        lappend devices [list [string tolower [lindex $words 0]] $model]
     }
     return [list [join $lines \n] $devices]
 }
@@ -137,8 +137,9 @@ proc stress::stressed_netlist {text name stress source} {
 # W and L of each device model in the .subckt of an extracted netlist
 proc stress::sizes {text name source} {
     set sizes {}
-    foreach words [device_cards $text $name $source] {
-        set model [lindex $words [expr {[lsearch -glob $words *=*] - 1}]]
+    foreach card [device_cards $text $name $source] {
+        set words [lindex $card 1]
+        set model [card_model $words]
         if {[catch {card_values $words {w l} ""} values]} {
             error "$source: $values"
         }
