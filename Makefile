@@ -42,7 +42,7 @@ timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, pe
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views update-views retarget lib kit-stress check-rows check-pins check-uncoded area block test unit check-separation signoff pending clean
+.PHONY: all rules views update-views retarget lib corners kit-stress check-rows check-pins check-uncoded area block test unit check-separation signoff pending clean
 
 all: rules views retarget
 
@@ -149,11 +149,12 @@ endif
 
 # Characterisation. The cells, corners and table points come from
 # char/library.tcl; kitref is the kit's own cells, characterised the same way.
-CHARACTERISER := char/library.tcl char/function.tcl char/deck.tcl char/measure.tcl char/liberty.tcl char/characterise.tcl
+CHARACTERISER := char/library.tcl char/function.tcl char/deck.tcl char/latch.tcl char/measure.tcl char/liberty.tcl char/characterise.tcl
 LIBRARIES := uxret_hd uxret_hv kitref
 $(foreach library,$(LIBRARIES),$(eval $(library)_PREFIX := $(shell tclsh char/library.tcl prefix $(library))))
 $(foreach library,$(LIBRARIES),$(eval $(library)_CHARACTERISED := $(shell tclsh char/library.tcl cells $(library))))
 $(foreach library,$(LIBRARIES),$(eval $(library)_CORNERS := $(shell tclsh char/library.tcl corners $(library))))
+$(foreach library,$(LIBRARIES),$(eval $(library)_MORE_CORNERS := $(shell tclsh char/library.tcl more_corners $(library))))
 $(foreach library,$(LIBRARIES),$(eval $(library)_MODEL := $(shell tclsh char/library.tcl model $(library))))
 $(foreach library,$(LIBRARIES),$(if $($(library)_CORNERS),,$(error char/library.tcl gives no corners for $(library))))
 TYPICAL = $(firstword $($(1)_CORNERS))
@@ -179,14 +180,14 @@ $(call cell_group,$(1),$(2),$(3)): build/extracted/$($(1)_PREFIX)$(3).spice $(ca
 	@mkdir -p $$(dir $$@)
 	@tclsh char/characterise.tcl $(1) $(3) $(2) $$@
 endef
-$(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS),$(foreach cell,$($(library)_CHARACTERISED), \
+$(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS) $($(library)_MORE_CORNERS),$(foreach cell,$($(library)_CHARACTERISED), \
     $(eval $(call characterise_rule,$(library),$(corner),$(cell))))))
 
 define merge_rule
 build/lib/$(1)__$(2).lib: $(foreach cell,$($(1)_CHARACTERISED),$(call cell_group,$(1),$(2),$(cell))) char/merge.tcl
 	tclsh char/merge.tcl $(1) $(2) $$@ $$(filter-out char/merge.tcl,$$^)
 endef
-$(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS),$(eval $(call merge_rule,$(library),$(corner)))))
+$(foreach library,$(LIBRARIES),$(foreach corner,$($(library)_CORNERS) $($(library)_MORE_CORNERS),$(eval $(call merge_rule,$(library),$(corner)))))
 
 define verilog_rule
 build/verilog/$(1).v: build/lib/$(1)__$(call TYPICAL,$(1)).lib char/verilog.tcl \
@@ -204,6 +205,21 @@ lib:
 else
 lib: $(LIBERTY) $(COMMITTED_VERILOG)
 endif
+
+# The thick-oxide library at the corners that CI leaves out, and the DICE
+# latch's write bench at each of them, which fails on a lost write. fs is
+# the worst corner of the write.
+corners: $(foreach corner,$(uxret_hv_MORE_CORNERS),build/lib/uxret_hv__$(corner).lib) $(call extracted,uxret_hv)
+	@mkdir -p build/write
+	@status=0; \
+	for corner in $(uxret_hv_MORE_CORNERS); do \
+	    echo "write bench at $$corner:"; \
+	    tclsh benches/write/write.tcl --corner $$corner --liberty build/lib/uxret_hv__$$corner.lib \
+	        | tee build/write/$$corner.txt; \
+	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	    grep -q '^fails = 0$$' build/write/$$corner.txt || { echo "corners: writes lost at $$corner" >&2; status=1; }; \
+	done; \
+	exit $$status
 
 # the kit's inv_1 without and with the stress parameters of its CDL
 kit-stress: $(call extracted,kitref) $(foreach corner,$(kitref_CORNERS),build/lib/kitref__$(corner).lib)

@@ -3,7 +3,7 @@
 # build/lib/run/LIBRARY/CORNER/CELL, and the ngspice output stays there.
 
 set folder [file dirname [file normalize [info script]]]
-foreach part {library function deck measure liberty} {
+foreach part {library function deck latch measure liberty} {
     source $folder/$part.tcl
 }
 
@@ -53,7 +53,12 @@ if {$failed} {
 if {[catch {char::read_run $text $cell} measures]} {
     stop "$measures (in $run/ngspice.out)"
 }
-if {[catch {char::cell_group $cell $measures $area} group]} {
+if {[dict exists $cell kind]} {
+    set writer char::latch_group
+} else {
+    set writer char::cell_group
+}
+if {[catch {$writer $cell $measures $area} group]} {
     stop $group
 }
 file mkdir [file dirname $output]
@@ -66,5 +71,6 @@ set runs 0
 foreach arc [dict get $cell arcs] {
     incr runs [expr {[llength [dict get $arc states]] * [llength [dict get $cell slews]] * [llength [dict get $cell loads]]}]
 }
-puts [format "%s at %s: %d transient runs, %d leakage states, ngspice %.1f s" \
-    $name $corner $runs [llength [dict get $cell states]] $seconds]
+set searches [expr {[dict exists $cell searches] ? [llength [dict get $cell searches]] : 0}]
+puts [format "%s at %s: %d arc runs, %d leakage states, %d bisections, ngspice %.1f s" \
+    $name $corner $runs [llength [dict get $cell states]] $searches $seconds]

@@ -124,26 +124,31 @@ proc char::cell_group {cell run area} {
             if {[dict get $arc output] ne $output} {
                 continue
             }
-            set figures [dict get $tables [dict get $arc pin] $output]
-            lappend lines "            internal_power () \{" \
-                "                related_pin : \"[dict get $arc pin]\";"
-            foreach kind {rise_power fall_power} {
-                lappend lines [table 16 $kind energy_template $slews $loads [dict get $figures $kind]]
-            }
-            lappend lines "            \}" \
-                "            timing () \{" \
-                "                related_pin : \"[dict get $arc pin]\";" \
-                "                timing_sense : \"[dict get $arc sense]\";" \
-                "                timing_type : \"combinational\";"
-            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines [table 16 $kind delay_template $slews $loads [dict get $figures $kind]]
-            }
-            lappend lines "            \}"
+            lappend lines {*}[arc_groups [dict get $arc pin] [dict get $arc sense] combinational \
+                $slews $loads [dict get $tables [dict get $arc pin] $output]]
         }
         lappend lines "        \}"
     }
     lappend lines "    \}"
     return [join $lines \n]\n
+}
+
+# the internal_power and timing groups of one arc of an output pin
+proc char::arc_groups {pin sense type slews loads figures} {
+    set lines [list "            internal_power () \{" "                related_pin : \"$pin\";"]
+    foreach kind {rise_power fall_power} {
+        lappend lines [table 16 $kind energy_template $slews $loads [dict get $figures $kind]]
+    }
+    lappend lines "            \}" \
+        "            timing () \{" \
+        "                related_pin : \"$pin\";" \
+        "                timing_sense : \"$sense\";" \
+        "                timing_type : \"$type\";"
+    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        lappend lines [table 16 $kind delay_template $slews $loads [dict get $figures $kind]]
+    }
+    lappend lines "            \}"
+    return $lines
 }
 
 proc char::header {library corner command} {
@@ -169,7 +174,7 @@ proc char::header {library corner command} {
         "    default_inout_pin_cap : 0;" \
         "    default_input_pin_cap : 0;" \
         "    default_output_pin_cap : 0;" \
-        "    default_max_transition : [figure [dict get $greatest_slew [dict get $conditions process]]];" \
+        "    default_max_transition : [figure [dict get $greatest_slew [grid $corner]]];" \
         "    nom_process : 1;" \
         "    nom_temperature : [figure [dict get $conditions temp]];" \
         "    nom_voltage : [figure $vdd];" \
@@ -201,6 +206,24 @@ proc char::header {library corner command} {
         "        variable_1 : input_transition_time;" \
         "        variable_2 : total_output_net_capacitance;" \
         "    \}"]
+
+    # latch constraints, indexed by the load of their output as well
+    set latches 0
+    foreach {base setting} [dict get [library $library] cells] {
+        incr latches [dict exists $setting latch]
+    }
+    if {$latches} {
+        lappend lines \
+            "    lu_table_template (\"constraint_template\") \{" \
+            "        variable_1 : related_pin_transition;" \
+            "        variable_2 : constrained_pin_transition;" \
+            "        variable_3 : related_out_total_output_net_capacitance;" \
+            "    \}" \
+            "    lu_table_template (\"pulse_template\") \{" \
+            "        variable_1 : related_pin_transition;" \
+            "        variable_2 : related_out_total_output_net_capacitance;" \
+            "    \}"
+    }
     return [join $lines \n]\n
 }
 
@@ -356,4 +379,62 @@ proc char::bracket {points x} {
     set low [lindex $points $i]
     set high [lindex $points [expr {$i + 1}]]
     return [list $i [expr {($x - $low) / double($high - $low)}]]
+}
+
+# A table of any number of axes at one point, linear between its index
+# points along each axis. The point gives one value for each index.
+proc char::table_point {group point} {
+    set body [lindex $group 3]
+    set indexes {}
+    for {set axis 1} {$axis <= [llength $point]} {incr axis} {
+        if {[catch {complex $body index_$axis} found]} {
+            error "a [lindex $group 1] table has no index_$axis"
+        }
+        lappend indexes [lmap value [split [lindex $found 0] ,] {string trim $value}]
+    }
+    if {![catch {complex $body index_[expr {[llength $point] + 1}]}]} {
+        error "a [lindex $group 1] table has more than [llength $point] indexes"
+    }
+    set values {}
+    foreach row [complex $body values] {
+        lappend values {*}[lmap value [split $row ,] {string trim $value}]
+    }
+    set size 1
+    foreach index $indexes {
+        set size [expr {$size * [llength $index]}]
+    }
+    if {[llength $values] != $size} {
+        error "a [lindex $group 1] table holds [llength $values] values for $size points"
+    }
+    foreach value [concat {*}$indexes $values] {
+        if {![number $value]} {
+            error "a [lindex $group 1] table holds $value"
+        }
+    }
+
+    # each corner of the cell around the point, weighted
+    set brackets [lmap index $indexes x $point {bracket $index $x}]
+    set total 0.0
+    for {set corner 0} {$corner < (1 << [llength $point])} {incr corner} {
+        set weight 1.0
+        set offset 0
+        foreach index $indexes place $brackets axis [lsort -integer -decreasing [range [llength $point]]] {
+            lassign $place at fraction
+            set up [expr {($corner >> $axis) & 1}]
+            set weight [expr {$weight * ($up ? $fraction : 1 - $fraction)}]
+            set offset [expr {$offset * [llength $index] + $at + $up}]
+        }
+        if {$weight != 0} {
+            set total [expr {$total + $weight * [lindex $values $offset]}]
+        }
+    }
+    return $total
+}
+
+proc char::range {count} {
+    set numbers {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend numbers $i
+    }
+    return $numbers
 }

@@ -16,6 +16,7 @@ proc char::read_run {text cell} {
     set leakage {}
     set points {}
     set searches {}
+    set values {}
     set done 0
     set number 0
     foreach line [split $text \n] {
@@ -35,11 +36,11 @@ proc char::read_run {text cell} {
                 dict set leakage [lindex $words 2] [lindex $words 3]
             }
             arc {
-                set values [lrange $words 7 end]
-                if {[llength $values] != [llength $arc_fields]} {
-                    error "ngspice line $number: a measure did not trigger, so the arc line holds [llength $values] of [llength $arc_fields] values: $line"
+                set measured [lrange $words 7 end]
+                if {[llength $measured] != [llength $arc_fields]} {
+                    error "ngspice line $number: a measure did not trigger, so the arc line holds [llength $measured] of [llength $arc_fields] values: $line"
                 }
-                foreach field $arc_fields value $values {
+                foreach field $arc_fields value $measured {
                     if {![number $value]} {
                         error "ngspice line $number: $field is $value, not a number: $line"
                     }
@@ -53,10 +54,24 @@ proc char::read_run {text cell} {
                 if {[lindex $words 3] eq "limit"} {
                     error "ngspice line $number: the search [lindex $words 2] reached its step limit before its bracket closed"
                 }
+                if {[lindex $words 3] eq "bracket"} {
+                    error "ngspice line $number: the search [lindex $words 2] fails at the top of its bracket or holds at the bottom, so it has no answer inside it"
+                }
                 if {![number [lindex $words 3]]} {
                     error "ngspice line $number: the search [lindex $words 2] gave [lindex $words 3], not a number"
                 }
                 dict set searches [lindex $words 2] [lindex $words 3]
+            }
+            value {
+                if {[llength $words] < 4} {
+                    error "ngspice line $number: a value line that is not 'uxret value NAME NUMBER ...': $line"
+                }
+                foreach value [lrange $words 3 end] {
+                    if {![number $value]} {
+                        error "ngspice line $number: the value [lindex $words 2] holds $value, not a number"
+                    }
+                }
+                dict set values [lindex $words 2] [lrange $words 3 end]
             }
             unsettled {
                 error "ngspice line $number: [lrange $words 2 3] in side state [lindex $words 4] at slew [lindex $words 5] ns and load [lindex $words 6] pF has not settled after $char::holds holds"
@@ -99,7 +114,14 @@ proc char::read_run {text cell} {
             }
         }
     }
-    return [dict create leakage $leakage points $points searches $searches]
+    if {[dict exists $cell values]} {
+        foreach name [dict get $cell values] {
+            if {![dict exists $values $name]} {
+                error "no value $name"
+            }
+        }
+    }
+    return [dict create leakage $leakage points $points searches $searches values $values]
 }
 
 # a side state with the switching pin at a level, in the cell's input order

@@ -24,7 +24,7 @@ proc stop {message} {
 if {[catch {char::library $library} setting] || [catch {char::corner $corner} conditions]} {
     stop [expr {[info exists conditions] ? $conditions : $setting}]
 }
-if {$corner ni [dict get $setting corners]} {
+if {$corner ni [char::all_corners $library]} {
     stop "$library is not characterised at $corner"
 }
 

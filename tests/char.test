@@ -252,12 +252,12 @@ test char-interpolate-outside {a point outside a table's index fails} -body {
 } -returnCodes error -result {0.2 lies outside the table's index 0.01 to 0.1}
 
 # the bisection, on an RC whose answer is worked out by hand
-proc rc_search {steps} {
+proc rc_search {steps {low 100} {high 10000} {floor 0}} {
     set folder [makeDirectory search]
     set lines {"* rc" "vin in 0 pulse(0 1 0.1n 1p 1p 10n 20n)" "r1 in out 1k" "c1 out 0 1p" ".control"}
-    lappend lines {*}[char::search resistance 100 10000 $steps 1 \
-        {"alter r1 = $&probe" "tran 1p 5n" "meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1"} \
-        {delay > 1e-9}]
+    lappend lines {*}[char::search resistance $low $high $steps 1 \
+        {"alter r1 = $&probe" "tran 1p 9n" "meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1"} \
+        {delay > 1e-9} $floor]
     lappend lines {echo "uxret done"} quit .endc .end
     write_file $folder/deck.sp [join $lines \n]\n
     catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder 2>@1} output
@@ -276,6 +276,24 @@ test char-search-limit {a bisection that reaches its step limit fails with a mes
 } -cleanup {
     removeDirectory search
 } -returnCodes error -match glob -result {ngspice line *: the search resistance reached its step limit before its bracket closed}
+
+test char-search-top {a bisection whose condition fails at the top of its bracket fails with a message} -body {
+    rc_search 40 100 1000
+} -cleanup {
+    removeDirectory search
+} -returnCodes error -match glob -result {ngspice line *: the search resistance fails at the top of its bracket or holds at the bottom, so it has no answer inside it}
+
+test char-search-bottom {a bisection whose condition holds at the bottom of its bracket fails with a message} -body {
+    rc_search 40 2000 10000
+} -cleanup {
+    removeDirectory search
+} -returnCodes error -match glob -result {ngspice line *: the search resistance fails at the top of its bracket or holds at the bottom, so it has no answer inside it}
+
+test char-search-floor {with a floor, a condition that holds at the bottom gives the bottom} -body {
+    rc_search 40 2000 10000 1
+} -cleanup {
+    removeDirectory search
+} -result 2000
 
 # The specify delay of uxret_hv__inv_1's fall, read from the committed
 # Liberty by hand: input slew 0.1 ns lies between the third and fourth

@@ -48,18 +48,6 @@ endmodule
 
 `timescale 1ns / 1ps
 `celldefine
-module uxret_hd__tap_1 ();
-endmodule
-`endcelldefine
-
-`timescale 1ns / 1ps
-`celldefine
-module uxret_hd__fill_1 ();
-endmodule
-`endcelldefine
-
-`timescale 1ns / 1ps
-`celldefine
 module uxret_hd__dicelatch_1 (Q, Q_N, D, D_N, GATE);
     output Q;
     output Q_N;
@@ -76,5 +64,31 @@ module uxret_hd__dicelatch_1 (Q, Q_N, D, D_N, GATE);
 
     assign Q = state;
     assign Q_N = !state;
+    // cell_rise and cell_fall of uxret_hd__tt_025C_1v80.lib at input slew 0.1 ns
+    // and load 0.005 pF, linear between the table's points
+    // setup, hold and pulse width at both slews 0.1 ns and output load 0.005 pF
+    specify
+        (D => Q) = (0.117, 0.078);
+        (GATE => Q) = (0.122, 0.073);
+        (D_N => Q_N) = (0.118, 0.080);
+        (GATE => Q_N) = (0.122, 0.079);
+        $setuphold(negedge GATE, posedge D, 0.181, -0.028);
+        $setuphold(negedge GATE, negedge D, 0.196, -0.031);
+        $setuphold(negedge GATE, posedge D_N, 0.196, -0.031);
+        $setuphold(negedge GATE, negedge D_N, 0.181, -0.028);
+        $width(posedge GATE, 0.199);
+    endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns / 1ps
+`celldefine
+module uxret_hd__tap_1 ();
+endmodule
+`endcelldefine
+
+`timescale 1ns / 1ps
+`celldefine
+module uxret_hd__fill_1 ();
 endmodule
 `endcelldefine
