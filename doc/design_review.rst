@@ -166,8 +166,8 @@ A second review of the revised plan raised three more cases. None of the parts t
      - Setup and minimum pulse width were to be found with an ideal ramp and no output load, although Q and Q_N are storage nodes written through access NMOS. With the largest permitted loads on both, GATE closing at the Liberty limit can leave X1 and X2 unswitched, so the write is lost while timing analysis passes. The write bench loaded Q only and stated no GATE width or setup.
      - serious
      - Superseded in part by T3 and T5. The Liberty keeps signoff's definition of setup and pulse width, and the write bench drives D and D_N through uxret_hv__inv_1 with the largest load on both Q and Q_N, for both data values, timing GATE from the Liberty.
-     - Not built yet. Item 6, characterisation, and its write bench. Pending row uxret:review:write_at_liberty_limits.
-     - Not built yet.
+     - benches/write, a command bench of signoff/uxret_hv.toml at tt and ss and run by ``make corners`` at ff, sf and fs. Pending row uxret:review:write_at_liberty_limits.
+     - The case holds. Both writes at the Liberty's setup, hold and pulse width are lost at tt and ss (W1).
    * - S3
      - The retargeter has no step that puts signal pins on the routing tracks. A 0.17 um pin from x = 0.35 to 0.52 um covers no vertical track (tracks at 0.24, 0.72 um and on), and no signoff check sees it.
      - serious
@@ -203,7 +203,7 @@ A third review worked the rule table through inv_1 and conb_1 on the 4.07 um row
      - signoff's arcs check simulates each setup and pulse width with the library's ramp at the lightest table load and requires the cell to be disturbed at 70 % of it. Setup found with inv_1 drivers and 20 fF on Q and Q_N came out near 1.2 ns at tt against about 0.1 ns with the ramp at 1 fF, so such a Liberty value could not be confirmed.
      - serious
      - Setup, hold and pulse width are measured with the library's ramp, as signoff defines them. Where the load on Q and Q_N moves them materially, the constraint tables are indexed by output load if OpenSTA reads that cleanly, and otherwise the datasheet states the dependence.
-     - Not built yet. Item 6, characterisation (signoff arcs on dicelatch_1). Pending row uxret:review:constraints_by_ramp.
+     - signoff liberty and arcs on dicelatch_1 of both libraries at both corners, which simulate each setup, hold and pulse width at one table point. Setup moves by a factor of 4.6 to 16 from the least to the greatest load, so every constraint table is indexed by the load of its related output (Characterisation, The DICE latch).
    * - T4
      - Synthesis of tmr_reg8 through OpenROAD-flow-scripts onto uxret_hv failed. The flattened run merged the three register copies into one, ABC stopped on an RTL voter because the library has no 2-input gate, and before diceff_1 and buf_2 there is no flip-flop to map to and no clock buffer.
      - serious
@@ -213,7 +213,7 @@ A third review worked the rule table through inv_1 and conb_1 on the 4.07 um row
      - A write bench with the drivers, loads, data values and corner of the searches that set its limits can only fail by the characteriser's rounding, and sf has no place in a configuration whose corners are tt and ss.
      - moderate
      - With T3 the Liberty comes from the ramp, so the write bench, which drives D and D_N through inv_1 with the largest loads and times GATE from the Liberty at the slews and loads it produces, is an independent check. It runs at tt and ss in signoff, and at sf through make corners with its result in the datasheet.
-     - Not built yet. Item 6, characterisation, and item 12, datasheets and other corners. Pending row uxret:review:independent_write_bench.
+     - benches/write, with its own decks and its own reading of the Liberty, in signoff/uxret_hv.toml at tt and ss and in ``make corners`` at ff, sf and fs, where fs is the worst corner of the write margin study. It loses both writes at every corner (W1).
    * - T6
      - Rail contacts copied from the hd cells at x = 0.145 + 0.48 k um lie 0.02 um off those of a neighbour flipped in x, which shares the rail. The two merge into one 0.19 um mcon against ct.1_b, 58 times in the trial.
      - serious
@@ -384,3 +384,33 @@ A fourth review took the plan for a retargeter that takes cells drawn as the kit
      - minor
      - The entry is a choice above a bound, not a rule. The only rule is its gap row, which holds the hint 0.08 um below the bottom edge, over the HVI that Magic grows from the tap's p tap. 0.195 um is the top's extension, so that a row flipped or not puts the edge of the block's HVI at one distance from the core edge, and the table's comment gives that reason.
      - tcltest rules-hvi-bottom (0.08 um loads and 0.075 um does not).
+
+Found while characterising the DICE latch
+-----------------------------------------
+
+These cases came up when the DICE latch was first characterised and its write bench first run. W1 is open and needs a change to the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The write bench drives D and D_N through uxret_hv__inv_1 with the greatest load on Q and Q_N and times GATE from the Liberty at the slews that it produces. Both writes are lost at tt and ss, and at tt no data edge up to 2.7 ns earlier than the Liberty's setup lands them within the Liberty's pulse width and hold. With GATE held high, Q crosses 50 % 1387 ps after D's driver input at tt, where static timing sums 885 ps from the Liberty. The access devices tie D to the storage nodes, so while GATE is high the driver fights a node's pull-down and the load on Q. The latch's D capacitance, charge over swing at the least load as signoff measures it, leaves that out, and the constraints are measured with ideal ramps that do not sag. In trials during development with the Liberty's max_capacitance lowered, a smaller load did not cure it. At 2.3 fF on Q both writes were still lost, and at 5 fF with three times the Liberty's pulse width the data had to come 226 ps before the Liberty's setup of 244 ps.
+     - serious
+     - Open. The Liberty keeps signoff's definition (T3), so the fix is in the cell: D and D_N each through an inverter inside the cell sized to the access path, or Q and Q_N buffered from the storage nodes. Either changes the Source cells section of the architecture, the layout and the hardening table, and wants a review of its own.
+     - signoff spec dice_write (2 writes lost at tt and ss) and dice_write_delay (ratio 1.57 at tt and 1.64 at ss, bound 0.85 to 1.15). Pending rows uxret_hv:spec:dice_write, uxret_hv:spec:dice_write_delay and uxret:review:write_at_liberty_limits.
+   * - W2
+     - Before a GATE arc, D moved 0.1 ns after GATE fell and GATE rose 0.2 ns later. The move couples into the storage nodes through the access devices, and Q_N had not recovered from its dip when GATE rose, so its fall came 10 ps (5.3 %) earlier at ss than in signoff's own run of that point. At light loads the dip also crossed 80 % of the supply, and the slew measure took it for the edge.
+     - moderate
+     - GATE rises 1 ns after D moves, and each output edge is measured only after its trigger edge starts.
+     - signoff arcs on the GATE to Q and Q_N tables at both corners of both libraries.
+   * - W3
+     - Each setup grows with GATE's slew, because an access device weakens as soon as GATE starts to fall. For uxret_hv at tt, with D at 10 ps and 0.5 fF, the write of 1 needs 139, 203 and 1222 ps at GATE slews of 10 ps, 122 ps and 1.5 ns. The kit's dlxtp_1 buffers its enable, and its setup falls as the enable slows.
+     - moderate
+     - None in the Liberty, which states it. A block must keep GATE's slew short, and a buffered enable would come with the cell change of W1.
+     - The setup tables of both libraries (Characterisation, The DICE latch).

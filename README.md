@@ -7,7 +7,7 @@ uxret is a standard-cell library for SkyWater SKY130 control logic that must tol
 | uxret_hd | 2.72 um, abuts sky130_fd_sc_hd | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt | 1.8 V |
 | uxret_hv | 4.07 um, 11 met1 pitches of 0.37 um | uxret_hv, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5 | 3.3 V |
 
-The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). A Tcl characteriser writes the Liberty of inv_1, conb_1 and maj3_1 on both rows with ngspice, and the library Verilog with specify delays from it (doc/characterisation.rst). OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). The DICE latch's Liberty, the source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
+The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). A Tcl characteriser writes the Liberty of inv_1, conb_1, maj3_1 and the DICE latch on both rows with ngspice, and the library Verilog with specify delays from it (doc/characterisation.rst). A write bench drives the target DICE latch through the library's inv_1 at the Liberty's limits (benches/write), and today it loses both writes, which signoff/pending lists. OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). The source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
 
 ## Layout of the repository
 
@@ -39,6 +39,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
     make retarget SRC=path/to/uxret_hd__NAME.mag   # a cell of your own, with its views
     make lib               # Liberty of every characterised cell at every corner, the library Verilog, and the kit's cells as reference
     make lib CELL=NAME     # one of the library's cells, on both libraries at their corners
+    make corners           # Liberty of uxret_hv at ff_n40C_3v30, sf_025C_3v30 and fs_025C_3v30, and the write bench at each (benches/write)
     make kit-stress        # the kit's inv_1 without and with the stress parameters of its CDL (benches/kit_stress)
     make check-rows        # every target cell between two taps, in Magic's full DRC
     make check-separation  # measures every cell that has a hardening table, on both rows
