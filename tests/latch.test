@@ -124,6 +124,13 @@ test latch-setup-order {each setup lands under its own GATE slew, data slew and 
     constraint [group [made_up_output [small_latch]]] D setup_falling rise_constraint
 } -result {0.1010 0.5010 0.3010 0.7010 0.2010 0.6010 0.4010 0.8010}
 
+# The made-up setups grow with the load. These swap them, so that each
+# load keeps its own value whichever of the two is the larger.
+test latch-setup-heavier-smaller {a setup that falls with the load stays under its own load} -body {
+    lrange [constraint [group [made_up_output [small_latch] {setup:1:0:0:0 5e-10 setup:1:0:0:1 1e-10}]] \
+        D setup_falling rise_constraint] 0 1
+} -result {0.5000 0.1000}
+
 test latch-setup-complement {the rising D_N writes 0, so it takes the setup of writing 0} -body {
     constraint [group [made_up_output [small_latch]]] D_N setup_falling rise_constraint
 } -result {0.1000 0.5000 0.3000 0.7000 0.2000 0.6000 0.4000 0.8000}
