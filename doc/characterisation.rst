@@ -153,7 +153,7 @@ The DICE latch is written as a Liberty latch group ("IQ", "IQ_N") with enable GA
      - GATE, with related_output_pin Q
      - GATE slew, load on Q
 
-The delay tables have the 7 by 7 grid of the combinational cells. For the D to Q arcs GATE stays high and the other output carries the least load. For the GATE arcs GATE falls, D moves while GATE is low, and GATE rises 1 ns later. The delay runs from that rise. The move of D couples into the storage nodes through the access devices, and a node that has not recovered when GATE rises gives a short delay. With 0.2 ns between the move and the rise, Q_N fell 10 ps earlier at ss than in signoff's own run of that point.
+The delay tables have the 7 by 7 grid of the combinational cells. For the D to Q arcs GATE stays high and the other output carries the least load. For the GATE arcs GATE falls, D moves while GATE is low, and GATE rises 1 ns later. The delay runs from that rise. The move of D couples into the storage nodes through the access devices, and a node that has not recovered when GATE rises gives a short delay. In a trial during development with 0.2 ns between the move and the rise, Q_N fell 10 ps earlier at ss than in signoff's own run of that point.
 
 The constraint tables have 3 points on each index. The slews are 10 ps, their geometric middle and the corner's greatest, and the loads are 0.5 fF, their geometric middle and the cell's greatest. Both outputs carry the table's load, as in signoff's check of the constraints.
 
@@ -175,9 +175,9 @@ The constraint tables have 3 points on each index. The slews are 10 ps, their ge
 
 The 10 % push-out lies between the first push-out of the delay and the loss of the value, where signoff's check accepts a limit. Each constraint is a bisection of at most 30 steps that stops when its bracket is narrower than 1 ps. Before the loop the condition must fail at the bottom of the bracket and hold at its top, or the run fails. For setup the bottom puts D after GATE has fallen and the top puts Q's crossing before GATE starts to fall. For hold the bottom writes the new value long before GATE falls. The pulse width's bottom is GATE's whole ramp, which is the answer where the write succeeds there.
 
-Each setup grows with GATE's slew, because the access device weakens as soon as GATE starts to fall. For uxret_hv at tt, with D at 10 ps and 0.5 fF, the write of 1 needs 139, 203 and 1222 ps at GATE slews of 10 ps, 122 ps and 1.5 ns. The kit's dlxtp_1 buffers its enable, and its setup falls as the enable slows.
+Each setup grows with GATE's slew, because the access device weakens as soon as GATE starts to fall. For uxret_hv at tt, with D at 10 ps and 0.5 fF, the write of 1 needs 139, 203 and 1220 ps at GATE slews of 10 ps, 122 ps and 1.5 ns, in the same CI run. The kit's dlxtp_1 buffers its enable, and its setup falls as the enable slows.
 
-Q and Q_N are the storage nodes, so their load slows every write. The table gives setup at the least and the greatest load, at GATE and D slews of 10 ps, from ``make lib`` on commit 4292ad8 with this characteriser.
+Q and Q_N are the storage nodes, so their load slows every write. The table gives setup at the least and the greatest load, at GATE and D slews of 10 ps, from ``make lib`` in CI on a clean clone of commit 6fdd543.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ Q and Q_N are the storage nodes, so their load slows every write. The table give
 
 Setup moves by a factor of 4.6 to 16 over the load, far past 5 % or 2 ps, so every constraint table is indexed by the load of its related output (related_out_total_output_net_capacitance). OpenSTA 3.1.0 reads these tables without a warning in signoff's liberty check. In a trial during development, its report_dcalc looked up a made-up table at 0.5 fF and 85 fF on the output and gave its two values. Static timing takes the load of the related output only, Q for D and Q_N for D_N. Setup grows and hold shrinks with either load, so the larger of the two checks of one write is at least the constraint of the two loads together. The pulse width takes Q's load only, so a Q_N loaded more heavily than Q is not covered by it.
 
-With the latch enabled, D draws more charge from a slower edge and a heavier load, because the storage node fights its driver for longer. For uxret_hv at tt, D draws 10.8 fF rising at 10 ps and 0.5 fF and 19.9 fF at 122 ps and 5 fF. The Liberty gives the first, so static timing sees the lighter load on D's driver. The write bench drives D and D_N through uxret_hv__inv_1 and checks the write that results.
+With the latch enabled, D draws more charge from a slower edge and a heavier load, because the storage node fights its driver for longer. For uxret_hv at tt, D draws 10.8 fF rising at 10 ps and 0.5 fF and 19.9 fF at 122 ps and 5 fF, in the same CI run. The Liberty gives the first, so static timing sees the lighter load on D's driver. The write bench drives D and D_N through uxret_hv__inv_1 and checks the write that results.
 
 Both outputs switch on every write, so the Q and Q_N arcs of one event each carry the whole energy of the event, as signoff's energy check measures it. A power analysis that adds both counts it twice.
 
@@ -270,7 +270,7 @@ benches/write drives uxret_hv__dicelatch_1 as a block would, which the character
      - 745, 963 ps
      - 1037 ps
 
-The delay through inv_1 runs from D's driver input to Q with GATE held high. Static timing's delay is the driver's cell_rise at the latch's D capacitance plus the latch's D to Q cell_rise at the driver's rise_transition. Every write at the Liberty's limits is lost, and no earlier data edge within the bench's bracket saves it, so the bench gives no margin. While GATE is high the access devices tie D to the storage nodes, and the driver must pull a node against its pull-down and the load on Q. The Liberty's D capacitance and its constraints leave that fight out, because signoff measures them with ideal sources. signoff/pending lists dice_write and dice_write_delay, and Design review, W1, gives the change to the cell that this needs. The figures at tt and ss come from the signoff run in CI on a clean clone of commit COMMIT, and those at ff, sf and fs from ``make corners`` on the same commit.
+The delay through inv_1 runs from D's driver input to Q with GATE held high. Static timing's delay is the driver's cell_rise at the latch's D capacitance plus the latch's D to Q cell_rise at the driver's rise_transition. Every write at the Liberty's limits is lost, and no earlier data edge within the bench's bracket saves it, so the bench gives no margin. While GATE is high the access devices tie D to the storage nodes, and the driver must pull a node against its pull-down and the load on Q. The Liberty's D capacitance and its constraints leave that fight out, because signoff measures them with ideal sources. signoff/pending lists dice_write and dice_write_delay, and Design review, W1, gives the change to the cell that this needs. The figures at tt and ss come from the signoff run in CI on a clean clone of commit 6fdd543, and those at ff, sf and fs from ``make corners`` on commit fff9bda, which changes only a test. ``make corners`` fails there, as it must where a write is lost.
 
 Verilog models
 --------------
@@ -350,6 +350,6 @@ Results
    * - write bench, uxret_hv
      - both writes lost at every corner, listed as pending (The write bench)
    * - make lib, all three libraries
-     - WALL s wall and CPU CPU-s on 8 cores, in CI on a clean clone of commit COMMIT, of which the DICE latch takes 168 to 260 s of ngspice a corner
+     - 277 s wall and 1318 CPU-s on 8 cores, in CI on a clean clone of commit 6fdd543, of which the DICE latch takes 178 to 268 s of ngspice a corner
 
 Loading the models through the explicit includes of the kit's section, as ``char::model_lines`` writes them, took 0.44 s where ``.lib`` of sky130.lib.spice took 10.4 s, in two runs of a deck of one nfet_01v8 at tt on commit ea1b7f6. A deck is still written for each cell and corner, because a cell's states and points share one run folder and one ngspice output.

@@ -410,7 +410,7 @@ These cases came up when the DICE latch was first characterised and its write be
      - GATE rises 1 ns after D moves, and each output edge is measured only after its trigger edge starts.
      - signoff arcs on the GATE to Q and Q_N tables at both corners of both libraries.
    * - W3
-     - Each setup grows with GATE's slew, because an access device weakens as soon as GATE starts to fall. For uxret_hv at tt, with D at 10 ps and 0.5 fF, the write of 1 needs 139, 203 and 1222 ps at GATE slews of 10 ps, 122 ps and 1.5 ns. The kit's dlxtp_1 buffers its enable, and its setup falls as the enable slows.
+     - Each setup grows with GATE's slew, because an access device weakens as soon as GATE starts to fall. For uxret_hv at tt, with D at 10 ps and 0.5 fF, the write of 1 needs 139, 203 and 1220 ps at GATE slews of 10 ps, 122 ps and 1.5 ns. The kit's dlxtp_1 buffers its enable, and its setup falls as the enable slows.
      - moderate
      - None in the Liberty, which states it. A block must keep GATE's slew short, and a buffered enable would come with the cell change of W1.
      - The setup tables of both libraries (Characterisation, The DICE latch).

@@ -1089,7 +1089,8 @@ proc write::bench {options} {
         if {[catch {margin $output $value} margin]} {
             lappend problems $margin
         } elseif {$margin eq ""} {
-            puts "note: no data edge within the bracket lands the write of $value with the Liberty's pulse width and hold, so it has no margin"
+            set end [lindex [lsearch -exact -inline -index 0 [steps $output $value] end] 1]
+            puts "note: the write of $value is lost with its data edge up to [format %.0f [expr {-$end}]] ps earlier than the Liberty's setup, so the Liberty's pulse width and hold alone lose it and it has no margin"
         } else {
             dict set margins $value $margin
         }
