@@ -208,7 +208,7 @@ endif
 
 # The thick-oxide library at the corners that CI leaves out, and the DICE
 # latch's write bench at each of them, which fails on a lost write. fs is
-# the worst corner of the write.
+# the worst corner of benches/write_margin.
 corners: $(foreach corner,$(uxret_hv_MORE_CORNERS),build/lib/uxret_hv__$(corner).lib) $(call extracted,uxret_hv)
 	@mkdir -p build/write
 	@status=0; \

@@ -42,7 +42,6 @@ if {[llength $library_group] != 1} {
     stop "$liberty: no library group"
 }
 set library_body [lindex $library_group 0 3]
-set cells $library_body
 set slew [dict get $char::specify_point slew]
 set load [dict get $char::specify_point load]
 
@@ -68,8 +67,8 @@ proc constraint_at {group} {
 
 # the specify block of one cell, or nothing for a cell with no arcs
 proc specify {name} {
-    global cells liberty slew load
-    set found [char::groups $cells cell $name]
+    global library_body liberty slew load
+    set found [char::groups $library_body cell $name]
     if {[llength $found] != 1} {
         stop "$liberty: no cell group $name"
     }
