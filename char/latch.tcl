@@ -486,14 +486,7 @@ proc char::latch_group {cell run area} {
         set figures [dict get $tables $pin $output]
         set rise [expr {max([lindex [dict get $figures rise_capacitance] 0], -$charge1 / $vdd * 1e12)}]
         set fall [expr {max([lindex [dict get $figures fall_capacitance] 0], $charge2 / $vdd * 1e12)}]
-        lappend lines "        pin (\"$pin\") \{" \
-            "            direction : \"input\";" \
-            "            capacitance : [figure [expr {($rise + $fall) / 2}]];" \
-            "            rise_capacitance : [figure $rise];" \
-            "            fall_capacitance : [figure $fall];" \
-            "            max_transition : [figure [lindex $slews end]];" \
-            "            related_power_pin : \"VPWR\";" \
-            "            related_ground_pin : \"VGND\";"
+        lappend lines {*}[input_pin $pin $rise $fall [lindex $slews end]]
 
         # the pin rising writes the first value, and its falling the other
         lassign $written rising falling
@@ -519,19 +512,9 @@ proc char::latch_group {cell run area} {
         lappend rise [lindex [dict get $tables $enable $output rise_capacitance] 0]
         lappend fall [lindex [dict get $tables $enable $output fall_capacitance] 0]
     }
-    set rise [tcl::mathfunc::max {*}$rise]
-    set fall [tcl::mathfunc::max {*}$fall]
     set pulse [greater [constraint_values $run pulse:1 [list $count [llength $constraint_loads]]] \
         [constraint_values $run pulse:0 [list $count [llength $constraint_loads]]]]
-    lappend lines "        pin (\"$enable\") \{" \
-        "            direction : \"input\";" \
-        "            clock : \"true\";" \
-        "            capacitance : [figure [expr {($rise + $fall) / 2}]];" \
-        "            rise_capacitance : [figure $rise];" \
-        "            fall_capacitance : [figure $fall];" \
-        "            max_transition : [figure [lindex $slews end]];" \
-        "            related_power_pin : \"VPWR\";" \
-        "            related_ground_pin : \"VGND\";" \
+    lappend lines {*}[input_pin $enable [tcl::mathfunc::max {*}$rise] [tcl::mathfunc::max {*}$fall] [lindex $slews end] 1] \
         "            timing () \{" \
         "                related_pin : \"$enable\";" \
         "                related_output_pin : \"Q\";" \

@@ -98,16 +98,7 @@ proc char::cell_group {cell run area} {
             lappend rise [middle [dict get $figures rise_capacitance]]
             lappend fall [middle [dict get $figures fall_capacitance]]
         }
-        set rise [tcl::mathfunc::max {*}$rise]
-        set fall [tcl::mathfunc::max {*}$fall]
-        lappend lines "        pin (\"$pin\") \{" \
-            "            direction : \"input\";" \
-            "            capacitance : [figure [expr {($rise + $fall) / 2}]];" \
-            "            rise_capacitance : [figure $rise];" \
-            "            fall_capacitance : [figure $fall];" \
-            "            max_transition : [figure [lindex $slews end]];" \
-            "            related_power_pin : \"VPWR\";" \
-            "            related_ground_pin : \"VGND\";" \
+        lappend lines {*}[input_pin $pin [tcl::mathfunc::max {*}$rise] [tcl::mathfunc::max {*}$fall] [lindex $slews end]] \
             "        \}"
     }
 
@@ -131,6 +122,21 @@ proc char::cell_group {cell run area} {
     }
     lappend lines "    \}"
     return [join $lines \n]\n
+}
+
+# the opening lines of an input pin's group, capacitances in pF
+proc char::input_pin {pin rise fall greatest_slew {clock 0}} {
+    set lines [list "        pin (\"$pin\") \{" "            direction : \"input\";"]
+    if {$clock} {
+        lappend lines "            clock : \"true\";"
+    }
+    return [concat $lines [list \
+        "            capacitance : [figure [expr {($rise + $fall) / 2}]];" \
+        "            rise_capacitance : [figure $rise];" \
+        "            fall_capacitance : [figure $fall];" \
+        "            max_transition : [figure $greatest_slew];" \
+        "            related_power_pin : \"VPWR\";" \
+        "            related_ground_pin : \"VGND\";"]]
 }
 
 # the internal_power and timing groups of one arc of an output pin
