@@ -151,13 +151,13 @@ test write-corner {a Liberty of another temperature than the corner's is an erro
     write::check_corner [write::latch $latch_text made] [write::conditions ff_n40C_3v30] made
 } -returnCodes error -result {made: the library's nominal temperature is 25, where the corner's is -40}
 
-test write-conditions {process, temperature and supply from the corner's name} -body {
+test write-conditions {process, temperature and supply of two corners of the characteriser's table} -body {
     list [write::conditions ff_n40C_3v30] [write::conditions sf_025C_3v30]
 } -result {{process ff temp -40 vdd 3.3} {process sf temp 25 vdd 3.3}}
 
-test write-conditions-wrong {a corner not named as the kit names them is an error} -body {
-    write::conditions nokit
-} -returnCodes error -result {corner nokit is not named as PROCESS_TEMPC_VvHH, for example tt_025C_3v30}
+test write-conditions-wrong {a corner that the characteriser's table does not hold is an error} -body {
+    write::conditions nokit_025C_3v30
+} -returnCodes error -match glob -result {unknown corner nokit_025C_3v30; the corners are *}
 
 test write-signoff-environment {signoff's environment without its header is an error} -body {
     write::options {} {SIGNOFF_CORNER tt_025C_3v30 SIGNOFF_PROCESS tt SIGNOFF_VDD 3.3 SIGNOFF_TEMP 25} $root

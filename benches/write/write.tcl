@@ -1,8 +1,9 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-# Only the Liberty reader and the kit's model section are taken from char/,
-# so that the bench stays independent of the characteriser's decks.
-foreach part {measure liberty deck} {
+# Only the corner table, the netlist and Liberty readers and the kit's model
+# section are taken from char/, so that the bench stays independent of the
+# characteriser's decks.
+foreach part {library measure liberty deck} {
     source [file join $root char $part.tcl]
 }
 
@@ -64,16 +65,10 @@ proc write::read_text {path what} {
     return $text
 }
 
-# process, temperature and supply of a corner named as the kit names them
+# process, temperature and supply of a corner of the characteriser's table
 proc write::conditions {corner} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $corner match process sign temp volts hundredths]} {
-        error "corner $corner is not named as PROCESS_TEMPC_VvHH, for example tt_025C_3v30"
-    }
-    set temp [scan $temp %d]
-    if {$sign eq "n"} {
-        set temp [expr {-$temp}]
-    }
-    return [dict create process $process temp $temp vdd [expr {double("$volts.$hundredths")}]]
+    set found [char::corner $corner]
+    return [dict create process [dict get $found process] temp [dict get $found temp] vdd [expr {double([dict get $found vdd])}]]
 }
 
 # corner, conditions, Liberty, paths and folder of a run, from the
@@ -446,23 +441,10 @@ proc write::constraints {latch value gate_rise gate_fall data_new data_return} {
     return [list $figures $notes]
 }
 
-# ports of a .subckt in a netlist
-proc write::ports {path name} {
-    set text [read_text $path "the netlist of $name"]
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
-            return [lrange $words 2 end]
-        }
-    }
-    error "$path: no .subckt $name"
-}
-
 # an instance line with its nodes given by port name
 proc write::instance {instance path name nodes} {
     set line $instance
-    foreach port [ports $path $name] {
+    foreach port [char::subckt_ports $path $name] {
         if {![dict exists $nodes $port]} {
             error "$path: $name has the port $port, which the bench does not drive"
         }

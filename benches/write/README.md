@@ -1,6 +1,6 @@
 # DICE latch write bench
 
-write.tcl writes 0 and 1 into uxret_hv__dicelatch_1 the way a block drives it, and checks the latch's Liberty against that. D, D_N and GATE are each driven by one extracted uxret_hv__inv_1, Q and Q_N each carry the max_capacitance that the Liberty gives the pin, and GATE's pulse and D's edges are timed from the Liberty's setup, hold and minimum pulse width at the slews that the drivers produce. The access devices tie D and D_N straight to the storage nodes, so these writes show what the characteriser's ideal ramps cannot. The bench shares no deck writer or measurement with the characteriser. It reads the Liberty with the characteriser's parser and, outside signoff, takes the kit's model section from it.
+write.tcl writes 0 and 1 into uxret_hv__dicelatch_1 the way a block drives it, and checks the latch's Liberty against that. D, D_N and GATE are each driven by one extracted uxret_hv__inv_1, Q and Q_N each carry the max_capacitance that the Liberty gives the pin, and GATE's pulse and D's edges are timed from the Liberty's setup, hold and minimum pulse width at the slews that the drivers produce. The access devices tie D and D_N straight to the storage nodes, so these writes show what the characteriser's ideal ramps cannot. The bench shares no deck writer or measurement with the characteriser. It reads the Liberty and the netlists with the characteriser's readers and, outside signoff, takes the corner and the kit's model section from it.
 
 | latch port | connection |
 | --- | --- |
@@ -42,7 +42,7 @@ Under signoff it is the command bench `write` of signoff/uxret_hv.toml, run at t
 
     signoff sim signoff/uxret_hv.toml write --corner tt_025C_3v30
 
-It then takes the corner, supply and temperature from signoff's environment, includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and works in $SIGNOFF_DIR. Outside signoff it takes a corner named as the kit names its Liberty files, and optionally a Liberty:
+It then takes the corner, supply and temperature from signoff's environment, includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and works in $SIGNOFF_DIR. Outside signoff it takes one of the corners of char/library.tcl, and optionally a Liberty:
 
     tclsh benches/write/write.tcl --corner fs_025C_3v30 --liberty build/lib/uxret_hv__fs_025C_3v30.lib
 
