@@ -25,7 +25,7 @@ HV_MAGS := $(foreach cell,$(HV_CELLS),build/hv/mag/uxret_hv__$(cell).mag)
 HV_SCHEMATICS := $(foreach cell,$(HV_CELLS),build/hv/spice/uxret_hv__$(cell).spice)
 RETARGETER := retarget/retarget.tcl retarget/layout.tcl retarget/graph.tcl rules/target.tcl rules/load.tcl rules/checks.tcl
 
-CONFIGURATIONS := uxret_hd uxret_hv kitref
+CONFIGURATIONS := uxret_hd uxret_hv kitref compare
 JOBS := $(shell nproc)
 
 OPENROAD := openroad -exit -no_init -no_splash
@@ -49,7 +49,7 @@ all: rules views retarget
 rules:
 	tclsh rules/load.tcl rules/target.tcl
 
-views: $(HD_VIEWS) $(HV_VIEWS) $(if $(CELL),,$(HV_LIBRARY))
+views: $(HD_VIEWS) $(HV_VIEWS) $(if $(CELL),,$(HV_LIBRARY) $(COMPARE_VIEWS))
 
 # A step that fails leaves none of the cell's files but its logs, so that
 # nothing of this run or of an earlier good one looks finished.
@@ -86,6 +86,16 @@ build/hv/verilog/uxret_hv__$(1).v: cells/$(1)/uxret_hd__$(1).v views/verilog.tcl
 	tclsh views/verilog.tcl $$< $$@
 endef
 $(foreach cell,$(HV_CELLS),$(eval $(call hv_views,$(cell))))
+
+# The reference cells of signoff/compare.toml are drawn by hand on the
+# 4.07 um row, and their views go beside the target library's.
+COMPARE_CELLS := plainlatch
+COMPARE_VIEWS := $(foreach cell,$(COMPARE_CELLS),$(call view_files,hv,uxret_cmp__$(cell)))
+define compare_views
+$(call view_files,hv,uxret_cmp__$(1)) &: twins/$(1)/uxret_cmp__$(1).mag twins/$(1)/uxret_cmp__$(1).spice views/write.tcl
+	@$$(call write_views,uxret_cmp__$(1),$$<,twins/$(1)/uxret_cmp__$(1).spice,hv)
+endef
+$(foreach cell,$(COMPARE_CELLS),$(eval $(call compare_views,$(cell))))
 
 build/hv/lef/site.lef: views/site.tcl rules/target.tcl rules/load.tcl rules/checks.tcl
 	tclsh views/site.tcl $@
@@ -172,6 +182,8 @@ $(call extracted,uxret_hd) &: $(foreach cell,$(uxret_hd_CHARACTERISED),build/hd/
 	signoff extract signoff/uxret_hd.toml $(foreach cell,$(uxret_hd_CHARACTERISED),uxret_hd__$(cell))
 $(call extracted,uxret_hv) &: $(foreach cell,$(uxret_hv_CHARACTERISED),build/hv/gds/uxret_hv__$(cell).gds build/hv/spice/uxret_hv__$(cell).spice)
 	signoff extract signoff/uxret_hv.toml $(foreach cell,$(uxret_hv_CHARACTERISED),uxret_hv__$(cell))
+$(foreach cell,$(COMPARE_CELLS),build/extracted/uxret_cmp__$(cell).spice): build/extracted/%.spice: build/hv/gds/%.gds signoff/compare.toml
+	signoff extract signoff/compare.toml $*
 $(call extracted,kitref) &: signoff/kitref.toml
 	signoff extract signoff/kitref.toml $(foreach cell,$(kitref_CHARACTERISED),$(kitref_PREFIX)$(cell))
 
@@ -225,13 +237,23 @@ corners: $(foreach corner,$(uxret_hv_MORE_CORNERS),build/lib/uxret_hv__$(corner)
 kit-stress: $(call extracted,kitref) $(foreach corner,$(kitref_CORNERS),build/lib/kitref__$(corner).lib)
 	tclsh benches/kit_stress/stress.tcl
 
-# every target cell between two taps, in Magic's full DRC with the latch-up rules
+# Every target cell between two taps, in Magic's full DRC with the
+# latch-up rules. Each reference cell of signoff/compare.toml also abuts
+# itself on either side, in a row with taps, because signoff's analog kind
+# has no abutment check.
 check-rows: retarget
 	@status=0; \
 	for cell in $(HV_CELLS); do \
 	    CELLS="uxret_hv__tap_1 uxret_hv__$$cell uxret_hv__tap_1" MAG=build/hv/mag \
 	        $(MAGIC) retarget/row.tcl < /dev/null > build/hv/log/row_$$cell.log 2>&1 || status=1; \
 	    grep -h '^row' build/hv/log/row_$$cell.log; \
+	done; \
+	for cell in $(COMPARE_CELLS); do \
+	    name=uxret_cmp__$$cell; \
+	    CELLS="uxret_hv__tap_1 $$name $$name $$name:h $$name uxret_hv__tap_1 $$name:h uxret_hv__tap_1" \
+	    MAG="build/hv/mag twins/$$cell" \
+	        $(MAGIC) retarget/row.tcl < /dev/null > build/hv/log/row_$$name.log 2>&1 || status=1; \
+	    grep -h '^row' build/hv/log/row_$$name.log; \
 	done; \
 	exit $$status
 

@@ -1,5 +1,6 @@
 # run as: magic -dnull -noconsole -rcfile <sky130A.magicrc> retarget/row.tcl
-# with CELLS (target cell names, left to right) and MAG (their folder) in the environment
+# with CELLS (target cell names, left to right, each NAME or NAME:h for one
+# mirrored left to right) and MAG (their folders) in the environment
 
 proc fail {message} {
     puts stderr "retarget/row.tcl: $message"
@@ -12,9 +13,15 @@ foreach name {CELLS MAG} {
     }
 }
 
-proc width_of {path} {
+proc width_of {folders name} {
+    foreach folder $folders {
+        set path [file join $folder $name.mag]
+        if {[file readable $path]} {
+            break
+        }
+    }
     if {![file readable $path]} {
-        fail "$path: cannot read it"
+        fail "$name.mag: in none of [join $folders {, }]"
     }
     set handle [open $path]
     set text [read $handle]
@@ -25,19 +32,23 @@ proc width_of {path} {
     return $width
 }
 
-# The cells abut in R0 in a row cell of their own, which Magic checks as a
+# The cells abut in a row cell of their own, which Magic checks as a
 # hierarchy, so every mask hint of every cell takes part.
 proc main {} {
-    set folder $::env(MAG)
-    path search [concat $folder [path search]]
+    set folders $::env(MAG)
+    path search [concat $folders [path search]]
     set row row
     cellname create $row
     load $row
     set x 0
-    foreach name $::env(CELLS) {
-        set width [width_of [file join $folder $name.mag]]
+    foreach entry $::env(CELLS) {
+        lassign [split $entry :] name orientation
+        if {$orientation ni {"" h}} {
+            fail "$entry: the orientation is none or h"
+        }
+        set width [width_of $folders $name]
         box ${x}i 0 ${x}i 0
-        getcell $name
+        getcell $name {*}$orientation
         incr x $width
     }
 

@@ -40,6 +40,23 @@ foreach cell {inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1} {
     } -result 1
 }
 
+# each reference cell drawn on the 4.07 um row is what its script paints
+foreach cell {plainlatch} {
+    test cells-drawn-twin-$cell "uxret_cmp__$cell.mag matches its drawing script" -setup {
+        set copy [makeDirectory drawn_twin_$cell]
+        file mkdir [file join $copy twins $cell]
+        file copy [file join $root rules] $copy
+        file copy [file join $root twins draw.tcl] [file join $copy twins]
+        file copy [file join $root twins $cell draw.tcl] [file join $copy twins $cell]
+    } -body {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $copy twins $cell draw.tcl] </dev/null >/dev/null 2>@1
+        expr {[layout_text [file join $copy twins $cell uxret_cmp__$cell.mag]]
+              eq [layout_text [file join $root twins $cell uxret_cmp__$cell.mag]]}
+    } -cleanup {
+        removeDirectory drawn_twin_$cell
+    } -result 1
+}
+
 # The old .mag lies beside the script here, as it does in the tree, so a
 # drawing that loads it instead of starting empty keeps the dropped hint.
 test cells-redraw-hint {a hint dropped from the drawing script is gone from the redrawn .mag} -setup {

@@ -897,6 +897,29 @@ test magic-taps-abut {two tap_1 side by side leave no implant or HVI gap (R16)} 
     removeDirectory taps
 } -result {{0 {{row uxret_hv__tap_1 uxret_hv__tap_1: 0 Magic DRC errors}}} {0 {{row uxret_hv__tap_1 uxret_hv__fill_1 uxret_hv__tap_1: 0 Magic DRC errors}}}}
 
+# A metal1 strip 0.05 um inside the left edge only: two such cells abut
+# cleanly in R0 and break met1.2 with the first mirrored.
+test magic-row-mirrored {a row cell named NAME:h is mirrored left to right} -body {
+    set folder [file join $root tests cases rows]
+    list [row_run $folder {uxret_hv__left_metal uxret_hv__left_metal}] \
+        [lindex [row_run $folder {uxret_hv__left_metal:h uxret_hv__left_metal}] 0] \
+        [llength [lsearch -all [lindex [row_run $folder {uxret_hv__left_metal:h uxret_hv__left_metal}] 1] {row: drc: *met1.2*}]]
+} -result {{0 {{row uxret_hv__left_metal uxret_hv__left_metal: 0 Magic DRC errors}}} 1 2}
+
+test magic-row-orientation {an orientation other than h is refused} -body {
+    set ::env(CELLS) uxret_hv__left_metal:v
+    set ::env(MAG) [file join $root tests cases rows]
+    list [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root retarget row.tcl] </dev/null} output] \
+        [lsearch -inline [split $output \n] retarget/row.tcl:*]
+} -result {1 {retarget/row.tcl: uxret_hv__left_metal:v: the orientation is none or h}}
+
+test magic-row-missing {a row cell in none of the folders fails with a message} -body {
+    set ::env(CELLS) uxret_hv__nowhere
+    set ::env(MAG) [list [file join $root tests cases rows] [file join $root tests cases none]]
+    list [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root retarget row.tcl] </dev/null} output] \
+        [regsub -all {\S*/tests/} [lsearch -inline [split $output \n] retarget/row.tcl:*] {tests/}]
+} -result {1 {retarget/row.tcl: uxret_hv__nowhere.mag: in none of tests/cases/rows, tests/cases/none}}
+
 # a cell of a user's own through make
 
 # exit status, the lines make printed, and the cell's files in build/hv
