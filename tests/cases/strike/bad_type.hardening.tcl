@@ -1,0 +1,2 @@
+# a diffusion type other than p or n
+pair X1 X3 2.0 p q
