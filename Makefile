@@ -21,6 +21,10 @@ HD_VIEWS := $(foreach cell,$(VIEW_CELLS),$(call view_files,hd,uxret_hd__$(cell))
 HV_VIEWS := $(foreach cell,$(filter $(HV_CELLS),$(VIEW_CELLS)),$(call view_files,hv,uxret_hv__$(cell)) build/hv/verilog/uxret_hv__$(cell).v)
 HV_LIBRARY := build/hv/lef/site.lef build/hv/lef/uxret_hv.lef
 
+# reference cells of signoff/compare.toml, drawn by hand on the 4.07 um row
+COMPARE_CELLS := plainlatch
+COMPARE_VIEWS := $(foreach cell,$(COMPARE_CELLS),$(call view_files,hv,uxret_cmp__$(cell)))
+
 HV_MAGS := $(foreach cell,$(HV_CELLS),build/hv/mag/uxret_hv__$(cell).mag)
 HV_SCHEMATICS := $(foreach cell,$(HV_CELLS),build/hv/spice/uxret_hv__$(cell).spice)
 RETARGETER := retarget/retarget.tcl retarget/layout.tcl retarget/graph.tcl rules/target.tcl rules/load.tcl rules/checks.tcl
@@ -87,10 +91,7 @@ build/hv/verilog/uxret_hv__$(1).v: cells/$(1)/uxret_hd__$(1).v views/verilog.tcl
 endef
 $(foreach cell,$(HV_CELLS),$(eval $(call hv_views,$(cell))))
 
-# The reference cells of signoff/compare.toml are drawn by hand on the
-# 4.07 um row, and their views go beside the target library's.
-COMPARE_CELLS := plainlatch
-COMPARE_VIEWS := $(foreach cell,$(COMPARE_CELLS),$(call view_files,hv,uxret_cmp__$(cell)))
+# the reference cells of signoff/compare.toml, whose views go beside the target library's
 define compare_views
 $(call view_files,hv,uxret_cmp__$(1)) &: twins/$(1)/uxret_cmp__$(1).mag twins/$(1)/uxret_cmp__$(1).spice views/write.tcl
 	@$$(call write_views,uxret_cmp__$(1),$$<,twins/$(1)/uxret_cmp__$(1).spice,hv)
