@@ -1,8 +1,10 @@
 # shared procs for the hand-placed source cells on the unithd row
 # lengths are in um
 
-# row, rails and well from the kit's LEF, through the rule table's loader
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root cells paint.tcl]
+
+# row, rails and well from the kit's LEF, through the rule table's loader
 source [file join $root rules load.tcl]
 target::load [file join $root rules target.tcl]
 foreach fact {row_height site_width rail_width nwell_bottom nwell_top_extension nwell_side_overhang} {
@@ -15,29 +17,6 @@ set implant_bands {
     PSDM 1.355 2.91
     HVTP 1.25 2.72
     NPC 0.975 1.345
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 index direction use} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-    port class $direction
-    port use $use
-}
-
-# a new cell saved beside the script that draws it
-# The cell is created empty rather than loaded from its old .mag, because
-# erasing a loaded cell keeps its properties and so any hint the script dropped.
-proc begin {cell sites} {
-    cd [file dirname [file normalize [info script]]]
-    cellname create $cell
-    load $cell
-    frame $sites
 }
 
 # met1 rail centred on its row edge, as x1 y1 x2 y2
@@ -100,9 +79,5 @@ proc finish {cell sites class script {bands ""}} {
     property LEFsymmetry "X Y"
     property drawing_script $script
 
-    # checking before the save leaves no pending area in the file
-    drc catchup
-    save $cell
-    puts "$cell: [drc list count total] Magic DRC errors"
-    puts [drc listall why]
+    save_checked $cell
 }

@@ -17,7 +17,7 @@ proc copy_cell {folder cell} {
     set copy [makeDirectory $folder]
     file mkdir [file join $copy cells $cell]
     file copy [file join $root rules] $copy
-    file copy [file join $root cells draw.tcl] [file join $copy cells]
+    file copy [file join $root cells draw.tcl] [file join $root cells paint.tcl] [file join $copy cells]
     file copy [file join $root cells $cell draw.tcl] [file join $copy cells $cell]
     return $copy
 }
@@ -44,8 +44,9 @@ foreach cell {inv_1 conb_1 tap_1 fill_1 maj3_1 dicelatch_1} {
 foreach cell {plainlatch} {
     test cells-drawn-twin-$cell "uxret_cmp__$cell.mag matches its drawing script" -setup {
         set copy [makeDirectory drawn_twin_$cell]
-        file mkdir [file join $copy twins $cell]
+        file mkdir [file join $copy twins $cell] [file join $copy cells]
         file copy [file join $root rules] $copy
+        file copy [file join $root cells paint.tcl] [file join $copy cells]
         file copy [file join $root twins draw.tcl] [file join $copy twins]
         file copy [file join $root twins $cell draw.tcl] [file join $copy twins $cell]
     } -body {

@@ -86,7 +86,7 @@ test kit-stress-not-taken {a device that did not take its stress is an error} -b
 } -returnCodes error -result {device x0 took sa = 0 m, not 2.65e-7 m}
 
 test kit-stress-netlist {each device gets its model's stress} -body {
-    lassign [stress::stressed_netlist [stress::read_text $netlist netlist] sky130_fd_sc_hd__inv_1 $stress made] text found
+    lassign [stress::stressed_netlist [bench::read_text $netlist netlist] sky130_fd_sc_hd__inv_1 $stress made] text found
     list [regexp -all {l=0.15 sa=0.265 sb=0.265 sd=0.28\n} $text] $found
 } -result [list 2 $devices]
 
@@ -123,8 +123,8 @@ test kit-stress-liberty-arc {a timing group without one of the four tables is an
 } -returnCodes error -result {made: sky130_fd_sc_hd__inv_1 has no fall_transition table from A to Y}
 
 test kit-stress-sizes {W and L of each model, and a device without L is an error} -body {
-    set sizes [stress::sizes [stress::read_text $netlist netlist] sky130_fd_sc_hd__inv_1 made]
-    list $sizes [catch {stress::sizes [string map {" l=0.15\n.ends" "\n.ends"} [stress::read_text $netlist netlist]] sky130_fd_sc_hd__inv_1 made} message] $message
+    set sizes [stress::sizes [bench::read_text $netlist netlist] sky130_fd_sc_hd__inv_1 made]
+    list $sizes [catch {stress::sizes [string map {" l=0.15\n.ends" "\n.ends"} [bench::read_text $netlist netlist]] sky130_fd_sc_hd__inv_1 made} message] $message
 } -result {{sky130_fd_pr__nfet_01v8 {0.65 0.15} sky130_fd_pr__pfet_01v8_hvt {1 0.15}} 1 {made: device X1 has no number for l}}
 
 set sizes {sky130_fd_pr__nfet_01v8 {0.65 0.15} sky130_fd_pr__pfet_01v8_hvt {1 0.15}}

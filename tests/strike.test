@@ -6,7 +6,7 @@ set cases [file join $root tests cases strike]
 source [file join $root benches strike strike.tcl]
 
 proc case_text {name} {
-    strike::read_text [file join $::cases $name] "the case"
+    bench::read_text [file join $::cases $name] "the case"
 }
 
 set plain [dict get $strike::latches plain]
@@ -201,7 +201,7 @@ test strike-usage {an unknown latch is a usage error} -body {
 
 test strike-signoff-environment {signoff's environment must be whole} -body {
     strike::options {dice} {SIGNOFF_CORNER tt_025C_3v30 SIGNOFF_VDD 3.3} $root
-} -returnCodes error -result {signoff set SIGNOFF_CORNER but not SIGNOFF_TEMP}
+} -returnCodes error -result {signoff set SIGNOFF_CORNER but not SIGNOFF_PROCESS}
 
 # ngspice runs
 
@@ -214,11 +214,11 @@ test strike-qcrit-edges {a charge just below the critical charge keeps the plain
     set schematic [file join $root twins plainlatch uxret_cmp__plainlatch.spice]
     set options [strike::copies [strike::options [list plain --corner tt_025C_3v30 --netlist $schematic --folder $folder] {} $root]]
     set strike [pick $plain_strikes single_q_1]
-    set search [strike::read_output [strike::run $folder search [strike::search_deck $options $plain [list $strike]]]]
+    set search [strike::read_output [bench::run [file join $folder search] [strike::search_deck $options $plain [list $strike]]]]
     lassign [dict get [strike::brackets $search [list $strike] layout] single_q_1] low high
     set outcomes {}
     foreach charge [list [expr {($low - 0.2) * 1e-15}] [expr {($high + 0.2) * 1e-15}]] {
-        set output [strike::read_output [strike::run $folder edge [strike::strike_deck $options $plain [list $strike] $charge]]]
+        set output [strike::read_output [bench::run [file join $folder edge] [strike::strike_deck $options $plain [list $strike] $charge]]]
         lappend outcomes [strike::outcome $output $plain $strike layout 3.3]
     }
     list [expr {$low > 5 && $high < 100}] $outcomes
@@ -236,7 +236,7 @@ test strike-recovery-second {the bench's recovery time agrees with a second simu
     set extracted [file join $root build extracted uxret_hv__dicelatch_1.spice]
     set options [strike::copies [strike::options [list dice --corner tt_025C_3v30 --netlist $extracted --folder $folder] {} $root]]
     set strike [pick [strike::strikes $dice {}] single_x4_0]
-    set output [strike::read_output [strike::run $folder bench [strike::strike_deck $options $dice [list $strike] 150e-15]]]
+    set output [strike::read_output [bench::run [file join $folder bench] [strike::strike_deck $options $dice [list $strike] 150e-15]]]
     set bench [strike::recovery $output $strike layout]
 
     set lines [list "* recovery of X4 lowered, written apart from the strike bench" {*}[char::model_lines tt] ".temp 25" \

@@ -6,13 +6,13 @@ source [file join $root benches write write.tcl]
 cd $root
 
 set cases [file join $root tests cases write]
-set latch_text [write::read_text [file join $cases latch_tt.lib] "the test Liberty"]
+set latch_text [bench::read_text [file join $cases latch_tt.lib] "the test Liberty"]
 
 # the two tables of three_axis.lib, ordered and swapped
 proc three_axis {} {
     global cases
     set source [file join $cases three_axis.lib]
-    set body [lindex [char::groups [char::parse_liberty [write::read_text $source table] $source] library] 0 3]
+    set body [lindex [char::groups [char::parse_liberty [bench::read_text $source table] $source] library] 0 3]
     set templates [write::templates $body $source]
     set timing [lindex [char::groups [lindex [char::groups [lindex [char::groups $body cell] 0 3] pin D] 0 3] timing] 0 3]
     list [write::constraint $timing rise_constraint ordered $templates $source] \
@@ -108,7 +108,7 @@ test write-constraints-zero {the same at 0.2 ns takes D falling for the setup of
 } -result {{setup 0.210} {hold 0.050} {pulse 0.400}}
 
 test write-missing-liberty {a Liberty file that is not there is an error} -body {
-    write::read_text [file join $cases nokit.lib] "the Liberty"
+    bench::read_text [file join $cases nokit.lib] "the Liberty"
 } -returnCodes error -match glob -result {*/tests/cases/write/nokit.lib: cannot read the Liberty}
 
 test write-missing-liberty-command {the bench exits with a message when its Liberty is not there} -body {
@@ -116,7 +116,7 @@ test write-missing-liberty-command {the bench exits with a message when its Libe
 } -returnCodes error -match glob -result {benches/write/write.tcl: */tests/cases/write/nokit.lib: cannot read the Liberty}
 
 test write-no-setup {a Liberty without the latch's setup table is an error} -body {
-    write::latch [write::read_text [file join $cases no_setup.lib] "the Liberty"] made
+    write::latch [bench::read_text [file join $cases no_setup.lib] "the Liberty"] made
 } -returnCodes error -result {made: pin D of uxret_hv__dicelatch_1 has 0 setup_falling groups related to GATE, where one is needed}
 
 test write-no-cell {a Liberty without the latch is an error} -body {

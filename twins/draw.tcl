@@ -2,24 +2,12 @@
 # lengths are in um, and the template comes from the rule table
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root cells paint.tcl]
 source [file join $root rules load.tcl]
 target::load [file join $root rules target.tcl]
 
 proc value {entry} {
     target::get $entry
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 index direction use} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-    port class $direction
-    port use $use
 }
 
 # A signal pin is labelled on the contact square of one track crossing,
@@ -29,16 +17,6 @@ proc track_pin {name column row index direction} {
     set x [expr {[value vertical.offset] + $column * [value vertical.pitch]}]
     set y [expr {[value met1.offset] + $row * [value met1.pitch]}]
     pin $name li1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $index $direction signal
-}
-
-# a new cell saved beside the script that draws it
-# The cell is created empty rather than loaded from its old .mag, because
-# erasing a loaded cell keeps its properties and so any hint the script dropped.
-proc begin {cell sites} {
-    cd [file dirname [file normalize [info script]]]
-    cellname create $cell
-    load $cell
-    frame $sites
 }
 
 # wells, rails and rail contacts, as the retargeter paints them
@@ -108,9 +86,5 @@ proc finish {cell sites script} {
     property LEFsymmetry "X Y"
     property drawing_script $script
 
-    # checking before the save leaves no pending area in the file
-    drc catchup
-    save $cell
-    puts "$cell: [drc list count total] Magic DRC errors"
-    puts [drc listall why]
+    save_checked $cell
 }

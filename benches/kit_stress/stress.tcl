@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 foreach part {library function deck measure liberty} {
     source [file join $root char $part.tcl]
 }
+source [file join $root benches ngspice.tcl]
 
 namespace eval stress {
     variable library kitref
@@ -28,15 +29,6 @@ namespace eval stress {
     # and sd by it like w and l, so the CDL's figures in um reach the
     # device in metres.
     variable scale 1e-6
-}
-
-proc stress::read_text {path what} {
-    if {[catch {open $path} handle]} {
-        error "$path: cannot read $what"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # netlist lines, continuations joined
@@ -424,19 +416,6 @@ proc stress::figure {cell tables arc slew load} {
     return [lindex [dict get $tables $arc] [expr {$row * [llength [dict get $cell loads]] + $column}]]
 }
 
-proc stress::run {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open $folder/deck.sp w]
-    puts -nonewline $handle $deck
-    close $handle
-    set ::env(OMP_NUM_THREADS) 1
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder >& $folder/ngspice.out} problem]} {
-        error "ngspice failed ($problem); its output is $folder/ngspice.out"
-    }
-    return [read_text $folder/ngspice.out "ngspice's output"]
-}
-
 proc stress::signed {value} {
     set text [format %+.1f $value]
     if {$text eq "-0.0"} {
@@ -457,9 +436,9 @@ proc stress::study {root} {
     set out $root/build/kit_stress
 
     set cdl $kit/cdl/sky130_fd_sc_hd.cdl
-    set stress [cdl_stress [read_text $cdl "the kit's CDL"] $name $cdl]
+    set stress [cdl_stress [bench::read_text $cdl "the kit's CDL"] $name $cdl]
     set extracted $root/build/extracted/$name.spice
-    set source_text [read_text $extracted "the extracted netlist"]
+    set source_text [bench::read_text $extracted "the extracted netlist"]
     set sizes [sizes $source_text $name $extracted]
     lassign [stressed_netlist $source_text $name $stress $extracted] text devices
     file mkdir $out
@@ -471,18 +450,18 @@ proc stress::study {root} {
     set rows {}
     set ratios {}
     foreach corner $corners {
-        set output [run $out/$corner/current [current_deck $corner $sizes $stress]]
+        set output [bench::run $out/$corner/current [current_deck $corner $sizes $stress]]
         if {[catch {current_ratios $output $sizes} found]} {
             error "$corner on-current: $found (in $out/$corner/current/ngspice.out)"
         }
         dict set ratios $corner $found
 
         set kit_liberty $kit/lib/sky130_fd_sc_hd__$corner.lib
-        set text [read_text $kit_liberty "the kit's Liberty"]
+        set text [bench::read_text $kit_liberty "the kit's Liberty"]
         check_thresholds $text $kit_liberty
         set kit_tables [tables [cell_group $text $name $kit_liberty] Y A $kit_liberty]
         set own_liberty $root/build/lib/${library}__$corner.lib
-        set text [read_text $own_liberty "the characteriser's Liberty"]
+        set text [bench::read_text $own_liberty "the characteriser's Liberty"]
         set own_tables [tables [cell_group $text $name $own_liberty] Y A $own_liberty]
 
         set chosen {}
@@ -498,7 +477,7 @@ proc stress::study {root} {
         foreach variant {without with} netlist [list $extracted $stressed] given [list {} $stress] {
             set cell [char::describe $library $base $corner $netlist]
             lassign [deck $cell $slews $loads $devices "$name at $corner, $variant stress, written by benches/kit_stress/stress.tcl"] cell text
-            set output [run $out/$corner/$variant $text]
+            set output [bench::run $out/$corner/$variant $text]
             if {[catch {measures $output $cell $devices $given} tables]} {
                 error "$corner $variant stress: $tables (in $out/$corner/$variant/ngspice.out)"
             }

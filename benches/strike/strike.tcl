@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 foreach part {library measure deck} {
     source [file join $root char $part.tcl]
 }
+source [file join $root benches ngspice.tcl]
 
 namespace eval strike {
     # the pulse, stated once: charge in C, time constants in s
@@ -63,21 +64,12 @@ namespace eval strike {
     variable wiring {VPWR vpwr VPB vpwr VGND 0 VNB 0 D d D_N d_n GATE gate}
 }
 
-proc strike::read_text {path what} {
-    if {[catch {open $path} handle]} {
-        error "$path: cannot read $what"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # The rows of a hardening table, each {A B TYPE_A TYPE_B}. A row without
 # types has empty ones.
 proc strike::read_table {path} {
     set rows {}
     set number 0
-    foreach line [split [read_text $path "the hardening table"] \n] {
+    foreach line [split [bench::read_text $path "the hardening table"] \n] {
         incr number
         set words [regexp -all -inline {\S+} [regsub {#.*} $line ""]]
         if {$words eq ""} {
@@ -100,7 +92,7 @@ proc strike::read_table {path} {
 # named inner net brought out as a port after the others. A net that the
 # .subckt neither has as a port nor uses is an error.
 proc strike::bring_out {path cell name nets} {
-    regsub -all {\n\+} [read_text $path "the netlist"] " " text
+    regsub -all {\n\+} [bench::read_text $path "the netlist"] " " text
     set lines {}
     set inside 0
     set ports {}
@@ -350,22 +342,6 @@ proc strike::search_deck {options latch strikes} {
     return [join $lines \n]\n
 }
 
-# one ngspice run in its own folder, as its output
-proc strike::run {folder name deck} {
-    set path [file join $folder $name]
-    file delete -force $path
-    file mkdir $path
-    set handle [open [file join $path deck.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set ::env(OMP_NUM_THREADS) 1
-    set log [file join $path ngspice.out]
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $path >& $log} problem]} {
-        error "ngspice failed ($problem); its output is $log"
-    }
-    return [read_text $log "ngspice's output"]
-}
-
 # The bench's lines of one ngspice output, by kind and label. Every line
 # must be whole, and the output must end with the done line.
 proc strike::read_output {text} {
@@ -547,21 +523,8 @@ proc strike::options {argv environment root} {
             set folder [file join $root build strike $which $corner]
         }
     } elseif {[dict exists $environment SIGNOFF_CORNER]} {
-        foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_PROCESS SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-            if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
-                error "signoff set SIGNOFF_CORNER but not $name"
-            }
-        }
-        set corner [dict get $environment SIGNOFF_CORNER]
-        set vdd [dict get $environment SIGNOFF_VDD]
-        if {![char::number $vdd]} {
-            error "SIGNOFF_VDD is $vdd, not a number"
-        }
-        set conditions [dict create process [dict get $environment SIGNOFF_PROCESS] \
-            temp [dict get $environment SIGNOFF_TEMP] vdd [expr {double($vdd)}]]
-        set models [list ".include [dict get $environment SIGNOFF_HEADER]"]
-        set netlist [dict get $environment SIGNOFF_NETLIST]
-        set folder [dict get $environment SIGNOFF_DIR]
+        set setting [bench::signoff_setting $environment]
+        dict with setting {}
     } else {
         error usage
     }
@@ -683,7 +646,7 @@ proc strike::plain_figures {options output strikes} {
         puts "[expr {$circuit eq "layout" ? "" : "schematic_"}]plain_flips = [dict get $counts single]"
     }
 
-    set search [read_output [run [dict get $options folder] search [search_deck $options $latch $strikes]]]
+    set search [read_output [bench::run [file join [dict get $options folder] search] [search_deck $options $latch $strikes]]]
     set least {}
     foreach circuit $strike::circuits {
         set middles [dict map {label bracket} [brackets $search $strikes $circuit] {
@@ -707,27 +670,15 @@ proc strike::bench {options} {
     set latch [dict get $options latch]
     set rows [expr {[dict get $options table] eq "" ? {} : [read_table [dict get $options table]]}]
     set strikes [strikes $latch $rows]
-    set output [read_output [run [dict get $options folder] strikes [strike_deck $options $latch $strikes $strike::charge]]]
+    set output [read_output [bench::run [file join [dict get $options folder] strikes] [strike_deck $options $latch $strikes $strike::charge]]]
     pulse_figures $output $strikes
     [dict get $options which]_figures $options $output $strikes
     return 0
 }
 
 proc strike::main {argv} {
-    global root
-    if {[catch {options $argv [array get ::env] $root} options]} {
-        if {$options eq "usage"} {
-            puts stderr "usage: tclsh benches/strike/strike.tcl dice|plain \[--corner CORNER\] \[--netlist PATH\] \[--schematic PATH\] \[--folder PATH\]"
-            return 2
-        }
-        puts stderr "benches/strike/strike.tcl: $options"
-        return 1
-    }
-    if {[catch {bench $options} result]} {
-        puts stderr "benches/strike/strike.tcl: $result"
-        return 1
-    }
-    return $result
+    bench::main benches/strike/strike.tcl {dice|plain [--corner CORNER] [--netlist PATH] [--schematic PATH] [--folder PATH]} \
+        strike::options strike::bench $argv $::root
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 foreach part {library measure liberty deck} {
     source [file join $root char $part.tcl]
 }
+source [file join $root benches ngspice.tcl]
 
 namespace eval write {
     variable cell uxret_hv__dicelatch_1
@@ -56,15 +57,6 @@ namespace eval write {
     variable slews {gate_rise gate_fall data_new data_return data_n_new}
 }
 
-proc write::read_text {path what} {
-    if {[catch {open $path} handle]} {
-        error "$path: cannot read $what"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # process, temperature and supply of a corner of the characteriser's table
 proc write::conditions {corner} {
     set found [char::corner $corner]
@@ -91,21 +83,9 @@ proc write::options {argv environment root} {
         set latch [file join $root [dict get $write::netlists $write::cell]]
         set folder [file join $root build write $corner]
     } elseif {[dict exists $environment SIGNOFF_CORNER]} {
-        foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-            if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
-                error "signoff set SIGNOFF_CORNER but not $name"
-            }
-        }
-        set corner [dict get $environment SIGNOFF_CORNER]
-        set vdd [dict get $environment SIGNOFF_VDD]
-        if {![char::number $vdd]} {
-            error "SIGNOFF_VDD is $vdd, not a number"
-        }
-        set conditions [dict create process [dict get $environment SIGNOFF_PROCESS] \
-            temp [dict get $environment SIGNOFF_TEMP] vdd [expr {double($vdd)}]]
-        set models [list ".include [dict get $environment SIGNOFF_HEADER]"]
-        set latch [dict get $environment SIGNOFF_NETLIST]
-        set folder [dict get $environment SIGNOFF_DIR]
+        set setting [bench::signoff_setting $environment]
+        dict with setting {}
+        set latch $netlist
     } else {
         error usage
     }
@@ -661,17 +641,7 @@ proc write::liberty_delay {latch slew} {
 # one ngspice run in its own folder, as {OUTPUT PATH}
 proc write::run {folder name deck} {
     set path [file join $folder $name]
-    file delete -force $path
-    file mkdir $path
-    set handle [open [file join $path deck.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set ::env(OMP_NUM_THREADS) 1
-    set log [file join $path ngspice.out]
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $path >& $log} problem]} {
-        error "ngspice failed ($problem); its output is $log"
-    }
-    return [list [read_text $log "ngspice's output"] $log]
+    list [bench::run $path $deck] [file join $path ngspice.out]
 }
 
 # The bench's lines of one ngspice output as a dict by kind and label.
@@ -1038,7 +1008,7 @@ proc write::place {options latch slew writes} {
 # Prints every figure that the runs gave, and then fails if any is missing.
 proc write::bench {options} {
     set liberty [dict get $options liberty]
-    set latch [latch [read_text $liberty "the Liberty"] $liberty]
+    set latch [latch [bench::read_text $liberty "the Liberty"] $liberty]
     check_corner $latch [dict get $options conditions] $liberty
     if {[dict get $options models] eq ""} {
         set conditions [dict get $options conditions]
@@ -1114,20 +1084,7 @@ proc write::bench {options} {
 }
 
 proc write::main {argv} {
-    global root
-    if {[catch {options $argv [array get ::env] $root} options]} {
-        if {$options eq "usage"} {
-            puts stderr "usage: tclsh benches/write/write.tcl \[--corner CORNER\] \[--liberty PATH\]"
-            return 2
-        }
-        puts stderr "benches/write/write.tcl: $options"
-        return 1
-    }
-    if {[catch {bench $options} result]} {
-        puts stderr "benches/write/write.tcl: $result"
-        return 1
-    }
-    return $result
+    bench::main benches/write/write.tcl {[--corner CORNER] [--liberty PATH]} write::options write::bench $argv $::root
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,66 @@
+# file reading, ngspice runs and signoff's environment, shared by the benches
+
+namespace eval bench {}
+
+proc bench::read_text {path what} {
+    if {[catch {open $path} handle]} {
+        error "$path: cannot read $what"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# One ngspice run of a deck in its own folder, with one thread, as its
+# output. The folder is emptied first, so that nothing of an earlier run
+# is read.
+proc bench::run {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+    set ::env(OMP_NUM_THREADS) 1
+    set log [file join $folder ngspice.out]
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder >& $log} problem]} {
+        error "ngspice failed ($problem); its output is $log"
+    }
+    return [read_text $log "ngspice's output"]
+}
+
+# The corner, its conditions, the model lines, the cell's netlist and the
+# run folder that signoff gives a command bench.
+proc bench::signoff_setting {environment} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
+            error "signoff set SIGNOFF_CORNER but not $name"
+        }
+    }
+    set vdd [dict get $environment SIGNOFF_VDD]
+    if {![char::number $vdd]} {
+        error "SIGNOFF_VDD is $vdd, not a number"
+    }
+    return [dict create corner [dict get $environment SIGNOFF_CORNER] \
+        conditions [dict create process [dict get $environment SIGNOFF_PROCESS] temp [dict get $environment SIGNOFF_TEMP] vdd [expr {double($vdd)}]] \
+        models [list ".include [dict get $environment SIGNOFF_HEADER]"] \
+        netlist [dict get $environment SIGNOFF_NETLIST] folder [dict get $environment SIGNOFF_DIR]]
+}
+
+# A bench's options and its run under one catch, as its exit status: 2 for
+# an argument that was not understood and 1 for any other failure, with
+# the message on stderr.
+proc bench::main {script usage options run argv root} {
+    if {[catch {{*}$options $argv [array get ::env] $root} setting]} {
+        if {$setting eq "usage"} {
+            puts stderr "usage: tclsh $script $usage"
+            return 2
+        }
+        puts stderr "$script: $setting"
+        return 1
+    }
+    if {[catch {{*}$run $setting} result]} {
+        puts stderr "$script: $result"
+        return 1
+    }
+    return $result
+}
