@@ -69,7 +69,7 @@ First review
      - The strike bench loaded the models again for each of 24 strikes at a corner, and a command bench receives one cell's netlist, so it could not reach the plain latch.
      - minor
      - One deck writer feeds two command benches, one in each configuration. Current sources on every storage node are altered in a .control loop, so each corner costs one model load.
-     - Not built yet. Item 7, strike bench and twins.
+     - benches/strike/strike.tcl, the command bench strike of signoff/uxret_hv.toml on uxret_hv__dicelatch_1 and of signoff/compare.toml on uxret_cmp__plainlatch. Each corner runs one deck for the 24 strikes of the DICE latch, and one for the 4 strikes of the plain latch and one for its bisection. The CI run on commit 3be7a0e gives the figures of Strike test, Results.
    * - R12
      - OpenROAD's design area leaves out CORE SPACER masters, so a sum over a DEF holding fill_1 would be about five times the flow's figure at 20 % utilization, and a structural netlist holds no taps.
      - minor
@@ -84,7 +84,7 @@ First review
      - The hand check of critical charge (node capacitance times half the supply, about 8 fC) is 5 to 10 times below the simulated value, because the restoring device removes most of a 100 ps pulse. It cannot catch a factor of 2.
      - minor
      - The plain latch's critical charge is compared with a second bisection on its schematic.
-     - Not built yet. Item 7, strike bench and twins.
+     - signoff spec plain_latch_qcrit_agreement in signoff/compare.toml, the layout's critical charge over the schematic's within 0.667 to 1.5 at tt, ss and ff. In the CI run on commit 3be7a0e it is 1.300, 1.352 and 1.253 (Strike test, Second measures).
    * - R15
      - OpenROAD's tapcell places inner-row taps two distances apart and starts the first and last rows one distance in, so a distance near 30 um leaves row-end cells more than 15 um from a tap.
      - minor
@@ -144,7 +144,7 @@ These cases came up when the rule table was checked against the kit's Magic and 
 Second review
 -------------
 
-A second review of the revised plan raised three more cases. None of the parts they concern is built yet, so each stands as a pending row until its item lands.
+A second review of the revised plan raised three more cases. Each stood as a pending row until the part it concerns was built, and the outcome column gives what that part showed.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ A second review of the revised plan raised three more cases. None of the parts t
      - The hardening table lists only the same-state pairs. A strike on an adjacent pair that raises Xi and lowers X(i+1) leaves both nodes floating at wrong values, and the two remaining nodes follow them, so the latch flips.
      - serious
      - Every pair that flips in the study goes into the hardening table and is struck in both states by the strike bench. Where a pair is defined by diffusion type, the separation check and the retargeter tell p diffusion from n diffusion.
-     - uxret_hd__dicelatch_1 has the four typed adjacent rows in its hardening table, the retargeter keeps them, and make check-separation measures them on the GDS of both rows. The strike bench waits for item 7. Pending row uxret:review:adjacent_pairs.
-     - Not built yet. The case holds in the schematic study benches/strike/pairs_schematic.spice at tt, 25 C and 3.3 V with 150 fC. Each adjacent pair flipped the latch in the state where the strike raised Xi and lowered X(i+1), and kept it in the other state. No single-node strike flipped it, and both same-state pairs flipped it in both states.
+     - uxret_hd__dicelatch_1 has the four typed adjacent rows in its hardening table, the retargeter keeps them, and make check-separation measures them on the GDS of both rows. The strike bench strikes every row of the table in both states on the extracted target latch.
+     - The case holds on the target latch. In the CI run on commit 3be7a0e, at tt and ss, each adjacent row flipped it where Xi held 0 and X(i+1) held 1, each same-state row flipped it where both nodes were pushed away from their level, and no single-node strike flipped it (Strike test, Results). The case also holds in the schematic study benches/strike/pairs_schematic.spice at tt, 25 C and 3.3 V with 150 fC, where each adjacent pair flipped the latch in the state where the strike raised Xi and lowered X(i+1), and kept it in the other state. No single-node strike flipped it, and both same-state pairs flipped it in both states.
    * - S2
      - Setup and minimum pulse width were to be found with an ideal ramp and no output load, although Q and Q_N are storage nodes written through access NMOS. With the largest permitted loads on both, GATE closing at the Liberty limit can leave X1 and X2 unswitched, so the write is lost while timing analysis passes. The write bench loaded Q only and stated no GATE width or setup.
      - serious
@@ -414,3 +414,33 @@ These cases came up when the DICE latch was first characterised and its write be
      - moderate
      - None in the Liberty, which states it. A block must keep GATE's slew short, and a buffered enable would come with the cell change of W1.
      - The setup tables of both libraries (Characterisation, The DICE latch).
+
+Found while building the strike bench
+-------------------------------------
+
+These cases came up when the plain latch was drawn and signoff/compare.toml and the strike bench were first run. X1 and X2 are limits of signoff's analog kind and stand as tool rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - signoff/compare.toml is of the analog kind, which its locked limits set, and that kind has no abutment check. The plain latch and the twins are row cells whose abutment the architecture asks to be judged.
+     - moderate
+     - ``make check-rows`` puts the plain latch beside uxret_hv__tap_1 and beside itself, mirrored on either side, in Magic's full DRC, with retarget/row.tcl taking a cell mirrored left to right. It does not flip a row across a rail or run the KLayout deck.
+     - make check-rows in CI, and tcltest magic-row-mirrored, magic-row-orientation and magic-row-missing. Pending row uxret:compare:abutment.
+   * - X2
+     - The analog kind fails lvs on uxret_hv__tap_1, whose schematic holds no device, where the cells kind passes it with 0 devices and 2 ports. drc needs the tap among the configuration's cells to place the plain latch between taps.
+     - minor
+     - The tap stays in signoff/compare.toml. Its lvs in signoff/uxret_hv.toml, on the same GDS and schematic in the same run, stands in.
+     - Pending row compare:lvs:uxret_hv__tap_1.
+   * - X3
+     - The architecture states the plain latch's critical charge as 40 to 80 fC at tt, from a schematic with 1.5 um PMOS. With the DICE latch's 0.42 um pull-ups, which cells/dicelatch_1/sizing.rst chose for the write margin, it is 21.57 fC on the layout and 16.59 fC on the schematic, the stored 1 lowered against the PMOS.
+     - minor
+     - None needed. The stated 150 fC still flips the plain latch with seven times its critical charge, and the DICE latch holds it on every node.
+     - signoff spec plain_latch_flips and plain_latch_qcrit in signoff/compare.toml, and dice_single_node in signoff/uxret_hv.toml.

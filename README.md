@@ -7,7 +7,7 @@ uxret is a standard-cell library for SkyWater SKY130 control logic that must tol
 | uxret_hd | 2.72 um, abuts sky130_fd_sc_hd | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt | 1.8 V |
 | uxret_hv | 4.07 um, 11 met1 pitches of 0.37 um | uxret_hv, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5 | 3.3 V |
 
-The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). A Tcl characteriser writes the Liberty of inv_1, conb_1, maj3_1 and the DICE latch on both rows with ngspice, and the library Verilog with specify delays from it (doc/characterisation.rst). A write bench drives the target DICE latch through the library's inv_1 at the Liberty's limits (benches/write), and today it loses both writes, which signoff/pending lists. OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). The source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
+The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). A Tcl characteriser writes the Liberty of inv_1, conb_1, maj3_1 and the DICE latch on both rows with ngspice, and the library Verilog with specify delays from it (doc/characterisation.rst). A write bench drives the target DICE latch through the library's inv_1 at the Liberty's limits (benches/write), and today it loses both writes, which signoff/pending lists. A strike bench injects a 150 fC charge into the storage nodes of the target DICE latch, alone and in the pairs of its hardening table, and into those of a plain cross-coupled latch drawn by hand on the 4.07 um row for comparison (benches/strike, doc/strike.rst). OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). The source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
 
 ## Layout of the repository
 
@@ -16,6 +16,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 | rules/ | the rule table of the target row, its loader and its checks |
 | cells/CELL/ | source layout (.mag), the Magic Tcl script that drew it, SPICE schematic, Verilog model, hardening table |
 | retarget/ | the retargeter (Magic Tcl), the schematic conversion and the row check |
+| twins/ | cells drawn by hand on the 4.07 um row for comparison, each with its Magic Tcl drawing script, today the plain latch |
 | views/ | Magic batch script that writes GDS, LEF and the extracted netlist, and the writers of the SITE, the library LEF and the target Verilog models |
 | lef/ | uxret_hv.lef, the committed LEF of the 4.07 um library with its SITE |
 | char/ | the characteriser (Tcl), with the libraries' cells, corners and table points in char/library.tcl |
@@ -26,7 +27,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
 | flow/ | the netlist of tmr_reg8 and its generator, the OpenROAD script that places and routes it, and the Magic script that merges its GDS |
 | flow/kit/ | OpenROAD-flow-scripts configurations that floorplan the lesson's two registers on sky130hd |
 | signoff/ | sign-off configurations, locked limits, the pending list |
-| doc/ | design review, source cells, retargeter, views, characterisation, the two rows compared, test block, area report |
+| doc/ | design review, source cells, retargeter, views, characterisation, strike test, the two rows compared, test block, area report |
 | benches/ | simulation studies and benches |
 | tests/ | tcltest and pytest cases, their inputs in tests/cases/, files taken from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 
@@ -41,7 +42,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
     make lib CELL=NAME     # one of the library's cells, on both libraries at their corners
     make corners           # Liberty of uxret_hv at ff_n40C_3v30, sf_025C_3v30 and fs_025C_3v30, and the write bench at each (benches/write)
     make kit-stress        # the kit's inv_1 without and with the stress parameters of its CDL (benches/kit_stress)
-    make check-rows        # every target cell between two taps, in Magic's full DRC
+    make check-rows        # every target cell between two taps, and the plain latch beside itself, in Magic's full DRC
     make check-separation  # measures every cell that has a hardening table, on both rows
     make check-pins        # lists the track crossings of every signal pin of the target LEF, and those the router can land on
     make check-uncoded     # licon.9, poly contact to PSDM, on every cell of both rows and on the routed block
@@ -69,7 +70,7 @@ Liberty comes from `make lib`, which characterises the library's cells only, so 
 
 ## Sign-off
 
-The project is signed off by `signoff`, the sign-off command installed on the machine, run whole on each library as `signoff run signoff/uxret_hd.toml` and `signoff run signoff/uxret_hv.toml`, and on the characteriser's run of the kit's own cells as `signoff run signoff/kitref.toml`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI allows while the library is being built. No release is made while signoff/pending holds a row.
+The project is signed off by `signoff`, the sign-off command installed on the machine, run whole on each library as `signoff run signoff/uxret_hd.toml` and `signoff run signoff/uxret_hv.toml`, on the characteriser's run of the kit's own cells as `signoff run signoff/kitref.toml`, and on the cells drawn for comparison with the strike bench on the plain latch as `signoff run signoff/compare.toml`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI allows while the library is being built. No release is made while signoff/pending holds a row.
 
 ## Tools
 
