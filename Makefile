@@ -46,7 +46,7 @@ timed = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user + %S s system, pe
 
 HARDENED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.hardening.tcl)))
 
-.PHONY: all rules views update-views retarget lib corners kit-stress check-rows check-pins check-uncoded area block test unit check-separation signoff pending clean
+.PHONY: all rules views update-views retarget lib corners kit-stress check-rows check-pins check-uncoded area block test unit check-separation signoff strike-report pending clean
 
 all: rules views retarget
 
@@ -365,6 +365,7 @@ test: all $(VENV)/bin/pytest
 	$(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory check-uncoded
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory strike-report
 	$(MAKE) --no-print-directory pending
 
 # pytest in a venv that still sees the klayout module of PYTHON_EXE
@@ -403,6 +404,20 @@ signoff: all lib $(BLOCK).odb $(BLOCK).gds $(BLOCK).v
 	        *) echo "signoff/$$configuration.toml: $${verdict:-no verdict}" >&2; exit 1 ;; \
 	    esac; \
 	done
+
+# The strike bench's line for each strike, as signoff's runs of it printed
+# them. signoff's report keeps only the counts.
+strike-report:
+	@status=0; \
+	for configuration in uxret_hv compare; do \
+	    logs=$$(ls build/signoff/$$configuration/spec/strike/*/command.log 2>/dev/null); \
+	    [ -n "$$logs" ] || { echo "strike-report: signoff/$$configuration.toml left no run of the strike bench" >&2; status=1; continue; }; \
+	    for log in $$logs; do \
+	        echo "$$log:"; \
+	        grep -E '^(single|pair)_[a-z0-9_]+ = [01]$$' $$log || { echo "strike-report: no strike line in $$log" >&2; status=1; }; \
+	    done; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -48,6 +48,7 @@ The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, a
     make check-uncoded     # licon.9, poly contact to PSDM, on every cell of both rows and on the routed block
     make area              # the lesson's area figures from the kit, and its two registers floorplanned (doc/area.rst)
     make block             # tmr_reg8 placed, routed and merged to GDS in build/block, with its report and area sum (doc/block.rst)
+    make strike-report     # the line of each strike from signoff's last runs of the strike bench
     make test              # every test and check, signoff run on each configuration, then signoff/pending
 
 `make test` is what CI runs (.ci/run). `make` first loads the rule table with `tclsh rules/load.tcl rules/target.tcl`, which checks it against its own rules and stops the build with the file, line and entry of any fault. A cell's source is its .mag. The drawing script beside it repaints it, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/inv_1/draw.tcl`, and a test holds each .mag equal to its script's output.
