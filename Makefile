@@ -414,7 +414,9 @@ strike-report:
 	    [ -n "$$logs" ] || { echo "strike-report: signoff/$$configuration.toml left no run of the strike bench" >&2; status=1; continue; }; \
 	    for log in $$logs; do \
 	        echo "$$log:"; \
-	        grep -E '^(single|pair)_[a-z0-9_]+ = [01]$$' $$log || { echo "strike-report: no strike line in $$log" >&2; status=1; }; \
+	        lines=$$(grep -E '^(single|pair|plain|schematic)_[a-z0-9_]+ = [0-9]+$$' $$log); \
+	        [ -n "$$lines" ] || { echo "strike-report: no strike line in $$log" >&2; status=1; continue; }; \
+	        echo "$$lines"; \
 	    done; \
 	done; \
 	exit $$status

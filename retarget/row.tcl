@@ -44,7 +44,7 @@ proc main {} {
     foreach entry $::env(CELLS) {
         lassign [split $entry :] name orientation
         if {$orientation ni {"" h}} {
-            fail "$entry: the orientation is none or h"
+            fail "$entry: an orientation other than h"
         }
         set width [width_of $folders $name]
         box ${x}i 0 ${x}i 0

@@ -911,7 +911,7 @@ test magic-row-orientation {an orientation other than h is refused} -body {
     set ::env(MAG) [file join $root tests cases rows]
     list [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root retarget row.tcl] </dev/null} output] \
         [lsearch -inline [split $output \n] retarget/row.tcl:*]
-} -result {1 {retarget/row.tcl: uxret_hv__left_metal:v: the orientation is none or h}}
+} -result {1 {retarget/row.tcl: uxret_hv__left_metal:v: an orientation other than h}}
 
 test magic-row-missing {a row cell in none of the folders fails with a message} -body {
     set ::env(CELLS) uxret_hv__nowhere

@@ -181,6 +181,11 @@ test strike-bracket-open {a bracket wider than the resolution fails} -body {
     strike::brackets {bracket {{single_q_1 layout} {21.5 21.7 20}}} [list [pick $plain_strikes single_q_1]] layout
 } -returnCodes error -result {strike single_q_1 on the layout: the bisection stopped after 20 steps with a bracket of 21.500 to 21.700 fC}
 
+test strike-bracket-short {a bisection step whose transient ends before the read fails} -body {
+    strike::brackets {step {{single_q_1 layout} {600 1 7} {single_q_1 layout} {300 1 6.9}} bracket {{single_q_1 layout} {21.5 21.58 13}}} \
+        [list [pick $plain_strikes single_q_1]] layout
+} -returnCodes error -result {strike single_q_1 on the layout: the step at 300.00 fC ended at 6.900 ns, before the read at 7.000 ns}
+
 test strike-bracket-missing {a strike whose ceiling does not flip the latch has no bracket and fails} -body {
     strike::brackets {} [list [pick $plain_strikes single_q_1]] layout
 } -returnCodes error -result {strike single_q_1 on the layout: 4 times the stated charge does not flip the latch, so its critical charge has no bracket}

@@ -471,9 +471,18 @@ proc strike::charges {output strikes} {
     return $charges
 }
 
-# The critical charge of each single strike on one copy, in fC: the middle
-# of its bracket, which must have closed within the step limit.
+# The bracket of the critical charge of each single strike on one copy, in
+# fC, which must have closed within the step limit. Every step's transient
+# must have reached the read.
 proc strike::brackets {output strikes circuit} {
+    if {[dict exists $output step]} {
+        foreach {label values} [dict get $output step] {
+            lassign $values charge flipped reached
+            if {$reached * 1e-9 < [read_time] - 1e-13} {
+                error "strike [lindex $label 0] on the [lindex $label 1]: the step at [format %.2f $charge] fC ended at [format %.3f $reached] ns, before the read at [format %.3f [expr {[read_time] * 1e9}]] ns"
+            }
+        }
+    }
     set found {}
     foreach strike $strikes {
         if {[dict get $strike kind] ne "single"} {
