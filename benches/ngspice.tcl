@@ -28,6 +28,52 @@ proc bench::run {folder deck} {
     return [read_text $log "ngspice's output"]
 }
 
+# The lines of one ngspice output that begin with a bench's word, each as
+# {KIND LABEL VALUES WHOLE NUMBER}. fields gives each kind's count of label
+# words and of figures, and WHOLE is 0 where a failed measure left the
+# line short. Every figure must be a number, and the output must end with
+# the bench's done line.
+proc bench::read_lines {text word fields} {
+    set found {}
+    set done 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $word} {
+            continue
+        }
+        set kind [lindex $words 1]
+        if {$kind eq "done"} {
+            set done 1
+            continue
+        }
+        if {![dict exists $fields $kind]} {
+            error "ngspice line $number: unknown bench line: $line"
+        }
+        lassign [dict get $fields $kind] labels count
+        set label [lrange $words 2 [expr {1 + $labels}]]
+        set values [lrange $words [expr {2 + $labels}] end]
+        foreach value $values {
+            if {![char::number $value]} {
+                error "ngspice line $number: $value is not a number: $line"
+            }
+        }
+        set whole [expr {[llength $label] == $labels && [llength $values] == $count}]
+        lappend found [list $kind $label $values $whole $number]
+    }
+    if {!$done} {
+        error "the ngspice output ends before '$word done', so the run was cut short"
+    }
+    return $found
+}
+
+# a short line's message
+proc bench::short_line {kind label values fields number} {
+    set count [lindex [dict get $fields $kind] 1]
+    return "ngspice line $number: a measure failed, so the $kind line of [join $label] holds [llength $values] of $count figures"
+}
+
 # The corner, its conditions, the model lines, the cell's netlist and the
 # run folder that signoff gives a command bench.
 proc bench::signoff_setting {environment} {

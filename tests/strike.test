@@ -101,7 +101,7 @@ test strike-read-truncated {an output cut before its done line fails} -body {
 
 test strike-read-failed-measure {a line that a failed measure left short fails} -body {
     strike::read_output [string map {"layout Q 3.25061 -7.70047E-08" "layout Q 3.25061"} [case_text plain_strikes.out]]
-} -returnCodes error -match glob -result "ngspice line 2: a measure failed, so the line holds 1 of 2 figures:*"
+} -returnCodes error -result {ngspice line 2: a measure failed, so the level line of single_q_1 layout Q holds 1 of 2 figures}
 
 test strike-read-garbled {a figure that is not a number fails} -body {
     strike::read_output [string map {"layout Q -150.061" "layout Q nan"} [case_text plain_strikes.out]]
@@ -150,8 +150,9 @@ test strike-outcome-not-written {a latch that does not hold the written state be
 # picks
 
 test strike-furthest {the charge furthest from the stated one is picked in either order} -body {
-    list [strike::furthest {a 149 b 152} 150] [strike::furthest {b 152 a 149} 150] [strike::furthest {a 151 b 148.5} 150]
-} -result {{b 152} {b 152} {b 148.5}}
+    list [strike::furthest {a 149 b 152} 150] [strike::furthest {b 152 a 149} 150] [strike::furthest {a 151 b 148.5} 150] \
+        [strike::furthest {a 151 b 149} 150]
+} -result {{b 152} {b 152} {b 148.5} {a 151}}
 
 test strike-furthest-empty {nothing to pick from fails} -body {
     strike::furthest {} 150

@@ -347,41 +347,15 @@ proc strike::search_deck {options latch strikes} {
 proc strike::read_output {text} {
     set fields {end {1 1} level {3 2} charge {3 1} recovery {3 1} step {2 3} bracket {2 3}}
     set found {}
-    set done 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne "strike"} {
-            continue
-        }
-        set kind [lindex $words 1]
-        if {$kind eq "done"} {
-            set done 1
-            continue
-        }
-        if {![dict exists $fields $kind]} {
-            error "ngspice line $number: unknown bench line: $line"
-        }
-        lassign [dict get $fields $kind] labels count
-        set label [lrange $words 2 [expr {1 + $labels}]]
-        set values [lrange $words [expr {2 + $labels}] end]
-        if {[llength $label] != $labels || [llength $values] != $count} {
-            error "ngspice line $number: a measure failed, so the line holds [llength $values] of $count figures: $line"
-        }
-        foreach value $values {
-            if {![char::number $value]} {
-                error "ngspice line $number: $value is not a number: $line"
-            }
-        }
-        if {$kind eq "step"} {
+    foreach line [bench::read_lines $text strike $fields] {
+        lassign $line kind label values whole number
+        if {!$whole} {
+            error [bench::short_line $kind $label $values $fields $number]
+        } elseif {$kind eq "step"} {
             dict lappend found step $label $values
         } else {
             dict set found $kind $label $values
         }
-    }
-    if {!$done} {
-        error "the ngspice output ends before 'strike done', so the run was cut short"
     }
     return $found
 }
@@ -430,19 +404,12 @@ proc strike::outcome {output latch strike circuit vdd} {
 # Of a set of values, the one furthest from a target, as {KEY VALUE}.
 # The first of equal ones is kept.
 proc strike::furthest {values target} {
-    set best {}
-    dict for {key value} $values {
-        if {$best eq "" || abs($value - $target) > abs([lindex $best 1] - $target)} {
-            set best [list $key $value]
-        }
-    }
-    if {$best eq ""} {
-        error "no value to pick from"
-    }
-    return $best
+    set key [lindex [extreme [dict map {key value} $values {expr {abs($value - $target)}}] greatest] 0]
+    list $key [dict get $values $key]
 }
 
-# Of a set of values, the least or the greatest, as {KEY VALUE}.
+# Of a set of values, the least or the greatest, as {KEY VALUE}. The
+# first of equal ones is kept.
 proc strike::extreme {values which} {
     set best {}
     dict for {key value} $values {

@@ -651,40 +651,15 @@ proc write::run {folder name deck} {
 proc write::read_output {text} {
     set fields {edge {3 1} slew {3 1} state {2 5} delay {1 1} step {2 3} search {1 3} limit {1 1}}
     set found {}
-    set done 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne "write"} {
-            continue
-        }
-        set kind [lindex $words 1]
-        if {$kind eq "done"} {
-            set done 1
-            continue
-        }
-        if {![dict exists $fields $kind]} {
-            error "ngspice line $number: unknown bench line: $line"
-        }
-        lassign [dict get $fields $kind] labels count
-        set label [lrange $words 2 [expr {1 + $labels}]]
-        set values [lrange $words [expr {2 + $labels}] end]
-        foreach value $values {
-            if {![char::number $value]} {
-                error "ngspice line $number: $value is not a number: $line"
-            }
-        }
-        if {[llength $label] != $labels || [llength $values] != $count} {
-            dict set found missing [list $kind {*}$label] "ngspice line $number: a measure failed, so the $kind line of [join $label] holds [llength $values] of $count figures"
+    foreach line [bench::read_lines $text write $fields] {
+        lassign $line kind label values whole number
+        if {!$whole} {
+            dict set found missing [list $kind {*}$label] [bench::short_line $kind $label $values $fields $number]
         } elseif {$kind eq "step"} {
             dict lappend found step [list {*}$label {*}$values]
         } else {
             dict set found $kind $label $values
         }
-    }
-    if {!$done} {
-        error "the ngspice output ends before 'write done', so the run was cut short"
     }
     return $found
 }
