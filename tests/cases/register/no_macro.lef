@@ -1,0 +1,3 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+END LIBRARY
