@@ -27,7 +27,9 @@ flow/tmr_reg8.v is structural Verilog, written by ``tclsh flow/netlist.tcl flow/
      - output
      - HI and LO of the one uxret_hv__conb_1
 
-Until diceff_1 exists, each flip-flop is a master and a slave uxret_hv__dicelatch_1 with four uxret_hv__inv_1. One inverter gives the master its clock complement, so that the master is open while clk is low and the slave while it is high. One gives the master its D_N from d. The other two take the master's Q_N and Q to the slave's D and D_N, so that no storage node drives another DICE latch's input directly (finding R6 of the design review). Each copy of a bit has its own inverters, and the slave's Q goes to the voter. The block holds 48 dicelatch_1, 96 inv_1, 8 maj3_1 and 1 conb_1.
+Until diceff_1 exists, each flip-flop is a master and a slave uxret_hv__dicelatch_1 with six uxret_hv__inv_1. One inverter gives the master its clock complement, so that the master is open while clk is low and the slave while it is high. Three take d to the master, one to D_N and two in series to D. The other two take the master's Q_N and Q to the slave's D and D_N. Every D and D_N pin thus has an inverter of its own whose input carries no D or D_N pin, because while GATE is high a storage node holds that net near the stored level (finding W4 of the design review), and no storage node drives another DICE latch's input directly (finding R6). Each copy of a bit has its own inverters, and the slave's Q goes to the voter. The block holds 48 dicelatch_1, 144 inv_1, 8 maj3_1 and 1 conb_1.
+
+The register bench (benches/register) simulates one bit of this netlist, its three flip-flops and its voter on their extracted netlists, with d driven by a uxret_hv__inv_1 at 50 MHz. signoff's rows register_capture and register_capture_stiff in signoff/uxret_hv.toml require every capture to read right at tt and ss, with d from that inverter and with d from an ideal source through 100 ohm.
 
 Flow
 ----

@@ -115,7 +115,7 @@ An arc whose sense is not the same in every side state is refused, because no ce
 The DICE latch
 --------------
 
-The DICE latch is written as a Liberty latch group ("IQ", "IQ_N") with enable GATE and data D. D_N is the complement of D and switches with it, with the same ramp, because signoff drives the two as a legal pair (``legal = "D ^ D_N"``). The cell group holds these timing groups.
+The DICE latch is written as a Liberty latch group ("IQ", "IQ_N") with enable GATE and data D. D_N is the complement of D and switches with it, with the same ramp, because signoff drives the two as a legal pair (``legal = "D ^ D_N"``). D and D_N must each be driven by a driver of its own, and never from a net that carries a D or D_N pin, because while GATE is high a storage node holds that net near the stored level. The cell group holds these timing groups.
 
 .. list-table::
    :header-rows: 1

@@ -347,7 +347,7 @@ These cases came up when tmr_reg8 was first placed and routed on SITE uxret_hv a
    * - P2
      - OpenROAD's design area, rsz::design_area, carries single precision. For tmr_reg8 it gives 2856.163306 um2, and the sum of width times height over the DEF is 2856.1632 um2, so the two differ by 0.000106 um2 against a bound of 0.0001 um2.
      - minor
-     - None in the project. The bound is kept and the miss is listed in signoff/pending.
+     - None in the project. The bound is kept, and signoff/pending lists a miss while it lasts.
      - ``make block``, which fails unless the miss is listed, and fails too once the areas agree while it is still listed.
    * - P3
      - The source row has the same fault as P1. dicelatch_1's D lies under four metal1 straps that span the cell, and maj3_1's C strip ends under the n-row metal1, so a block on unithd could not reach either pin.
@@ -414,6 +414,24 @@ These cases came up when the DICE latch was first characterised and its write be
      - moderate
      - None in the Liberty, which states it. A block must keep GATE's slew short, and a buffered enable would come with the cell change of W1.
      - The setup tables of both libraries (Characterisation, The DICE latch).
+
+Found while simulating the test block
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W4
+     - A tmr_reg8 master took D from d, whose storage node then held d, so one bit driven by inv_1 captured 16 of 32 wrong.
+     - serious
+     - D and D_N each from an inv_1 of its own.
+     - signoff spec register_capture.
 
 Found while building the strike bench
 -------------------------------------

@@ -105,10 +105,10 @@ test register-cone-case {bit 1 of the case holds every cell back to clk and d[1]
     list [lmap instance [dict get $bit instances] {lindex $instance 0}] [dict get $bit judged]
 } -result {{clock data master other slave slave_d_inverter slave_d_n_inverter vote} {q_a q_b {q[1]}}}
 
-test register-cone-block {bit 0 of flow/tmr_reg8.v holds three flip-flops of two latches and four inverters, and the voter} -body {
+test register-cone-block {bit 0 of flow/tmr_reg8.v holds three flip-flops of two latches and six inverters, and the voter} -body {
     set bit [register::cone [register::read_verilog [file join $root flow tmr_reg8.v] tmr_reg8] $directions 0]
     list [masters $bit] [dict get $bit judged]
-} -result {{uxret_hv__dicelatch_1 6 uxret_hv__inv_1 12 uxret_hv__maj3_1 1} {copy0_bit0_q copy1_bit0_q copy2_bit0_q {q[0]}}}
+} -result {{uxret_hv__dicelatch_1 6 uxret_hv__inv_1 18 uxret_hv__maj3_1 1} {copy0_bit0_q copy1_bit0_q copy2_bit0_q {q[0]}}}
 
 test register-cone-outside {a net of the bit that also drives a cell outside it fails} -body {
     case_cone outside_load.v

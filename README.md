@@ -7,7 +7,7 @@ uxret is a standard-cell library for SkyWater SKY130 control logic that must tol
 | uxret_hd | 2.72 um, abuts sky130_fd_sc_hd | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt | 1.8 V |
 | uxret_hv | 4.07 um, 11 met1 pitches of 0.37 um | uxret_hv, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5 | 3.3 V |
 
-The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). A Tcl characteriser writes the Liberty of inv_1, conb_1, maj3_1 and the DICE latch on both rows with ngspice, and the library Verilog with specify delays from it (doc/characterisation.rst). A write bench drives the target DICE latch through the library's inv_1 at the Liberty's limits (benches/write), and today it loses both writes, which signoff/pending lists. A strike bench injects a 150 fC charge into the storage nodes of the target DICE latch, alone and in the pairs of its hardening table, and into those of a plain cross-coupled latch drawn by hand on the 4.07 um row for comparison (benches/strike, doc/strike.rst). OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). A register bench simulates one bit of tmr_reg8 as its netlist wires it, with d driven by the library's inv_1, and counts the captures that read wrong (benches/register). Today the bit loses its writes, which signoff/pending lists. The source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
+The source library holds dicelatch_1, maj3_1, inv_1, conb_1, tap_1 and fill_1, and the retargeter takes all six to the 4.07 um row (doc/retarget.rst). The DICE latch carries a hardening table, which the retargeter keeps, and the project's separation check measures it on the GDS of both rows. Magic batch scripts write each target cell's GDS, LEF and extracted netlist (doc/views.rst). A Tcl characteriser writes the Liberty of inv_1, conb_1, maj3_1 and the DICE latch on both rows with ngspice, and the library Verilog with specify delays from it (doc/characterisation.rst). A write bench drives the target DICE latch through the library's inv_1 at the Liberty's limits (benches/write), and today it loses both writes, which signoff/pending lists. A strike bench injects a 150 fC charge into the storage nodes of the target DICE latch, alone and in the pairs of its hardening table, and into those of a plain cross-coupled latch drawn by hand on the 4.07 um row for comparison (benches/strike, doc/strike.rst). OpenROAD places and routes the test block tmr_reg8, a triplicated 8-bit register with voters, on the 4.07 um row (doc/block.rst), and a Tcl area report sums its cells (doc/area.rst). A register bench simulates one bit of tmr_reg8 as its netlist wires it, with d driven by the library's inv_1, and counts the captures that read wrong (benches/register). The source library's routed block and the remaining cells are not built yet, and signoff/pending lists each of them with its reason.
 
 ## Layout of the repository
 
