@@ -92,6 +92,31 @@ proc bench::signoff_setting {environment} {
         netlist [dict get $environment SIGNOFF_NETLIST] folder [dict get $environment SIGNOFF_DIR]]
 }
 
+# The options of a command line as a dict, each named without its
+# dashes. Anything but a pair of a known option and its value is a usage
+# error.
+proc bench::arguments {argv names} {
+    set found {}
+    while {[llength $argv]} {
+        set argv [lassign $argv option]
+        if {$option ni $names || ![llength $argv]} {
+            error usage
+        }
+        set argv [lassign $argv value]
+        dict set found [string range $option 2 end] $value
+    }
+    return $found
+}
+
+# The conditions and model lines of a corner of char/library.tcl, for a
+# run outside signoff, with seed 1.
+proc bench::corner_setting {corner} {
+    set found [char::corner $corner]
+    set conditions [dict create process [dict get $found process] temp [dict get $found temp] vdd [expr {double([dict get $found vdd])}]]
+    set models [list {*}[char::model_lines [dict get $conditions process]] ".option seed=1" ".temp [dict get $conditions temp]"]
+    return [dict create conditions $conditions models $models]
+}
+
 # A bench's options and its run under one catch, as its exit status: 2 for
 # an argument that was not understood and 1 for any other failure, with
 # the message on stderr.

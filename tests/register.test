@@ -12,9 +12,19 @@ proc case {name} {
     file join $::cases $name
 }
 
-# the cone of bit 1 of a case netlist
-proc case_cone {name} {
-    register::cone [register::read_verilog [case $name] tmr_reg8] $::directions 1
+# A copy of bit.v with one piece of text replaced, in the temporary
+# folder, as its path.
+proc variant {name from to} {
+    set text [bench::read_text [case bit.v] "the case"]
+    if {[string first $from $text] < 0} {
+        error "bit.v holds no '$from'"
+    }
+    makeFile [string map [list $from $to] $text] $name
+}
+
+# the cone of bit 1 of a netlist
+proc bit_cone {path} {
+    register::cone [register::read_verilog $path tmr_reg8] $::directions 1
 }
 
 # the masters of a cone's instances, with their counts
@@ -52,27 +62,27 @@ test register-verilog-top {a netlist without the top module fails} -body {
 } -returnCodes error -match glob -result "*bit.v: no module nokit_top"
 
 test register-verilog-assign {a statement that is no declaration or instance fails with its line} -body {
-    register::read_verilog [case assign.v] tmr_reg8
+    register::read_verilog [variant assign.v {uxret_hv__inv_1 other (.A(q_a), .Y(q_b));} {assign q_b = !q_a;}] tmr_reg8
 } -returnCodes error -match glob -result "*assign.v line 19: not a declaration or an instance: assign q_b = !q_a"
 
 test register-verilog-undeclared {a net that is not declared fails} -body {
-    register::read_verilog [case undeclared.v] tmr_reg8
+    register::read_verilog [variant undeclared.v {.A(master_q), .Y(slave_d_n)} {.A(master_qq), .Y(slave_d_n)}] tmr_reg8
 } -returnCodes error -match glob -result "*undeclared.v line 17: instance slave_d_n_inverter pin A: master_qq is not declared"
 
 test register-verilog-range {a bit outside its vector's range fails} -body {
-    register::read_verilog [case out_of_range.v] tmr_reg8
+    register::read_verilog [variant out_of_range.v {.A(d[1]), .Y(data_n)} {.A(d[2]), .Y(data_n)}] tmr_reg8
 } -returnCodes error -match glob -result "*out_of_range.v line 13: instance data pin A: d\\\[2\\\] lies outside \\\[1:0\\\]"
 
 test register-verilog-bus {a whole vector on a pin fails} -body {
-    register::read_verilog [case whole_bus.v] tmr_reg8
+    register::read_verilog [variant whole_bus.v {.A(d[1]), .Y(data_n)} {.A(d), .Y(data_n)}] tmr_reg8
 } -returnCodes error -match glob -result "*whole_bus.v line 13: instance data pin A: d is a vector, where a pin takes one bit"
 
 test register-verilog-comma {an empty connection between two commas fails} -body {
-    register::read_verilog [case double_comma.v] tmr_reg8
+    register::read_verilog [variant double_comma.v {.A(clk), .Y(clock_n)} {.A(clk), , .Y(clock_n)}] tmr_reg8
 } -returnCodes error -match glob -result "*double_comma.v line 12: instance clock has a connection that is not of the form .PIN(NET)"
 
 test register-verilog-end {a module without endmodule fails} -body {
-    register::read_verilog [case no_endmodule.v] tmr_reg8
+    register::read_verilog [variant no_endmodule.v endmodule {}] tmr_reg8
 } -returnCodes error -match glob -result "*no_endmodule.v: module tmr_reg8 has no endmodule"
 
 # pin directions
@@ -101,7 +111,7 @@ test register-lef-no-direction {a pin without a direction fails} -body {
 # the bit's cone
 
 test register-cone-case {bit 1 of the case holds every cell back to clk and d[1], and not the tie} -body {
-    set bit [case_cone bit.v]
+    set bit [bit_cone [case bit.v]]
     list [lmap instance [dict get $bit instances] {lindex $instance 0}] [dict get $bit judged]
 } -result {{clock data master other slave slave_d_inverter slave_d_n_inverter vote} {q_a q_b {q[1]}}}
 
@@ -111,19 +121,19 @@ test register-cone-block {bit 0 of flow/tmr_reg8.v holds three flip-flops of two
 } -result {{uxret_hv__dicelatch_1 6 uxret_hv__inv_1 18 uxret_hv__maj3_1 1} {copy0_bit0_q copy1_bit0_q copy2_bit0_q {q[0]}}}
 
 test register-cone-outside {a net of the bit that also drives a cell outside it fails} -body {
-    case_cone outside_load.v
+    bit_cone [variant outside_load.v endmodule "    uxret_hv__inv_1 outside (.A(master_q), .Y(q\[0\]));\nendmodule"]
 } -returnCodes error -result {net master_q of bit 1 also drives outside, which lies outside the bit}
 
 test register-cone-drivers {a net with two drivers fails} -body {
-    case_cone two_drivers.v
+    bit_cone [variant two_drivers.v {.LO(tie_low)} {.LO(q_b)}]
 } -returnCodes error -result {net q_b is driven by other and by tie}
 
 test register-cone-undriven {a net of the bit that nothing drives fails} -body {
-    case_cone no_driver.v
+    bit_cone [variant no_driver.v {uxret_hv__inv_1 other (.A(q_a), .Y(q_b));} {}]
 } -returnCodes error -result {net q_b of bit 1 has no driver}
 
 test register-cone-inputs {a bit that reaches another input than clk and its d fails} -body {
-    case_cone other_input.v
+    bit_cone [variant other_input.v {.A(q_a), .Y(q_b)} {.A(d[0]), .Y(q_b)}]
 } -returnCodes error -result {bit 1 reaches the inputs clk, d[0], d[1], where the bench drives clk and d[1]}
 
 test register-cone-output {a bit that the block does not have fails} -body {
@@ -132,27 +142,27 @@ test register-cone-output {a bit that the block does not have fails} -body {
 
 # the deck
 
-proc case_deck {name} {
+proc case_deck {path} {
     set netlists {}
     foreach cell {uxret_hv__inv_1 uxret_hv__dicelatch_1 uxret_hv__maj3_1} {
         dict set netlists $cell [case cells.spice]
     }
     set options [dict create corner tt_025C_3v30 conditions {vdd 3.3} models {} netlists $netlists directions $::directions]
-    register::deck $options [case_cone $name]
+    register::deck $options [bit_cone $path]
 }
 
 test register-deck-ports {an instance follows its .subckt's port order, with supplies on their rails and an open output on a node of its own} -body {
-    set lines [split [case_deck bit.v] \n]
+    set lines [split [case_deck [case bit.v]] \n]
     list [lsearch -inline -glob $lines "xdriven_master *"] [lsearch -inline -glob $lines "xstiff_slave *"] \
         [lsearch -inline -glob $lines "xdriven_driver *"] [lsearch -inline -glob $lines "rstiff *"]
 } -result {{xdriven_master driven_d_1 driven_data_n driven_clock_n driven_master_q driven_master_q_n 0 0 vpwr vpwr uxret_hv__dicelatch_1} {xstiff_slave stiff_slave_d stiff_slave_d_n clk stiff_q_a stiff_slave_q_n 0 0 vpwr vpwr uxret_hv__dicelatch_1} {xdriven_driver driven_source 0 0 vpwr vpwr driven_d_1 uxret_hv__inv_1} {rstiff stiff_source stiff_d_1 100}}
 
 test register-deck-netlist {a cell of the bit without a netlist fails} -body {
-    case_deck tie_input.v
+    case_deck [variant tie_input.v {.C(q_a)} {.C(tie_high)}]
 } -returnCodes error -result {no netlist of uxret_hv__conb_1}
 
 test register-deck-reads {one level measure for each judged net of each copy at each word} -body {
-    set lines [split [case_deck bit.v] \n]
+    set lines [split [case_deck [case bit.v]] \n]
     list [llength [lsearch -all -glob $lines "meas tran level*"]] [lsearch -inline -glob $lines "meas tran level3 *"] \
         [lsearch -inline -glob $lines "echo \"register level stiff q\\\[1\\\] 7 *"]
 } -result {48 {meas tran level3 find v(driven_q_a) at=8.900000e-08} {echo "register level stiff q[1] 7 $&level47"}}
@@ -211,6 +221,28 @@ test register-output-failed-measure {a level line that a failed measure left sho
 } -returnCodes error -match glob -result "ngspice line 3: a measure failed, so the level line of driven q 0 holds 0 of 1 figures"
 
 # arguments
+
+test bench-arguments {options become a dict of names without dashes} -body {
+    bench::arguments {--corner ss_100C_3v30 --folder build/x} {--corner --block --folder}
+} -result {corner ss_100C_3v30 folder build/x}
+
+test bench-arguments-value {an option without its value is a usage error} -body {
+    bench::arguments {--corner} {--corner --block --folder}
+} -returnCodes error -result usage
+
+test bench-arguments-unknown {an option the bench does not take is a usage error} -body {
+    bench::arguments {--liberty x.lib} {--corner --block --folder}
+} -returnCodes error -result usage
+
+test bench-corner {a corner's conditions and its model section with seed and temperature} -body {
+    set setting [bench::corner_setting ss_100C_3v30]
+    list [dict get $setting conditions] [lrange [dict get $setting models] end-1 end] \
+        [file tail [lindex [lsearch -inline -glob [dict get $setting models] ".include */parameters_fet_*"] 1]]
+} -result {{process ss temp 100 vdd 3.3} {{.option seed=1} {.temp 100}} parameters_fet_ss.spice}
+
+test bench-corner-unknown {a corner the characteriser does not have fails} -body {
+    bench::corner_setting nokit_025C_3v30
+} -returnCodes error -match glob -result "unknown corner nokit_025C_3v30*"
 
 test register-usage {an argument that the bench does not take exits 2} -body {
     register::main {--nokit tt}

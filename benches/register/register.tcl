@@ -551,19 +551,12 @@ proc register::wrong {levels circuit judged vdd} {
 # the arguments, or from signoff's environment when no corner is given
 proc register::options {argv environment root} {
     set corner ""
-    while {[llength $argv]} {
-        set argv [lassign $argv option]
-        if {$option ni {--corner --block --folder} || ![llength $argv]} {
-            error usage
-        }
-        set argv [lassign $argv value]
-        set [string range $option 2 end] $value
-    }
+    set given [bench::arguments $argv {--corner --block --folder}]
+    dict with given {}
 
     if {$corner ne ""} {
-        set found [char::corner $corner]
-        set conditions [dict create process [dict get $found process] temp [dict get $found temp] vdd [expr {double([dict get $found vdd])}]]
-        set models [list {*}[char::model_lines [dict get $conditions process]] ".option seed=1" ".temp [dict get $conditions temp]"]
+        set setting [bench::corner_setting $corner]
+        dict with setting {}
         set netlists [dict map {cell path} $register::extracted {file join $root $path}]
         if {![info exists folder]} {
             set folder [file join $root build register $corner]

@@ -479,19 +479,12 @@ proc strike::options {argv environment root} {
     set latch [dict get $latches $which]
     set argv [lrange $argv 1 end]
     set corner ""
-    while {[llength $argv]} {
-        set argv [lassign $argv option]
-        if {$option ni {--corner --netlist --schematic --folder} || ![llength $argv]} {
-            error usage
-        }
-        set argv [lassign $argv value]
-        set [string range $option 2 end] $value
-    }
+    set given [bench::arguments $argv {--corner --netlist --schematic --folder}]
+    dict with given {}
 
     if {$corner ne ""} {
-        set found [char::corner $corner]
-        set conditions [dict create process [dict get $found process] temp [dict get $found temp] vdd [expr {double([dict get $found vdd])}]]
-        set models [list {*}[char::model_lines [dict get $conditions process]] ".option seed=1" ".temp [dict get $conditions temp]"]
+        set setting [bench::corner_setting $corner]
+        dict with setting {}
         if {![info exists netlist]} {
             set netlist [file join $root [dict get $latch netlist]]
         }

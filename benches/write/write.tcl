@@ -68,14 +68,8 @@ proc write::conditions {corner} {
 proc write::options {argv environment root} {
     set corner ""
     set liberty ""
-    while {[llength $argv]} {
-        set argv [lassign $argv option]
-        if {$option ni {--corner --liberty} || ![llength $argv]} {
-            error usage
-        }
-        set argv [lassign $argv value]
-        set [string range $option 2 end] $value
-    }
+    set given [bench::arguments $argv {--corner --liberty}]
+    dict with given {}
 
     if {$corner ne ""} {
         set conditions [conditions $corner]
