@@ -168,4 +168,4 @@ The figures below come from ``make area`` on a clean clone of commit 009656f. Ev
 
 The wall time is that of the flow's floorplan stage alone. The die of version B is 37.37 um square, where the lesson gives 45.37 um. This flow's default core margin is 1 um, and the die is not among the figures compared.
 
-On tmr_reg8 the report sums 2856.1632 um2 from the DEF, against OpenROAD's 2856.163306 um2, as doc/block.rst gives for the run of commit ecd9576. The two are 0.000106 um2 apart, just past the bound, because of the flow's single precision.
+On tmr_reg8 the report sums 3174.6000 um2 from the DEF, against OpenROAD's 3174.599916 um2, as doc/block.rst gives for the run of commit 259f236. The two are 0.000084 um2 apart, within the bound, where a 32-bit float of this size takes steps of 0.000222 um2.

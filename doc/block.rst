@@ -29,7 +29,7 @@ flow/tmr_reg8.v is structural Verilog, written by ``tclsh flow/netlist.tcl flow/
 
 Until diceff_1 exists, each flip-flop is a master and a slave uxret_hv__dicelatch_1 with six uxret_hv__inv_1. One inverter gives the master its clock complement, so that the master is open while clk is low and the slave while it is high. Three take d to the master, one to D_N and two in series to D. The other two take the master's Q_N and Q to the slave's D and D_N. Every D and D_N pin thus has an inverter of its own whose input carries no D or D_N pin, because while GATE is high a storage node holds that net near the stored level (finding W4 of the design review), and no storage node drives another DICE latch's input directly (finding R6). Each copy of a bit has its own inverters, and the slave's Q goes to the voter. The block holds 48 dicelatch_1, 144 inv_1, 8 maj3_1 and 1 conb_1.
 
-The register bench (benches/register) simulates one bit of this netlist, its three flip-flops and its voter on their extracted netlists, with d driven by a uxret_hv__inv_1 at 50 MHz. signoff's rows register_capture and register_capture_stiff in signoff/uxret_hv.toml require every capture to read right at tt and ss, with d from that inverter and with d from an ideal source through 100 ohm.
+The register bench (benches/register) simulates one bit of this netlist, its three flip-flops and its voter on their extracted netlists, with d driven by a uxret_hv__inv_1 at 50 MHz. signoff's rows register_capture and register_capture_stiff in signoff/uxret_hv.toml require every capture to read right at tt and ss, with d from that inverter and with d from an ideal source through 100 ohm. In the CI run on commit 259f236 both copies captured all 32 bits at tt and at ss.
 
 Flow
 ----
@@ -65,7 +65,7 @@ The run writes build/block/tmr_reg8.odb, tmr_reg8.def, tmr_reg8.gds, tmr_reg8.re
 Results
 -------
 
-The figures come from .ci/run on a clean clone of commit ecd9576, from build/block/tmr_reg8.report, the area report that ``make block`` printed, the detailed router's log and signoff's report.
+The figures come from .ci/run on a clean clone of commit 259f236, from build/block/tmr_reg8.report, the area report that ``make block`` printed, the detailed router's log and signoff's report.
 
 .. list-table::
    :header-rows: 1
@@ -73,32 +73,32 @@ The figures come from .ci/run on a clean clone of commit ecd9576, from build/blo
    * - figure
      - value
    * - die
-     - 124.730 x 131.410 um
+     - 130.685 x 137.365 um
    * - core
-     - 114.720 x 113.960 um, 28 rows
+     - 120.960 x 118.030 um, 29 rows
    * - cell area, OpenROAD's design area
-     - 2856.163306 um2
+     - 3174.599916 um2
    * - cell area, report/area.tcl from the DEF
-     - 2856.1632 um2
+     - 3174.6000 um2
    * - utilization
-     - 21.85 %
+     - 22.24 %
    * - tap distance
      - 14.4 um
    * - taps
-     - 105
+     - 124
    * - fill cells, left out of the cell area
-     - 5230
+     - 5683
    * - wire
-     - 2079 um (met1 814 um, met2 1108 um, met3 156 um) and 703 vias
+     - 2456 um (met1 932 um, met2 1418 um, met3 105 um) and 895 vias
    * - place and route
-     - 4.5 s wall, one thread
+     - 12.5 s wall, one thread
    * - GDS merge
-     - 5.3 s wall
+     - 12.2 s wall
    * - signoff routed check
-     - 9 of 9 items, 13 s: each cell used as now drawn, LVS with 868 devices matched, no violation in Magic's full rules or in the kit's KLayout deck
+     - 9 of 9 items, 43 s: each cell used as now drawn, LVS with 964 devices matched, no violation in Magic's full rules or in the kit's KLayout deck
 
-The cell area is the logic's 2651.0352 um2 (48 x 39.072, 96 x 5.8608, 8 x 25.3968 and 9.768 um2) and 105 taps of 1.9536 um2. The utilization is that area over the core's 13073.4912 um2. It is above 20 % because the floorplan sizes the core for the logic alone, before the taps, and rounds it to whole rows and sites.
+The cell area is the logic's 2932.3536 um2 (48 x 39.072, 144 x 5.8608, 8 x 25.3968 and 9.768 um2) and 124 taps of 1.9536 um2. The utilization is that area over the core's 14276.9088 um2. It is above 20 % because the floorplan sizes the core for the logic alone, before the taps, and rounds it to whole rows and sites.
 
-The tap count follows from the core width. The first and last rows hold a tap every 14.4 um from 14.4 to 100.8 um, 7 each. The 26 inner rows alternate between 14.4, 43.2, 72.0 and 100.8 um, and 28.8, 57.6 and 86.4 um, so 13 rows hold 4 and 13 hold 3, which gives 14 + 52 + 39 = 105. A listing of the taps of the run's database gave the same places.
+The tap count follows from the core width. The first and last rows hold a tap every 14.4 um from 14.4 to 115.2 um, 8 each, because the next place, 129.6 um, lies past the core's 120.96 um. The 27 inner rows alternate between 14.4, 43.2, 72.0 and 100.8 um, and 28.8, 57.6, 86.4 and 115.2 um, so each holds 4, which gives 16 + 108 = 124. A listing of the taps of the run's DEF gave the same places.
 
-The two cell areas differ by 0.000106 um2, more than the 0.0001 um2 that the specification allows. OpenROAD's design area carries single precision, as doc/area.rst shows on trial designs, and the exact sum in database units is 2856.1632 um2. The bound is kept, ``make block`` prints the miss, and signoff/pending lists it as uxret:area:flow_precision.
+The two cell areas differ by 0.000084 um2, within the 0.0001 um2 that the specification allows. OpenROAD's design area carries single precision, as doc/area.rst shows on trial designs, and a 32-bit float near 3175 um2 takes steps of 0.000222 um2, so the agreement is not assured for every block. ``make block`` fails on a miss unless signoff/pending lists it as uxret:area:flow_precision, and fails on a listed miss once the areas agree.

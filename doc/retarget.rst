@@ -107,7 +107,7 @@ The NSDM to PSDM boundary lies 0.125 um (psdm.5a) below the P device band and no
 
 No diffusion lies near the boundary. The closest diffusions of opposite implant, the P devices and the n tap, stay 0.25 um apart against the 0.13 um of n/psdm.7. The strip of NSDM over the n-well between 1.98 and 2.185 um holds no diffusion, so n/psdm.8 is met, and the middle bands of a one-site cell cover 0.696 um2 of NSDM and 0.581 um2 of PSDM against the 0.265 um2 of n/psdm.10a and n/psdm.10b. The HVNTM band does not move.
 
-The figures below come from .ci/run on a clean clone of commit 770db13. Every poly contact of the target row lies at 1.82 to 1.99 um, 0.195 um below PSDM, because no contact lies at the top of its window. The 530 contacts of the routed block are those of its 48 dicelatch_1 (8 each), 96 inv_1 (1), 8 maj3_1 (6) and one conb_1 (2).
+The figures below come from .ci/run on a clean clone of commit 770db13, and those of tmr_reg8 from the same on commit 259f236. Every poly contact of the target row lies at 1.82 to 1.99 um, 0.195 um below PSDM, because no contact lies at the top of its window. The 578 contacts of the routed block are those of its 48 dicelatch_1 (8 each), 144 inv_1 (1), 8 maj3_1 (6) and one conb_1 (2).
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ The figures below come from .ci/run on a clean clone of commit 770db13. Every po
      - no gate and no contact
      - 0
    * - tmr_reg8
-     - 530
+     - 578
      - 0.195
      - 0
    * - uxret_hd cells
