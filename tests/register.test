@@ -65,6 +65,14 @@ test register-verilog-assign {a statement that is no declaration or instance fai
     register::read_verilog [variant assign.v {uxret_hv__inv_1 other (.A(q_a), .Y(q_b));} {assign q_b = !q_a;}] tmr_reg8
 } -returnCodes error -match glob -result "*assign.v line 19: not a declaration or an instance: assign q_b = !q_a"
 
+test register-verilog-comment-lines {a block comment over two lines keeps the line numbers after it} -body {
+    register::read_verilog [variant two_line_comment.v {/* the two copies of bit 1 */} "/* the two copies\n   of bit 1 */\n    assign q_b = !q_a;"] tmr_reg8
+} -returnCodes error -match glob -result "*two_line_comment.v line 10: not a declaration or an instance: assign q_b = !q_a"
+
+test register-verilog-comment-open {a block comment that does not end fails} -body {
+    register::read_verilog [variant open_comment.v {of bit 1 */} {of bit 1}] tmr_reg8
+} -returnCodes error -match glob -result "*open_comment.v: a block comment does not end"
+
 test register-verilog-undeclared {a net that is not declared fails} -body {
     register::read_verilog [variant undeclared.v {.A(master_q), .Y(slave_d_n)} {.A(master_qq), .Y(slave_d_n)}] tmr_reg8
 } -returnCodes error -match glob -result "*undeclared.v line 17: instance slave_d_n_inverter pin A: master_qq is not declared"

@@ -45,9 +45,9 @@ namespace eval register {
     variable rail_share 0.1
 
     # The driven copy takes d from uxret_hv__inv_1. The stiff copy takes it
-    # from an ideal source through 100 ohm, which the issue of the fault
-    # found to write every bit, so it shows that the bench reads a working
-    # register as working.
+    # from an ideal source through 100 ohm, which writes the masters
+    # whatever their D pins hold, so it shows that the bench reads a
+    # working bit as working.
     variable circuits {driven stiff}
     variable stiff_resistance 100
 
@@ -56,13 +56,19 @@ namespace eval register {
     variable most 10e-12
 }
 
-# The text of a Verilog file with its comments taken out, and with each
-# statement as {LINE TEXT}. A statement ends at a semicolon or is the
-# keyword endmodule.
+# The statements of a Verilog file, each as {LINE TEXT}, with comments
+# taken out. A block comment leaves its newlines, so that lines keep their
+# numbers. A statement ends at a semicolon or is the keyword endmodule.
 proc register::statements {path} {
     set text [bench::read_text $path "the block's netlist"]
-    regsub -all {/\*.*?\*/} $text {} text
     regsub -all {//[^\n]*} $text {} text
+    while {[regexp -indices {/\*.*?\*/} $text span]} {
+        lassign $span first last
+        set text [string replace $text $first $last [regsub -all {[^\n]} [string range $text $first $last] {}]]
+    }
+    if {[string first /* $text] >= 0} {
+        error "$path: a block comment does not end"
+    }
     if {[string first \\ $text] >= 0} {
         error "$path: an escaped name, which the bench does not read"
     }
