@@ -15,7 +15,8 @@ if {[info commands ::target::load] eq ""} {
 
 # LEF reading
 
-# macros as {name {origin {x y} pins {name {use USE layers {layer rects}}}}}, in nm
+# macros as {name {origin {x y} pins {name {use USE direction DIRECTION layers {layer rects}}}}},
+# in nm, with DIRECTION in lower case and empty where the LEF gives none
 proc pins::read_lef {path} {
     if {[catch {open $path} handle]} {
         error "$path: cannot read it"
@@ -52,10 +53,16 @@ proc pins::read_lef {path} {
                 if {$macro eq ""} { error "$where: PIN outside a MACRO" }
                 set obstructing 0
                 set pin [lindex $words 1]
-                dict set macros $macro pins $pin [dict create use SIGNAL layers {}]
+                dict set macros $macro pins $pin [dict create use SIGNAL direction {} layers {}]
             }
             USE {
                 if {$pin ne ""} { dict set macros $macro pins $pin use [lindex $words 1] }
+            }
+            DIRECTION {
+                if {$pin eq "" || [lindex $words 1] ni {INPUT OUTPUT INOUT FEEDTHRU}} {
+                    error "$where: not a DIRECTION of a PIN: [string trim $line]"
+                }
+                dict set macros $macro pins $pin direction [string tolower [lindex $words 1]]
             }
             OBS {
                 set pin ""

@@ -102,7 +102,7 @@ test register-lef-directions {the library LEF gives the latch's and the voter's 
 
 test register-lef-missing {a missing LEF fails} -body {
     register::read_directions [case nothing.lef]
-} -returnCodes error -match glob -result "*nothing.lef: cannot read the LEF"
+} -returnCodes error -match glob -result "*nothing.lef: cannot read it"
 
 test register-lef-empty {a LEF without a MACRO fails} -body {
     register::read_directions [case no_macro.lef]
@@ -110,7 +110,7 @@ test register-lef-empty {a LEF without a MACRO fails} -body {
 
 test register-lef-garbled {a direction that LEF does not have fails with its line} -body {
     register::read_directions [case bad_direction.lef]
-} -returnCodes error -match glob -result "*bad_direction.lef line 4: not a DIRECTION of a PIN:*"
+} -returnCodes error -match glob -result "*bad_direction.lef:4: not a DIRECTION of a PIN: DIRECTION INPUTS ;"
 
 test register-lef-no-direction {a pin without a direction fails} -body {
     register::read_directions [case no_direction.lef]

@@ -1,10 +1,12 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 # Only the corner table, the kit's model section, the .subckt reader and
-# the number test are taken from char/.
+# the number test are taken from char/, and the LEF reader from the pin
+# check.
 foreach part {library measure deck} {
     source [file join $root char $part.tcl]
 }
+source [file join $root checks pins.tcl]
 source [file join $root benches ngspice.tcl]
 
 namespace eval register {
@@ -202,50 +204,16 @@ proc register::bit_name {module net where} {
 }
 
 # The direction of every pin of every MACRO of a LEF file, as a dict of
-# master and pin.
+# master and pin, from the pin check's reader.
 proc register::read_directions {path} {
     set directions {}
-    set macro ""
-    set pin ""
-    set number 0
-    foreach line [split [bench::read_text $path "the LEF"] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            MACRO {
-                set macro [lindex $words 1]
-                dict set directions $macro {}
-            }
-            PIN {
-                if {$macro eq ""} {
-                    error "$path line $number: a PIN outside a MACRO"
-                }
-                set pin [lindex $words 1]
-                dict set directions $macro $pin ""
-            }
-            DIRECTION {
-                if {$pin eq "" || [lindex $words 1] ni {INPUT OUTPUT INOUT} || [lindex $words 2] ne ";"} {
-                    error "$path line $number: not a DIRECTION of a PIN: $line"
-                }
-                dict set directions $macro $pin [string tolower [lindex $words 1]]
-            }
-            END {
-                if {[lindex $words 1] eq $pin && $pin ne ""} {
-                    set pin ""
-                } elseif {[lindex $words 1] eq $macro && $macro ne ""} {
-                    set macro ""
-                }
-            }
-        }
-    }
-    if {![dict size $directions]} {
-        error "$path: no MACRO"
-    }
-    dict for {macro pins} $directions {
-        dict for {pin direction} $pins {
-            if {$direction eq ""} {
+    dict for {macro body} [pins::read_lef $path] {
+        dict set directions $macro {}
+        dict for {pin fields} [dict get $body pins] {
+            if {[dict get $fields direction] eq ""} {
                 error "$path: pin $pin of $macro has no DIRECTION"
             }
+            dict set directions $macro $pin [dict get $fields direction]
         }
     }
     return $directions
@@ -595,22 +563,18 @@ proc register::bench {options} {
     puts "captured_bits = [expr {[llength $register::words] * [llength $judged]}]"
     puts "clock_period_ns = [format %.1f [expr {$register::period * 1e9}]]"
     foreach circuit $register::circuits {
-        set wrong [wrong $levels $circuit $judged $vdd]
         set count 0
-        dict for {net misses} $wrong {
+        dict for {net misses} [wrong $levels $circuit $judged $vdd] {
             incr count [llength $misses]
             foreach miss $misses {
                 lassign $miss k level
                 puts "note: $circuit copy, word $k ([lindex $register::words $k]): $net reads [format %.3f $level] V"
             }
-        }
-        set prefix [expr {$circuit eq "driven" ? "" : "${circuit}_"}]
-        if {$circuit eq "driven"} {
-            dict for {net misses} $wrong {
+            if {$circuit eq "driven"} {
                 puts "wrong_[string map {[ _ ] {}} $net] = [llength $misses]"
             }
         }
-        puts "${prefix}wrong_bits = $count"
+        puts "[expr {$circuit eq "driven" ? "" : "${circuit}_"}]wrong_bits = $count"
     }
     return 0
 }
